@@ -1,0 +1,74 @@
+* bias_ref: start-up from a supply ramp, vcm, vb and the power-up hold
+
+.param ibias=4n ramp=1m
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+
+* the bank's I_f/4 sink, rising with the supply
+iib ib 0 pwl(0 0 {ramp} {ibias})
+
+xdut ib vb vcm pu vdd 0 bias_ref
+
+* loads: pair gates on vb, dividers on vcm, hold switches on pu
+cvb vb 0 0.6p
+cvcm vcm 0 2p
+cpu pu 0 0.1p
+
+* one pair device at I_f (4 ib) from a bench rail, bulk on vcm: its source against vcm is the forward bias
+vprail prail 0 pwl(0 0 {ramp} {vdd})
+ipair prail ps pwl(0 0 {ramp} {4*ibias})
+xpair 0 vb ps vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.tran 20u 100m uic
+
+.control
+set curplot = new
+let runs = 0
+
+* ib at fcode 15, 0 and 63 with a 1 ms ramp, then fcode 15 and 63 with a 10 ms ramp
+foreach case 1 2 3 4 5
+  if $case = 1
+    alterparam ibias = 4n
+    alterparam ramp = 1m
+  end
+  if $case = 2
+    alterparam ibias = 1.15n
+  end
+  if $case = 3
+    alterparam ibias = 13n
+  end
+  if $case = 4
+    alterparam ibias = 4n
+    alterparam ramp = 10m
+  end
+  if $case = 5
+    alterparam ibias = 13n
+  end
+  reset
+  run
+  meas tran vcm_v avg v(vcm) from=90m to=100m
+  meas tran vb_v avg v(vb) from=90m to=100m
+  meas tran vb_pp pp v(vb) from=90m to=100m
+  meas tran vdd_v avg v(vdd) from=90m to=100m
+  meas tran isup avg i(vsup) from=90m to=100m
+  meas tran vs_pair avg v(ps) from=90m to=100m
+  meas tran vsrc avg v(xdut.src) from=90m to=100m
+  meas tran t_release when v(pu)=0.3 fall=last
+  meas tran pu_high_min min v(pu) from=0.5m to=1m
+  let vcm_ratio = vcm_v / vdd_v
+  let i_ref_na = -isup / 1n
+  let vs_minus_vcm_mv = (vs_pair - vcm_v) / 1m
+  let replica_minus_vcm_mv = (vsrc - vcm_v) / 1m
+  let pu_release_ms = t_release / 1m
+  let vb_ripple_mv = vb_pp / 1m
+  echo "case $case"
+  echo "vcm_v_$case = $&vcm_v"
+  echo "vcm_ratio_$case = $&vcm_ratio"
+  echo "vb_v_$case = $&vb_v"
+  echo "vb_ripple_mv_$case = $&vb_ripple_mv"
+  echo "i_ref_na_$case = $&i_ref_na"
+  echo "vs_minus_vcm_mv_$case = $&vs_minus_vcm_mv"
+  echo "replica_minus_vcm_mv_$case = $&replica_minus_vcm_mv"
+  echo "pu_release_ms_$case = $&pu_release_ms"
+end
+.endc
+.end

@@ -1,0 +1,79 @@
+"""Type out xschem/bias_ref.sch: vcm divider, vb replica loop and power-up hold."""
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import schgen
+
+STACK = 7          # identical elements; vcm on the fourth from vss: 4/7 = 0.571 vdd
+STACK_W, STACK_L = 4.0, 1.0
+devices = []
+
+
+def mos(name, model, d, g, s, b, w, l, nf=1, note=""):
+    devices.append(dict(name=name, model=model, W=w, L=l, nf=nf, pins=dict(D=d, G=g, S=s, B=b), note=note))
+
+
+# input diode and its copies
+mos("MP1", "pfet_01v8_lvt", "ib", "ib", "vdd", "vdd", 1, 8, nf=2,
+    note="input diode, 2 fingers 0.5/8: Vsd above 4 UT at 1.1 nA, ff_70C")
+mos("MP2", "pfet_01v8_lvt", "src", "ib", "vdd", "vdd", 2, 8, nf=4, note="replica feed, I_f/2")
+mos("MP3", "pfet_01v8_lvt", "vb", "ib", "vdd", "vdd", 0.5, 8, note="output stage load, I_f/8")
+mos("MP4", "pfet_01v8_lvt", "nb", "ib", "vdd", "vdd", 0.5, 8, note="tail reference, I_f/8")
+
+# pair replica: the pair's own device (same model bin) at half its current, so with its source
+# on vcm the pair's source sits about 20 mV above vcm at 27 C
+mos("MR", "pfet_01v8_lvt", "vss", "vb", "src", "vcm", 10, 0.5, note="pair replica W 10/0.5 at I_f/2, bulk on vcm")
+
+# loop amplifier: forces src onto vcm by moving vb
+mos("MNB", "nfet_01v8_lvt", "nb", "nb", "vss", "vss", 2, 4, nf=2, note="tail diode")
+mos("MNT", "nfet_01v8_lvt", "tail", "nb", "vss", "vss", 1, 4, note="tail, I_f/16")
+mos("MN1", "nfet_01v8_lvt", "d1", "src", "tail", "vss", 2, 1, note="input on the replica source")
+mos("MN2", "nfet_01v8_lvt", "o1", "vcm", "tail", "vss", 2, 1, note="input on vcm")
+mos("MP5", "pfet_01v8_lvt", "d1", "d1", "vdd", "vdd", 0.42, 20, note="mirror load: W/L 0.02 stays saturated at ff_70C")
+mos("MP6", "pfet_01v8_lvt", "o1", "d1", "vdd", "vdd", 0.42, 20)
+mos("MN5", "nfet_01v8", "vb", "o1", "vss", "vss", 1, 4,
+    note="output stage, regular Vt: turns off with o1 at the tail at ff_70C, vb reaches 10 mV at ss_0C")
+devices.append(dict(name="CC", model="cap_mim_m3_1", W=22, L=22, pins=dict(c0="vb", c1="o1"),
+                    note="Miller compensation, 1 pF"))
+
+# vcm divider of identical pfets, each in its own well, so the ratio holds at every corner
+nodes = ["vss"] + [f"k{index}" for index in range(1, STACK)] + ["vdd"]
+nodes[4] = "vdiv"
+for index in range(STACK):
+    top, bottom = nodes[index + 1], nodes[index]
+    mos(f"MK{index + 1}", "pfet_01v8_lvt", bottom, bottom, top, top, STACK_W, STACK_L,
+        note="divider element, own well" if index == 0 else "")
+
+# vcm follower: the divider carries only picoamperes at ss_0C and could not charge the decoupling
+mos("MNT2", "nfet_01v8_lvt", "tail2", "nb", "vss", "vss", 1, 4, note="follower tail, I_f/16")
+mos("MN3", "nfet_01v8_lvt", "d3", "vdiv", "tail2", "vss", 2, 1, note="input on the divider tap")
+mos("MN4", "nfet_01v8_lvt", "vcm", "vcm", "tail2", "vss", 2, 1, note="feedback input")
+mos("MP7", "pfet_01v8_lvt", "d3", "d3", "vdd", "vdd", 0.42, 20, note="mirror load")
+mos("MP8", "pfet_01v8_lvt", "vcm", "d3", "vdd", "vdd", 0.42, 20)
+devices.append(dict(name="CV", model="cap_mim_m3_1", W=39, L=39, pins=dict(c0="vcm", c1="vss"),
+                    note="vcm decoupling, 3 pF, the follower's dominant pole"))
+
+# power-up hold: a 5 pF MIM charged by I_f/128 from the input diode
+timer = ["vdd"] + [f"pc{index}" for index in range(1, 8)] + ["por"]
+for index in range(8):
+    mos(f"MPC{index + 1}", "pfet_01v8_lvt", timer[index + 1], "ib", timer[index], "vdd", 0.42, 20,
+        note="timer current: eight in series, about I_f/400" if index == 0 else "")
+devices.append(dict(name="CP", model="cap_mim_m3_1", W=50, L=50, pins=dict(c0="por", c1="vss"),
+                    note="timer capacitor, 5 pF"))
+mos("MPI1", "pfet_01v8", "n1", "por", "vdd", "vdd", 0.42, 2, note="long first inverter: little crowbar current")
+mos("MNI1", "nfet_01v8", "n1", "por", "vss", "vss", 0.42, 2)
+mos("MPF", "pfet_01v8", "por", "n1", "vdd", "vdd", 0.42, 1, note="snaps the timer to vdd once it trips")
+mos("MPI2", "pfet_01v8", "n2", "n1", "vdd", "vdd", 0.42, 0.5)
+mos("MNI2", "nfet_01v8", "n2", "n1", "vss", "vss", 0.42, 0.5)
+mos("MPI3", "pfet_01v8", "pu", "n2", "vdd", "vdd", 1, 0.15, note="drives the OTAs' hold switches")
+mos("MNI3", "nfet_01v8", "pu", "n2", "vss", "vss", 0.5, 0.15)
+
+# estimated wire loads
+for net in ["src", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1", "n2"] + [f"k{i}" for i in (1, 2, 3, 5, 6)]:
+    devices.append(dict(name=f"Cw_{net}", model="capa", value="10f", pins=dict(p=net, m="vss"),
+                        note="estimated wire load" if net == "src" else ""))
+
+ports = [("ib", "iopin"), ("vb", "opin"), ("vcm", "opin"), ("pu", "opin"), ("vdd", "iopin"), ("vss", "iopin")]
+notes = ["Typed out by xschem/bias_ref.py."]
+schgen.write(sys.argv[1], "bias_ref", ports, devices, columns=6, notes=notes)
+print(f"{len(devices)} devices")
