@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import schgen
 
-STACK = 7          # identical elements; vcm on the fourth from vss: 4/7 = 0.571 vdd
+STACK = 7          # identical elements; vcm on the fifth from vss: 5/7 = 0.714 vdd
 STACK_W, STACK_L = 4.0, 1.0
 devices = []
 
@@ -38,7 +38,7 @@ devices.append(dict(name="CC", model="cap_mim_m3_1", W=22, L=22, pins=dict(c0="v
 
 # vcm divider of identical pfets, each in its own well, so the ratio holds at every corner
 nodes = ["vss"] + [f"k{index}" for index in range(1, STACK)] + ["vdd"]
-nodes[4] = "vdiv"
+nodes[5] = "vdiv"
 for index in range(STACK):
     top, bottom = nodes[index + 1], nodes[index]
     mos(f"MK{index + 1}", "pfet_01v8_lvt", bottom, bottom, top, top, STACK_W, STACK_L,

@@ -296,10 +296,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 690 0 0 {name=l63 lab=vdiv}
+C {devices/lab_pin.sym} 1900 690 0 0 {name=l63 lab=k4}
 C {devices/lab_pin.sym} 1860 720 0 1 {name=l64 lab=k3}
 C {devices/lab_pin.sym} 1900 750 0 0 {name=l65 lab=k3}
-C {devices/lab_pin.sym} 1900 720 0 0 {name=l66 lab=vdiv}
+C {devices/lab_pin.sym} 1900 720 0 0 {name=l66 lab=k4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=MK5
 L=1
 W=4
@@ -313,10 +313,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 690 0 0 {name=l67 lab=k5}
-C {devices/lab_pin.sym} 2280 720 0 1 {name=l68 lab=vdiv}
-C {devices/lab_pin.sym} 2320 750 0 0 {name=l69 lab=vdiv}
-C {devices/lab_pin.sym} 2320 720 0 0 {name=l70 lab=k5}
+C {devices/lab_pin.sym} 2320 690 0 0 {name=l67 lab=vdiv}
+C {devices/lab_pin.sym} 2280 720 0 1 {name=l68 lab=k4}
+C {devices/lab_pin.sym} 2320 750 0 0 {name=l69 lab=k4}
+C {devices/lab_pin.sym} 2320 720 0 0 {name=l70 lab=vdiv}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=MK6
 L=1
 W=4
@@ -331,8 +331,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 950 0 0 {name=l71 lab=k6}
-C {devices/lab_pin.sym} 180 980 0 1 {name=l72 lab=k5}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=l73 lab=k5}
+C {devices/lab_pin.sym} 180 980 0 1 {name=l72 lab=vdiv}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l73 lab=vdiv}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l74 lab=k6}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=MK7
 L=1
