@@ -69,7 +69,7 @@ mos("MPI3", "pfet_01v8", "pu", "n2", "vdd", "vdd", 1, 0.15, note="drives the OTA
 mos("MNI3", "nfet_01v8", "pu", "n2", "vss", "vss", 0.5, 0.15)
 
 # estimated wire loads
-for net in ["src", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1", "n2"] + [f"k{i}" for i in (1, 2, 3, 5, 6)]:
+for net in ["src", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1", "n2"] + [node for node in nodes[1:-1] if node != "vdiv"]:
     devices.append(dict(name=f"Cw_{net}", model="capa", value="10f", pins=dict(p=net, m="vss"),
                         note="estimated wire load" if net == "src" else ""))
 

@@ -750,8 +750,8 @@ C {devices/lab_pin.sym} 200 2570 0 0 {name=l188 lab=vss}
 C {devices/capa.sym} 620 2540 0 0 {name=Cw_k3 m=1 value=10f}
 C {devices/lab_pin.sym} 620 2510 0 0 {name=l189 lab=k3}
 C {devices/lab_pin.sym} 620 2570 0 0 {name=l190 lab=vss}
-C {devices/capa.sym} 1040 2540 0 0 {name=Cw_k5 m=1 value=10f}
-C {devices/lab_pin.sym} 1040 2510 0 0 {name=l191 lab=k5}
+C {devices/capa.sym} 1040 2540 0 0 {name=Cw_k4 m=1 value=10f}
+C {devices/lab_pin.sym} 1040 2510 0 0 {name=l191 lab=k4}
 C {devices/lab_pin.sym} 1040 2570 0 0 {name=l192 lab=vss}
 C {devices/capa.sym} 1460 2540 0 0 {name=Cw_k6 m=1 value=10f}
 C {devices/lab_pin.sym} 1460 2510 0 0 {name=l193 lab=k6}
