@@ -5,7 +5,7 @@ All-pass sections, each alone
 
 * supplies and references
 vsup vdd 0 {vdd}
-vcmsrc vcms 0 {0.58*vdd}
+vcmsrc vcms 0 {0.714*vdd}
 rcm vcms vcm 1k
 vpusrc pus 0 0
 rpu pus pu 1k
@@ -32,8 +32,9 @@ xlag in outlag vcm vb pu iblag_int iblag_fol vdd 0 allpass_ninv
 cload_lead outlead 0 1.3p
 cload_lag outlag 0 1.3p
 
-.nodeset v(xlead.xint.bp)={0.58*vdd} v(xlead.xint.bn)={0.58*vdd} v(xlead.xfol.bp)={0.58*vdd} v(xlead.xfol.bn)={0.58*vdd}
-.nodeset v(xlag.xint.bp)={0.58*vdd} v(xlag.xint.bn)={0.58*vdd} v(xlag.xfol.bp)={0.58*vdd} v(xlag.xfol.bn)={0.58*vdd}
+.nodeset v(xlead.xint.bp)={0.714*vdd} v(xlead.xint.bn)={0.714*vdd} v(xlead.xfol.bp)={0.714*vdd} v(xlead.xfol.bn)={0.714*vdd}
+.nodeset v(xlag.xint.bp)={0.714*vdd} v(xlag.xint.bn)={0.714*vdd} v(xlag.xfol.bp)={0.714*vdd} v(xlag.xfol.bn)={0.714*vdd}
+.nodeset v(xlead.x)={0.714*vdd} v(outlead)={0.714*vdd} v(xlag.x)={0.714*vdd} v(outlag)={0.714*vdd}
 
 .control
 op

@@ -2,11 +2,15 @@ MI-OTA block bench
 
 * supplies and references
 vsup vdd 0 {vdd}
-vcmsrc vcms 0 {0.58*vdd}
+vcmsrc vcms 0 {0.714*vdd}
 rcm vcms vcm 1k
-vpusrc pus 0 0
+vpusrc pus 0 dc 0 pwl(0 {vdd} 5m {vdd} 5.1m 0)
 rpu pus pu 1k
-iset ibias 0 16n
+
+* the bank's sink: 16 nA through an nfet mirror, as the bank's outputs are
+iset vdd bankin 16n
+xbankin bankin bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xbankout ibias bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * vb servo: the + common source sits 20 mV above vcm at DC; it opens above 1 mHz
 vtarget target vcm 20m
@@ -29,40 +33,59 @@ iout 0 out dc 0 ac 0
 vr ra vcm 10m
 xpr ra vcm 0 pseudo_res
 
-.nodeset v(xdut.bp)={0.58*vdd} v(xdut.bn)={0.58*vdd}
+.nodeset v(xdut.bp)={0.714*vdd} v(xdut.bn)={0.714*vdd}
+* the hold transient starts from zero (uic), out with its load at 0 V; the follower's input on vcm
+.ic v(out)=0 v(fb)={0.714*vdd}
 
 .control
 op
 echo "op_vcm_v = $&v(vcm)"
 echo "op_vb_v = $&v(vb)"
+
+* bulks against their divider value, forward bias of the sources
 let dbp = (v(xdut.bp) - v(vcm))*1000
-let dbn = (v(xdut.bn) - v(vcm))*1000
+let dbn = (v(xdut.bn) - (v(fb) + v(vcm))/2)*1000
 echo "op_bp_minus_divider_mv = $&dbp"
 echo "op_bn_minus_divider_mv = $&dbn"
-let csp = (v(xdut.sp) - v(vcm))*1000
-let csn = (v(xdut.sn) - v(vcm))*1000
 let fsp = (v(xdut.sp) - v(xdut.bp))*1000
 let fsn = (v(xdut.sn) - v(xdut.bn))*1000
-echo "op_sp_over_vcm_mv = $&csp"
-echo "op_sn_over_vcm_mv = $&csn"
 echo "op_sp_over_bp_mv = $&fsp"
 echo "op_sn_over_bn_mv = $&fsn"
-echo "op_sm_v = $&v(xdut.sm)"
-echo "op_dp_v = $&v(xdut.dp)"
-echo "op_dn_v = $&v(xdut.dn)"
+let jbp = @d.xdut.xd1.d1[id]*1e15
+let jbn = @d.xdut.xd2.d1[id]*1e15
+echo "op_well_junction_bp_fa = $&jbp"
+echo "op_well_junction_bn_fa = $&jbn"
+
+* headroom of every stacked device
+let vtail = (v(vddota) - v(xdut.sp))*1000
 let hp = (v(xdut.sp) - v(xdut.dp))*1000
 let hn = (v(xdut.sn) - v(xdut.dn))*1000
+echo "op_tail_vsd_mv = $&vtail"
 echo "op_pair_vsd_p_mv = $&hp"
 echo "op_pair_vsd_n_mv = $&hn"
-echo "op_ma_v = $&v(xdut.ma)"
-echo "op_mo_v = $&v(xdut.mo)"
-echo "op_mb_v = $&v(xdut.mb)"
-echo "op_mc_v = $&v(xdut.mc)"
+echo "op_dp_v = $&v(xdut.dp)"
+echo "op_dn_v = $&v(xdut.dn)"
 echo "op_pd_v = $&v(xdut.pd)"
-echo "op_pm_v = $&v(xdut.pm)"
-echo "op_po_v = $&v(xdut.po)"
-echo "op_ts_v = $&v(xdut.ts)"
 echo "op_ibias_v = $&v(ibias)"
+echo "op_bd_v = $&v(xdut.bd)"
+let vma = v(xdut.ma)*1000
+echo "op_ma_mv = $&vma"
+let vmo = v(xdut.mo)*1000
+echo "op_mo_mv = $&vmo"
+let vmb = v(xdut.mb)*1000
+echo "op_mb_mv = $&vmb"
+let vmc = v(xdut.mc)*1000
+echo "op_mc_mv = $&vmc"
+let vpm = (v(vddota) - v(xdut.pm))*1000
+let vpo = (v(vddota) - v(xdut.po))*1000
+echo "op_pm_below_vdd_mv = $&vpm"
+echo "op_po_below_vdd_mv = $&vpo"
+let vno2 = (v(out) - v(xdut.mo))*1000
+let vpo2 = (v(xdut.po) - v(out))*1000
+let vnc2 = (v(xdut.pd) - v(xdut.mc))*1000
+echo "op_out_top_n_vds_mv = $&vno2"
+echo "op_out_top_p_vsd_mv = $&vpo2"
+echo "op_pd_top_n_vds_mv = $&vnc2"
 let dout = (v(out) - v(vcm))*1000
 echo "op_out_minus_vcm_mv = $&dout"
 let itot = i(vidd)*1e9
@@ -90,5 +113,20 @@ meas ac zout_gohm find zout_gohm_vec at=20
 meas ac z200 find zout at=200
 let gm = ac1.a200/z200*1e9
 echo "gm_ns = $&gm"
+
+* power-up hold: pu high to 5 ms with the integrator's 38 pF on out, then released
+alter cload = 38p
+tran 20u 6m uic
+let eout = abs(v(out) - v(vcm))*1000
+let ebp = abs(v(xdut.bp) - v(vcm))*1000
+let ebn = abs(v(xdut.bn) - v(vcm))*1000
+meas tran hold_out_mv find eout at=4.99m
+meas tran hold_bp_mv find ebp at=4.99m
+meas tran hold_bn_mv find ebn at=4.99m
+meas tran hold_out_settle when eout=3 fall=1
+let settle = hold_out_settle*1000
+echo "hold_out_settle_ms = $&settle"
+let ihold = i(vidd)*1e9
+meas tran hold_i_total_na find ihold at=4.99m
 .endc
 .end

@@ -15,9 +15,9 @@ C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vcm}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=pu}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSW
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=MIP
 L=0.35
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,11 +29,68 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l12 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=pu}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {pu high opens the bias: lvt so it drops < 1 mV at ss_0C 0.63 V} 40 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -380 -270 0 1 {name=l12 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} -420 -300 0 0 {name=l13 sig_type=std_logic lab=pu}
+C {devices/lab_pin.sym} -380 -330 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
+T {inverter, drives gates only} -360 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MIN
+L=0.35
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l16 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 sig_type=std_logic lab=pu}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {inverter, drives gates only} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=MSI
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 -30 0 1 {name=l20 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} -420 0 0 0 {name=l21 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} -380 30 0 1 {name=l22 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -380 0 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {series switch to the bank's sink: drops 1 mV at ss_0C, opens on hold} -360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHB
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l24 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l25 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l27 sig_type=std_logic lab=vdd}
+T {pulls the tail gates to vdd on hold; standard Vt so it leaks fA into bd in run} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MB
 L=20
 W=20
@@ -48,10 +105,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l16 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l17 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l18 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l28 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l29 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {local diode for the bank's sink: 400 um2 for tail matching} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MT1
 L=20
@@ -67,10 +124,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 30 0 1 {name=l20 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l22 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l32 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {tail of the + side, equal to MB} 840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2
 L=20
@@ -86,10 +143,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l24 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l26 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l36 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l37 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {tail of the - side, equal to MB} 1240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP1
 L=0.5
@@ -105,10 +162,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 330 0 1 {name=l28 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l29 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l30 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l31 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l40 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l41 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l42 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l43 sig_type=std_logic lab=bp}
 T {bulk-driven input, own n-well bp} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MP2
 L=0.5
@@ -124,10 +181,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 330 0 1 {name=l32 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l33 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l34 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l35 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l44 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l45 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l46 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l47 sig_type=std_logic lab=bn}
 T {bulk-driven input, own n-well bn} 440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MD1
 L=0.5
@@ -143,10 +200,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 330 0 1 {name=l36 sig_type=std_logic lab=sm}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l38 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l39 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l48 sig_type=std_logic lab=sm}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l50 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l51 sig_type=std_logic lab=bp}
 T {half the pair's W/L; gate on vss, with gate on vb it cut gm to a third} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MD2
 L=0.5
@@ -162,10 +219,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l40 sig_type=std_logic lab=sm}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l42 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l43 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l52 sig_type=std_logic lab=sm}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l54 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l55 sig_type=std_logic lab=bn}
 T {half the pair's W/L, shares the n-well bn} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNA1
 L=4
@@ -181,13 +238,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 1 {name=l44 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l45 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l56 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l57 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {W/L 1.25 keeps the pair's drain low enough at ss_0C} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MNA2
-L=2
+L=4
 W=80
 nf=1
 mult=1
@@ -200,11 +257,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 570 0 1 {name=l48 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l49 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l50 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {W/L 32 times the bottom's so the bottom saturates} 440 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l60 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l61 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l62 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {W/L 16 times the bottom's; L 4 for output resistance} 440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MNO1
 L=4
 W=5
@@ -219,13 +276,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 570 0 1 {name=l52 sig_type=std_logic lab=mo}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l53 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l64 sig_type=std_logic lab=mo}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l65 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {W/L 1.25 keeps the pair's drain low enough at ss_0C} 840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MNO2
-L=2
+L=4
 W=80
 nf=1
 mult=1
@@ -238,11 +295,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l56 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l57 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l58 sig_type=std_logic lab=mo}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {W/L 32 times the bottom's so the bottom saturates} 1240 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l68 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l69 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l70 sig_type=std_logic lab=mo}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {W/L 16 times the bottom's; L 4 for output resistance} 1240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MNB1
 L=4
 W=5
@@ -257,13 +314,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l60 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l61 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l72 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l73 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l75 sig_type=std_logic lab=vss}
 T {W/L 1.25 keeps the pair's drain low enough at ss_0C} 1640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MNB2
-L=2
+L=4
 W=80
 nf=1
 mult=1
@@ -276,11 +333,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l64 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l65 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l66 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {W/L 32 times the bottom's so the bottom saturates} 2040 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l76 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l77 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l78 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {W/L 16 times the bottom's; L 4 for output resistance} 2040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MNC1
 L=4
 W=5
@@ -295,13 +352,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l68 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l69 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l80 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l81 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {W/L 1.25 keeps the pair's drain low enough at ss_0C} 2440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MNC2
-L=2
+L=4
 W=80
 nf=1
 mult=1
@@ -314,14 +371,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 570 0 1 {name=l72 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 2780 600 0 0 {name=l73 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 2820 630 0 1 {name=l74 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 2820 600 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {W/L 32 times the bottom's so the bottom saturates} 2840 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l84 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l85 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l86 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l87 sig_type=std_logic lab=vss}
+T {W/L 16 times the bottom's; L 4 for output resistance} 2840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MPA1
 L=8
-W=2
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,14 +390,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 930 0 1 {name=l76 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l77 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l79 sig_type=std_logic lab=vdd}
-T {long bottom device for output resistance} 40 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l88 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l89 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l91 sig_type=std_logic lab=vdd}
+T {W/L 2: VSG 0.49 V at ss_0C; 60 mV across it leaves the top 100 mV} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MPA2
-L=4
-W=20
+L=8
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -352,14 +409,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 930 0 1 {name=l80 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l81 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l82 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 420 900 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {W/L 20 times the bottom's} 440 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l92 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l93 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l94 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l95 sig_type=std_logic lab=vdd}
+T {W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm} 440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MPO1
 L=8
-W=2
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,14 +428,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 930 0 1 {name=l84 sig_type=std_logic lab=po}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l85 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 900 0 1 {name=l87 sig_type=std_logic lab=vdd}
-T {long bottom device for output resistance} 840 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l96 sig_type=std_logic lab=po}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l97 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l99 sig_type=std_logic lab=vdd}
+T {W/L 2: VSG 0.49 V at ss_0C; 60 mV across it leaves the top 100 mV} 840 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MPO2
-L=4
-W=20
+L=8
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,14 +447,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l88 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l89 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l90 sig_type=std_logic lab=po}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=l91 sig_type=std_logic lab=vdd}
-T {W/L 20 times the bottom's} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MHP
-L=0.15
-W=1
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l100 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l101 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l102 sig_type=std_logic lab=po}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l103 sig_type=std_logic lab=vdd}
+T {W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MHP
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -406,17 +463,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l92 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l93 sig_type=std_logic lab=pu}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l94 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {standard-threshold clamp: off at Vgs = -vcm when pu is low} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MHN
-L=0.15
-W=1
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l104 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l105 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l106 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l107 sig_type=std_logic lab=bp}
+T {in the well bp, no junction bias; narrow and long so off it stays far above the pseudo-resistors} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MHN
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,17 +482,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l96 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l97 sig_type=std_logic lab=pu}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l98 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {clamp of bn} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHO
-L=0.15
-W=1
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l108 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l109 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l110 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l111 sig_type=std_logic lab=bn}
+T {clamp of bn, in the well bn} 440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MHO
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -444,17 +501,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l100 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l101 sig_type=std_logic lab=pu}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l102 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {clamp of out} 840 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l112 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l113 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l114 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l115 sig_type=std_logic lab=vdd}
+T {clamp of out: 38 pF from 0 V to vcm in 2.6 ms at ss_0C; L 1 keeps its off leakage from the gain at ff_70C} 840 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l104 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l105 sig_type=std_logic lab=inp1}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l116 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l117 sig_type=std_logic lab=inp1}
 T {C_B 1 pF} 30 1440 0 0 0.2 0.2 {}
 C {pseudo_res.sym} 150 1500 0 0 {name=XR1 embed=true}
 [
@@ -479,79 +536,82 @@ B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
 B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
 T {@name} -20 -30 0 0 0.2 0.2 {}
 ]
-C {devices/lab_pin.sym} 110 1500 0 0 {name=l106 sig_type=std_logic lab=inp1}
-C {devices/lab_pin.sym} 190 1500 0 1 {name=l107 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 150 1540 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 110 1500 0 0 {name=l118 sig_type=std_logic lab=inp1}
+C {devices/lab_pin.sym} 190 1500 0 1 {name=l119 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 150 1540 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1500 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1470 0 0 {name=l109 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 300 1530 0 0 {name=l110 sig_type=std_logic lab=inp2}
+C {devices/lab_pin.sym} 300 1470 0 0 {name=l121 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 300 1530 0 0 {name=l122 sig_type=std_logic lab=inp2}
 C {pseudo_res.sym} 450 1500 0 0 {name=XR2}
-C {devices/lab_pin.sym} 410 1500 0 0 {name=l111 sig_type=std_logic lab=inp2}
-C {devices/lab_pin.sym} 490 1500 0 1 {name=l112 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 450 1540 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 410 1500 0 0 {name=l123 sig_type=std_logic lab=inp2}
+C {devices/lab_pin.sym} 490 1500 0 1 {name=l124 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 450 1540 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l114 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l115 sig_type=std_logic lab=inn1}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l126 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l127 sig_type=std_logic lab=inn1}
 C {pseudo_res.sym} 750 1500 0 0 {name=XR3}
-C {devices/lab_pin.sym} 710 1500 0 0 {name=l116 sig_type=std_logic lab=inn1}
-C {devices/lab_pin.sym} 790 1500 0 1 {name=l117 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 750 1540 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 710 1500 0 0 {name=l128 sig_type=std_logic lab=inn1}
+C {devices/lab_pin.sym} 790 1500 0 1 {name=l129 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 750 1540 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1470 0 0 {name=l119 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=l120 sig_type=std_logic lab=inn2}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l131 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l132 sig_type=std_logic lab=inn2}
 C {pseudo_res.sym} 1050 1500 0 0 {name=XR4}
-C {devices/lab_pin.sym} 1010 1500 0 0 {name=l121 sig_type=std_logic lab=inn2}
-C {devices/lab_pin.sym} 1090 1500 0 1 {name=l122 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1050 1540 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 0 1800 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=128 perim=64 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l125 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1010 1500 0 0 {name=l133 sig_type=std_logic lab=inn2}
+C {devices/lab_pin.sym} 1090 1500 0 1 {name=l134 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1050 1540 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/diode.sym} 0 1800 0 0 {name=D1 model=model__parasitic__diode_ps2nw area=128 perim=64 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l137 sig_type=std_logic lab=bp}
 C {devices/capa.sym} 100 1800 0 0 {name=CWbp m=1 value=30f}
-C {devices/lab_pin.sym} 100 1770 0 0 {name=l126 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 100 1830 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 300 1800 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=128 perim=64 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1830 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 1770 0 0 {name=l129 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 100 1770 0 0 {name=l138 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 100 1830 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/diode.sym} 300 1800 0 0 {name=D2 model=model__parasitic__diode_ps2nw area=128 perim=64 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l141 sig_type=std_logic lab=bn}
 C {devices/capa.sym} 400 1800 0 0 {name=CWbn m=1 value=30f}
-C {devices/lab_pin.sym} 400 1770 0 0 {name=l130 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 400 1830 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {well of a side about 128 um2, 64 um of edge; ps2nw is not in the models, so ps2dn stands in} 0 1710 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l142 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l143 sig_type=std_logic lab=vss}
+T {n-well of a side about 128 um2, 64 um of edge, onto the substrate} 0 1710 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2100 0 0 {name=CWsp m=1 value=20f}
-C {devices/lab_pin.sym} 0 2070 0 0 {name=l132 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 2070 0 0 {name=l144 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 0 2130 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 150 2100 0 0 {name=CWsn m=1 value=20f}
-C {devices/lab_pin.sym} 150 2070 0 0 {name=l134 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 150 2130 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 150 2070 0 0 {name=l146 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 150 2130 0 0 {name=l147 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 300 2100 0 0 {name=CWsm m=1 value=10f}
-C {devices/lab_pin.sym} 300 2070 0 0 {name=l136 sig_type=std_logic lab=sm}
-C {devices/lab_pin.sym} 300 2130 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 2070 0 0 {name=l148 sig_type=std_logic lab=sm}
+C {devices/lab_pin.sym} 300 2130 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 450 2100 0 0 {name=CWdp m=1 value=20f}
-C {devices/lab_pin.sym} 450 2070 0 0 {name=l138 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 450 2130 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 450 2070 0 0 {name=l150 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 450 2130 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 2100 0 0 {name=CWdn m=1 value=20f}
-C {devices/lab_pin.sym} 600 2070 0 0 {name=l140 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 600 2130 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 2070 0 0 {name=l152 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 600 2130 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 750 2100 0 0 {name=CWma m=1 value=10f}
-C {devices/lab_pin.sym} 750 2070 0 0 {name=l142 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 750 2130 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 750 2070 0 0 {name=l154 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 750 2130 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 2100 0 0 {name=CWmb m=1 value=10f}
-C {devices/lab_pin.sym} 900 2070 0 0 {name=l144 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 900 2130 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 2070 0 0 {name=l156 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 900 2130 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1050 2100 0 0 {name=CWmc m=1 value=10f}
-C {devices/lab_pin.sym} 1050 2070 0 0 {name=l146 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 1050 2130 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1050 2070 0 0 {name=l158 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 1050 2130 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1200 2100 0 0 {name=CWmo m=1 value=10f}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l148 sig_type=std_logic lab=mo}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 2070 0 0 {name=l160 sig_type=std_logic lab=mo}
+C {devices/lab_pin.sym} 1200 2130 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1350 2100 0 0 {name=CWpd m=1 value=20f}
-C {devices/lab_pin.sym} 1350 2070 0 0 {name=l150 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1350 2130 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1350 2070 0 0 {name=l162 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1350 2130 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1500 2100 0 0 {name=CWpm m=1 value=10f}
-C {devices/lab_pin.sym} 1500 2070 0 0 {name=l152 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 1500 2130 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2070 0 0 {name=l164 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 1500 2130 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1650 2100 0 0 {name=CWpo m=1 value=10f}
-C {devices/lab_pin.sym} 1650 2070 0 0 {name=l154 sig_type=std_logic lab=po}
-C {devices/lab_pin.sym} 1650 2130 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 2100 0 0 {name=CWts m=1 value=20f}
-C {devices/lab_pin.sym} 1800 2070 0 0 {name=l156 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 1800 2130 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1650 2070 0 0 {name=l166 sig_type=std_logic lab=po}
+C {devices/lab_pin.sym} 1650 2130 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1800 2100 0 0 {name=CWbd m=1 value=20f}
+C {devices/lab_pin.sym} 1800 2070 0 0 {name=l168 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 1800 2130 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1950 2100 0 0 {name=CWpu_b m=1 value=20f}
+C {devices/lab_pin.sym} 1950 2070 0 0 {name=l170 sig_type=std_logic lab=pu_b}
+C {devices/lab_pin.sym} 1950 2130 0 0 {name=l171 sig_type=std_logic lab=vss}

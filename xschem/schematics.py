@@ -76,7 +76,7 @@ def ap_cap():
     sheet = Sheet()
     sheet.pin("iopin", -200, 0, "top")
     sheet.pin("iopin", -200, 40, "bot")
-    sheet.text(0, -120, "16 units of 32 x 32 um: about 33 pF at tt so that f0 = gm/(2 pi C) is 200 Hz at gm 41 nS")
+    sheet.text(0, -120, "16 units of 32 x 32 um: about 33 pF at tt; lead and lag f0 200 and 199 Hz at tt with 16 nA")
     for index in range(16):
         sheet.mim(100 * (index % 4), 120 * (index // 4), f"C{index + 1}", 32, "top", "bot")
     sheet.write("ap_cap")
@@ -90,14 +90,20 @@ def mi_ota():
     for index, (kind, net) in enumerate(ports):
         sheet.pin(kind, -400, index * 40, net)
 
-    # bias diode, tails and power-up switch
+    # power-up inverter: pu high holds, pu_b low turns the clamps on
     row = 0
-    sheet.mos(0, row, "MSW", "pfet_01v8_lvt", 4, 0.35, "ts", "pu", "vdd", "vdd",
-              "pu high opens the bias: lvt so it drops < 1 mV at ss_0C 0.63 V")
-    sheet.mos(400, row, "MB", "pfet_01v8_lvt", 20, 20, "ibias", "ibias", "ts", "vdd",
+    sheet.mos(-400, row - 300, "MIP", "pfet_01v8_lvt", 1, 0.35, "pu_b", "pu", "vdd", "vdd", "inverter, drives gates only")
+    sheet.mos(0, row - 300, "MIN", "nfet_01v8_lvt", 1, 0.35, "pu_b", "pu", "vss", "vss", "inverter, drives gates only")
+
+    # bias diode, tails and power-up switches
+    sheet.mos(-400, row, "MSI", "nfet_01v8_lvt", 4, 0.5, "bd", "pu_b", "ibias", "vss",
+              "series switch to the bank's sink: drops 1 mV at ss_0C, opens on hold")
+    sheet.mos(0, row, "MHB", "pfet_01v8", 1, 0.5, "bd", "pu_b", "vdd", "vdd",
+              "pulls the tail gates to vdd on hold; standard Vt so it leaks fA into bd in run")
+    sheet.mos(400, row, "MB", "pfet_01v8_lvt", 20, 20, "bd", "bd", "vdd", "vdd",
               "local diode for the bank's sink: 400 um2 for tail matching")
-    sheet.mos(800, row, "MT1", "pfet_01v8_lvt", 20, 20, "sp", "ibias", "ts", "vdd", "tail of the + side, equal to MB")
-    sheet.mos(1200, row, "MT2", "pfet_01v8_lvt", 20, 20, "sn", "ibias", "ts", "vdd", "tail of the - side, equal to MB")
+    sheet.mos(800, row, "MT1", "pfet_01v8_lvt", 20, 20, "sp", "bd", "vdd", "vdd", "tail of the + side, equal to MB")
+    sheet.mos(1200, row, "MT2", "pfet_01v8_lvt", 20, 20, "sn", "bd", "vdd", "vdd", "tail of the - side, equal to MB")
 
     # bulk-driven pair with triode degeneration between the sources
     row = 300
@@ -121,27 +127,28 @@ def mi_ota():
             sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 5, 4, d, g, s, "vss",
                       "W/L 1.25 keeps the pair's drain low enough at ss_0C")
         else:
-            sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 80, 2, d, g, s, "vss",
-                      "W/L 32 times the bottom's so the bottom saturates")
+            sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 80, 4, d, g, s, "vss",
+                      "W/L 16 times the bottom's; L 4 for output resistance")
 
-    # self-cascode pfet mirror to the output
+    # self-cascode pfet mirror to the output: wide so its gate pd clears the nfet below at ss_0C
     row = 900
     pfets = [("MPA1", "pm", "pd", "vdd", "bottom"), ("MPA2", "pd", "pd", "pm", "top"),
              ("MPO1", "po", "pd", "vdd", "bottom"), ("MPO2", "out", "pd", "po", "top")]
     for index, (name, d, g, s, part) in enumerate(pfets):
         if part == "bottom":
-            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 2, 8, d, g, s, "vdd",
-                      "long bottom device for output resistance")
+            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 16, 8, d, g, s, "vdd",
+                      "W/L 2: VSG 0.49 V at ss_0C; 60 mV across it leaves the top 100 mV")
         else:
-            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 20, 4, d, g, s, "vdd",
-                      "W/L 20 times the bottom's")
+            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 160, 8, d, g, s, "vdd",
+                      "W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm")
 
-    # power-up hold: bulks and output to vcm
+    # power-up hold: pfet clamps of the bulks and the output to vcm, on while pu_b is low
     row = 1200
-    sheet.mos(0, row, "MHP", "nfet_01v8", 1, 0.15, "bp", "pu", "vcm", "vss",
-              "standard-threshold clamp: off at Vgs = -vcm when pu is low")
-    sheet.mos(400, row, "MHN", "nfet_01v8", 1, 0.15, "bn", "pu", "vcm", "vss", "clamp of bn")
-    sheet.mos(800, row, "MHO", "nfet_01v8", 1, 0.15, "out", "pu", "vcm", "vss", "clamp of out")
+    sheet.mos(0, row, "MHP", "pfet_01v8_lvt", 0.42, 4, "bp", "pu_b", "vcm", "bp",
+              "in the well bp, no junction bias; narrow and long so off it stays far above the pseudo-resistors")
+    sheet.mos(400, row, "MHN", "pfet_01v8_lvt", 0.42, 4, "bn", "pu_b", "vcm", "bn", "clamp of bn, in the well bn")
+    sheet.mos(800, row, "MHO", "pfet_01v8_lvt", 4, 1, "out", "pu_b", "vcm", "vdd",
+              "clamp of out: 38 pF from 0 V to vcm in 2.6 ms at ss_0C; L 1 keeps its off leakage from the gain at ff_70C")
 
     # capacitive bulk dividers, top plate on the bulk
     row = 1500
@@ -164,17 +171,17 @@ def mi_ota():
         x = 300 * index
         sheet.lines.append(
             f"C {{sky130_fd_pr/diode.sym}} {x} {row} 0 0 "
-            f"{{name=D{index + 1} model=model__parasitic__diode_ps2dn area=128 perim=64 spiceprefix=X}}")
+            f"{{name=D{index + 1} model=model__parasitic__diode_ps2nw area=128 perim=64 spiceprefix=X}}")
         sheet.label(x, row + 30, "vss", False)
         sheet.label(x, row - 30, bulk, False)
         sheet.wire_load(x + 100, row, f"CW{bulk}", bulk, "30f")
-    sheet.text(0, row - 90, "well of a side about 128 um2, 64 um of edge; ps2nw is not in the models, so ps2dn stands in")
+    sheet.text(0, row - 90, "n-well of a side about 128 um2, 64 um of edge, onto the substrate")
 
     # estimated wire loads
     row = 2100
     loads = [("sp", "20f"), ("sn", "20f"), ("sm", "10f"), ("dp", "20f"), ("dn", "20f"), ("ma", "10f"),
              ("mb", "10f"), ("mc", "10f"), ("mo", "10f"), ("pd", "20f"), ("pm", "10f"), ("po", "10f"),
-             ("ts", "20f")]
+             ("bd", "20f"), ("pu_b", "20f")]
     for index, (net, value) in enumerate(loads):
         sheet.wire_load(150 * index, row, f"CW{net}", net, value)
     sheet.write("mi_ota")
