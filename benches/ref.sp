@@ -1,6 +1,6 @@
 * bias_ref: start-up from a supply ramp, vcm, vb and the power-up hold
 
-.param ibias=4n ramp=1m
+.param ibias=4.2n ramp=1m
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 
 * the bank's I_f/4 sink, rising with the supply
@@ -21,26 +21,28 @@ xpair 0 vb ps vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=2
 .tran 20u 100m uic
 
 .control
-set curplot = new
-let runs = 0
-
-* ib at fcode 15, 0 and 63 with a 1 ms ramp, then fcode 15 and 63 with a 10 ms ramp
+* ib at the nominal fcode 15, fcode 0 and fcode 63 after a 1 ms ramp, then fcode 15 and 63 after a 10 ms ramp
 foreach case 1 2 3 4 5
   if $case = 1
-    alterparam ibias = 4n
+    set suffix = ""
+    alterparam ibias = 4.2n
     alterparam ramp = 1m
   end
   if $case = 2
+    set suffix = _f0
     alterparam ibias = 1.15n
   end
   if $case = 3
+    set suffix = _f63
     alterparam ibias = 13n
   end
   if $case = 4
-    alterparam ibias = 4n
+    set suffix = _slow
+    alterparam ibias = 4.2n
     alterparam ramp = 10m
   end
   if $case = 5
+    set suffix = _f63_slow
     alterparam ibias = 13n
   end
   reset
@@ -52,23 +54,27 @@ foreach case 1 2 3 4 5
   meas tran isup avg i(vsup) from=90m to=100m
   meas tran vs_pair avg v(ps) from=90m to=100m
   meas tran vsrc avg v(xdut.src) from=90m to=100m
-  meas tran t_release when v(pu)=0.3 fall=last
-  meas tran pu_high_min min v(pu) from=0.5m to=1m
+  meas tran t_on when v(vdd)=0.4 rise=1
+  meas tran t_ramp when v(vdd)=0.6 rise=1
+  meas tran pu_hold_v min v(pu) from=t_on to=t_ramp
+  meas tran t_release when v(pu)=0.35 fall=last
   let vcm_ratio = vcm_v / vdd_v
   let i_ref_na = -isup / 1n
   let vs_minus_vcm_mv = (vs_pair - vcm_v) / 1m
   let replica_minus_vcm_mv = (vsrc - vcm_v) / 1m
   let pu_release_ms = t_release / 1m
   let vb_ripple_mv = vb_pp / 1m
-  echo "case $case"
-  echo "vcm_v_$case = $&vcm_v"
-  echo "vcm_ratio_$case = $&vcm_ratio"
-  echo "vb_v_$case = $&vb_v"
-  echo "vb_ripple_mv_$case = $&vb_ripple_mv"
-  echo "i_ref_na_$case = $&i_ref_na"
-  echo "vs_minus_vcm_mv_$case = $&vs_minus_vcm_mv"
-  echo "replica_minus_vcm_mv_$case = $&replica_minus_vcm_mv"
-  echo "pu_release_ms_$case = $&pu_release_ms"
+  let ramp_end_ms = t_ramp / 0.6 * vdd_v / 1m
+  echo "vcm_v$suffix = $&vcm_v"
+  echo "vcm_ratio$suffix = $&vcm_ratio"
+  echo "vb_v$suffix = $&vb_v"
+  echo "vb_ripple_mv$suffix = $&vb_ripple_mv"
+  echo "i_ref_na$suffix = $&i_ref_na"
+  echo "vs_minus_vcm_mv$suffix = $&vs_minus_vcm_mv"
+  echo "replica_minus_vcm_mv$suffix = $&replica_minus_vcm_mv"
+  echo "ramp_end_ms$suffix = $&ramp_end_ms"
+  echo "pu_hold_v$suffix = $&pu_hold_v"
+  echo "pu_release_ms$suffix = $&pu_release_ms"
 end
 .endc
 .end

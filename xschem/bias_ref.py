@@ -13,12 +13,11 @@ def mos(name, model, d, g, s, b, w, l, nf=1, note=""):
     devices.append(dict(name=name, model=model, W=w, L=l, nf=nf, pins=dict(D=d, G=g, S=s, B=b), note=note))
 
 
-# input diode and its copies
-mos("MP1", "pfet_01v8_lvt", "ib", "ib", "vdd", "vdd", 1, 8, nf=2,
-    note="input diode, 2 fingers 0.5/8: Vsd above 4 UT at 1.1 nA, ff_70C")
-mos("MP2", "pfet_01v8_lvt", "src", "ib", "vdd", "vdd", 2, 8, nf=4, note="replica feed, I_f/2")
-mos("MP3", "pfet_01v8_lvt", "vb", "ib", "vdd", "vdd", 0.5, 8, note="output stage load, I_f/8")
-mos("MP4", "pfet_01v8_lvt", "nb", "ib", "vdd", "vdd", 0.5, 8, note="tail reference, I_f/8")
+# input diode and its copies: unit finger W 4/L 8 at ib/2, so 4 nA/sq at the nominal ib
+mos("MP1", "pfet_01v8_lvt", "ib", "ib", "vdd", "vdd", 8, 8, nf=2,
+    note="input diode, W/L 1: Vsg 0.50 V at 13 nA, ss_0C, leaves the bank's sink 0.13 V")
+mos("MP2", "pfet_01v8_lvt", "src", "ib", "vdd", "vdd", 16, 8, nf=4, note="replica feed, I_f/2")
+mos("MP4", "pfet_01v8_lvt", "nb", "ib", "vdd", "vdd", 4, 8, note="tail reference, I_f/8")
 
 # pair replica: the pair's own device (same model bin) at half its current, so with its source
 # on vcm the pair's source sits about 20 mV above vcm at 27 C
@@ -27,12 +26,15 @@ mos("MR", "pfet_01v8_lvt", "vss", "vb", "src", "vcm", 10, 0.5, note="pair replic
 # loop amplifier: forces src onto vcm by moving vb
 mos("MNB", "nfet_01v8_lvt", "nb", "nb", "vss", "vss", 2, 4, nf=2, note="tail diode")
 mos("MNT", "nfet_01v8_lvt", "tail", "nb", "vss", "vss", 1, 4, note="tail, I_f/16")
-mos("MN1", "nfet_01v8_lvt", "d1", "src", "tail", "vss", 2, 1, note="input on the replica source")
-mos("MN2", "nfet_01v8_lvt", "o1", "vcm", "tail", "vss", 2, 1, note="input on vcm")
-mos("MP5", "pfet_01v8_lvt", "d1", "d1", "vdd", "vdd", 0.42, 20, note="mirror load: W/L 0.02 stays saturated at ff_70C")
-mos("MP6", "pfet_01v8_lvt", "o1", "d1", "vdd", "vdd", 0.42, 20)
-mos("MN5", "nfet_01v8", "vb", "o1", "vss", "vss", 1, 4,
-    note="output stage, regular Vt: turns off with o1 at the tail at ff_70C, vb reaches 10 mV at ss_0C")
+mos("MN1", "nfet_01v8_lvt", "d1", "src", "tail", "vss", 1, 8,
+    note="input on the replica source, W/L 0.125: high Vgs keeps the tail at 95 mV at ss_0C")
+mos("MN2", "nfet_01v8_lvt", "o1", "vcm", "tail", "vss", 1, 8, note="input on vcm")
+mos("MP5", "pfet_01v8_lvt", "d1", "d1", "vdd", "vdd", 1, 8,
+    note="mirror load, 4 nA/sq: Vsg 0.42 V at ss_0C, 2 UT at ff_70C")
+mos("MP6", "pfet_01v8_lvt", "o1", "d1", "vdd", "vdd", 1, 8)
+mos("MP9", "pfet_01v8_lvt", "vb", "o1", "vdd", "vdd", 4, 8, nf=4,
+    note="output stage at the load's density: o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C")
+mos("MN5", "nfet_01v8_lvt", "vb", "nb", "vss", "vss", 2, 4, nf=2, note="output stage sink, I_f/8: pulls vb to 10 mV at ss_0C")
 devices.append(dict(name="CC", model="cap_mim_m3_1", W=22, L=22, pins=dict(c0="vb", c1="o1"),
                     note="Miller compensation, 1 pF"))
 
@@ -46,30 +48,29 @@ for index in range(STACK):
 
 # vcm follower: the divider carries only picoamperes at ss_0C and could not charge the decoupling
 mos("MNT2", "nfet_01v8_lvt", "tail2", "nb", "vss", "vss", 1, 4, note="follower tail, I_f/16")
-mos("MN3", "nfet_01v8_lvt", "d3", "vdiv", "tail2", "vss", 2, 1, note="input on the divider tap")
-mos("MN4", "nfet_01v8_lvt", "vcm", "vcm", "tail2", "vss", 2, 1, note="feedback input")
-mos("MP7", "pfet_01v8_lvt", "d3", "d3", "vdd", "vdd", 0.42, 20, note="mirror load")
-mos("MP8", "pfet_01v8_lvt", "vcm", "d3", "vdd", "vdd", 0.42, 20)
+mos("MN3", "nfet_01v8_lvt", "d3", "vdiv", "tail2", "vss", 1, 8, note="input on the divider tap, as MN1")
+mos("MN4", "nfet_01v8_lvt", "vcm", "vcm", "tail2", "vss", 1, 8, note="feedback input")
+mos("MP7", "pfet_01v8_lvt", "d3", "d3", "vdd", "vdd", 1, 8, note="mirror load, as MP5")
+mos("MP8", "pfet_01v8_lvt", "vcm", "d3", "vdd", "vdd", 1, 8)
 devices.append(dict(name="CV", model="cap_mim_m3_1", W=39, L=39, pins=dict(c0="vcm", c1="vss"),
                     note="vcm decoupling, 3 pF, the follower's dominant pole"))
 
-# power-up hold: a 5 pF MIM charged by I_f/128 from the input diode
-timer = ["vdd"] + [f"pc{index}" for index in range(1, 8)] + ["por"]
-for index in range(8):
-    mos(f"MPC{index + 1}", "pfet_01v8_lvt", timer[index + 1], "ib", timer[index], "vdd", 0.42, 20,
-        note="timer current: eight in series, about I_f/400" if index == 0 else "")
-devices.append(dict(name="CP", model="cap_mim_m3_1", W=50, L=50, pins=dict(c0="por", c1="vss"),
-                    note="timer capacitor, 5 pF"))
-mos("MPI1", "pfet_01v8", "n1", "por", "vdd", "vdd", 0.42, 2, note="long first inverter: little crowbar current")
-mos("MNI1", "nfet_01v8", "n1", "por", "vss", "vss", 0.42, 2)
-mos("MPF", "pfet_01v8", "por", "n1", "vdd", "vdd", 0.42, 1, note="snaps the timer to vdd once it trips")
-mos("MPI2", "pfet_01v8", "n2", "n1", "vdd", "vdd", 0.42, 0.5)
-mos("MNI2", "nfet_01v8", "n2", "n1", "vss", "vss", 0.42, 0.5)
-mos("MPI3", "pfet_01v8", "pu", "n2", "vdd", "vdd", 1, 0.15, note="drives the OTAs' hold switches")
-mos("MNI3", "nfet_01v8", "pu", "n2", "vss", "vss", 0.5, 0.15)
+# power-up hold: a 5 pF MIM from vdd holds the timer node at vdd while the supply rises, and an
+# I_f/133 sink from the tail diode discharges it; a sink cannot exceed its mirror's share of ib at any
+# supply, whereas a pfet source gated from ib ran fully on at ff_70C while the bank pulled ib low.
+# All logic is on low-Vt devices: the regular-Vt pfet carries under 0.1 nA at 0.63 V and ss_0C
+mos("MNC", "nfet_01v8_lvt", "por", "nb", "vss", "vss", 0.6, 20, note="timer sink, W/L 0.03 against MNB's 0.5: I_f/133")
+devices.append(dict(name="CP", model="cap_mim_m3_1", W=50, L=50, pins=dict(c0="por", c1="vdd"),
+                    note="timer capacitor, 5 pF, bottom plate on vdd"))
+mos("MPI1", "pfet_01v8_lvt", "n1", "por", "vdd", "vdd", 0.42, 4,
+    note="weak pfet, W/L 0.1: little crowbar current, and at ff_70C its leakage at Vsg 0 stays below the nfet's")
+mos("MNI1", "nfet_01v8_lvt", "n1", "por", "vss", "vss", 1, 0.5, note="strong nfet, W/L 2: n1 low from a 50 mV supply on")
+mos("MNF", "nfet_01v8_lvt", "por", "n1", "vss", "vss", 0.42, 1, note="snaps the timer to vss once it trips")
+mos("MPI2", "pfet_01v8_lvt", "pu", "n1", "vdd", "vdd", 0.84, 1, note="drives the OTAs' hold switches; L 1 for little leakage")
+mos("MNI2", "nfet_01v8_lvt", "pu", "n1", "vss", "vss", 0.42, 1)
 
 # estimated wire loads
-for net in ["src", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1", "n2"] + [node for node in nodes[1:-1] if node != "vdiv"]:
+for net in ["src", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1"] + [node for node in nodes[1:-1] if node != "vdiv"]:
     devices.append(dict(name=f"Cw_{net}", model="capa", value="10f", pins=dict(p=net, m="vss"),
                         note="estimated wire load" if net == "src" else ""))
 
