@@ -76,8 +76,8 @@ def ap_cap():
     sheet = Sheet()
     sheet.pin("iopin", -200, 0, "top")
     sheet.pin("iopin", -200, 40, "bot")
-    sheet.text(0, -120, "16 units of 32 x 32 um: about 33 pF at tt; lead and lag f0 200 and 199 Hz at tt with 16 nA")
-    for index in range(16):
+    sheet.text(0, -120, "15 units of 32 x 32 um: about 31 pF at tt; the channel centre near 200 Hz at tt on the nominal fcode 15")
+    for index in range(15):
         sheet.mim(100 * (index % 4), 120 * (index // 4), f"C{index + 1}", 32, "top", "bot")
     sheet.write("ap_cap")
 

@@ -1,0 +1,1 @@
+"""OSTAP channel measurements."""

@@ -1,0 +1,222 @@
+"""Measurements on the channel's responses."""
+import math
+
+import numpy as np
+
+from .tables import MeasurementError
+
+
+def _check_curve(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 5:
+        raise MeasurementError("curve needs matching arrays of at least 5 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("curve holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError("curve scale is not increasing")
+    return x, y
+
+
+def _crossing(x, y, level, start, step):
+    """Interpolated x where y falls through level, walking from index start by step."""
+    index = start
+    while 0 <= index + step < len(y):
+        following = index + step
+        if y[following] <= level < y[index] or y[following] < level <= y[index]:
+            fraction = (y[index] - level) / (y[index] - y[following])
+            return x[index] + fraction * (x[following] - x[index])
+        index = following
+    return None
+
+
+def peak_and_band(freq, magnitude):
+    """Peak frequency, peak gain and the -3 dB edges of a band-pass magnitude."""
+    freq, magnitude = _check_curve(freq, magnitude)
+    if np.any(freq <= 0) or np.any(magnitude <= 0):
+        raise MeasurementError("frequency and magnitude must be positive")
+    logf = np.log10(freq)
+    gain_db = 20 * np.log10(magnitude)
+    top = int(np.argmax(gain_db))
+    if top == 0 or top == len(gain_db) - 1:
+        raise MeasurementError("peak at the edge of the sweep")
+
+    # fit a parabola through the top three points on a log axis
+    y0, y1, y2 = gain_db[top - 1:top + 2]
+    x0, x1, x2 = logf[top - 1:top + 2]
+    denominator = (x0 - x1) * (x0 - x2) * (x1 - x2)
+    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / denominator
+    b = (x2 ** 2 * (y0 - y1) + x1 ** 2 * (y2 - y0) + x0 ** 2 * (y1 - y2)) / denominator
+    if a < 0:
+        c = y0 - a * x0 ** 2 - b * x0
+        x_peak = -b / (2 * a)
+        peak_db = c - b ** 2 / (4 * a)
+    else:
+        x_peak, peak_db = x1, y1
+
+    edge_lo = _crossing(logf, gain_db, peak_db - 3.0103, top, -1)
+    edge_hi = _crossing(logf, gain_db, peak_db - 3.0103, top, 1)
+    if edge_lo is None or edge_hi is None:
+        raise MeasurementError("a -3 dB edge lies outside the sweep")
+    return 10 ** x_peak, 10 ** (peak_db / 20), 10 ** edge_lo, 10 ** edge_hi
+
+
+def band_q(freq, magnitude):
+    """Centre frequency, Q (peak over -3 dB bandwidth) and centre gain in dB."""
+    f_peak, gain, f_lo, f_hi = peak_and_band(freq, magnitude)
+    return f_peak, f_peak / (f_hi - f_lo), 20 * math.log10(gain)
+
+
+def nearest_code(codes, frequencies, target):
+    """The code whose frequency lies nearest the target; a tie goes to the lower code."""
+    if len(codes) == 0 or len(codes) != len(frequencies):
+        raise MeasurementError("codes and frequencies must match and not be empty")
+    if len(set(codes)) != len(codes):
+        raise MeasurementError("a code appears twice")
+    pairs = sorted(zip(codes, frequencies))
+    best = min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))
+    return best[0], best[1]
+
+
+def gain_error_db(gain_a, gain_b):
+    """Magnitude of the difference of two gains, in dB."""
+    if not (gain_a > 0 and gain_b > 0):
+        raise MeasurementError("gains must be positive")
+    return abs(20 * math.log10(gain_a / gain_b))
+
+
+def relative_error_pct(value, reference):
+    """Magnitude of the relative error, in percent."""
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
+        raise MeasurementError("relative error needs finite values and a reference that is not 0")
+    return 100 * abs(value - reference) / abs(reference)
+
+
+def uniform_cycles(time, signal, freq, cycles, points=256):
+    """The last whole cycles of a transient, resampled on a uniform grid."""
+    time, signal = _check_curve(time, signal)
+    if not freq > 0:
+        raise MeasurementError("tone frequency must be positive")
+    span = cycles / freq
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasurementError(f"transient shorter than {cycles} cycles")
+    grid = time[-1] - span + np.arange(cycles * points) * (span / (cycles * points))
+    return np.interp(grid, time, signal)
+
+
+def harmonics(samples, cycles, count):
+    """Amplitudes of harmonics 1..count of a record holding exactly `cycles` cycles."""
+    spectrum = np.fft.rfft(samples - np.mean(samples)) * 2 / len(samples)
+    bins = [cycles * order for order in range(1, count + 1)]
+    if bins[-1] >= len(spectrum):
+        raise MeasurementError("too few samples for the harmonics asked for")
+    return np.abs(spectrum[bins])
+
+
+def thd_pct(samples, cycles, count=9):
+    """Total harmonic distortion over harmonics 2..count, in percent of the fundamental."""
+    amplitude = harmonics(samples, cycles, count)
+    if amplitude[0] <= 0:
+        raise MeasurementError("no fundamental")
+    return 100 * math.sqrt(float(np.sum(amplitude[1:] ** 2))) / amplitude[0]
+
+
+def ringing_peaks(time, signal):
+    """Times and magnitudes of the local extremes of a ringing signal about zero."""
+    time, signal = _check_curve(time, signal)
+    magnitude = np.abs(signal)
+    inner = np.arange(1, len(signal) - 1)
+    is_peak = (magnitude[inner] >= magnitude[inner - 1]) & (magnitude[inner] > magnitude[inner + 1])
+    index = inner[is_peak]
+    # one extreme per half cycle: keep the largest between sign changes
+    peaks = []
+    for position in index:
+        if peaks and np.sign(signal[position]) == np.sign(signal[peaks[-1]]):
+            if magnitude[position] > magnitude[peaks[-1]]:
+                peaks[-1] = position
+        else:
+            peaks.append(position)
+    peaks = np.array(peaks, dtype=int)
+    return time[peaks], magnitude[peaks]
+
+
+def decay_fit(time, signal, start, floor_ratio=1e-3, min_peaks=5, min_r2=0.98):
+    """Decay rate, ringing frequency, Q and 40 dB decay time of ringing after `start`.
+
+    The peaks above floor_ratio of the largest are fitted with one exponential.
+    Raises MeasurementError when the ringing grows, has too few peaks or is not one exponential.
+    """
+    time, signal = _check_curve(time, signal)
+    keep = time > start
+    peak_time, peak_size = ringing_peaks(time[keep], signal[keep])
+    if len(peak_size) == 0:
+        raise MeasurementError("no ringing after the pulse")
+    first = int(np.argmax(peak_size))
+    if len(peak_size) > 1 and (first == len(peak_size) - 1 or np.polyfit(peak_time, np.log(peak_size), 1)[0] >= 0):
+        raise MeasurementError("ringing does not decay: its largest peak is the last, or the peaks grow")
+    peak_time, peak_size = peak_time[first:], peak_size[first:]
+    above = peak_size > floor_ratio * peak_size[0]
+    if not np.all(above):
+        last = int(np.argmin(above))
+        peak_time, peak_size = peak_time[:last], peak_size[:last]
+    if len(peak_size) < min_peaks:
+        raise MeasurementError(f"{len(peak_size)} ringing peaks, at least {min_peaks} needed")
+
+    slope, intercept = np.polyfit(peak_time, np.log(peak_size), 1)
+    fitted = slope * peak_time + intercept
+    residual = np.sum((np.log(peak_size) - fitted) ** 2)
+    spread = np.sum((np.log(peak_size) - np.mean(np.log(peak_size))) ** 2)
+    r2 = 1 - residual / spread if spread > 0 else 0.0
+    sigma = -slope
+    if sigma <= 0:
+        raise MeasurementError(f"ringing does not decay (sigma {sigma:.3g} 1/s)")
+    if r2 < min_r2:
+        raise MeasurementError(f"peaks do not fit one exponential (R2 {r2:.4f} < {min_r2})")
+    f_ring = (len(peak_time) - 1) / (2 * (peak_time[-1] - peak_time[0]))
+    return {
+        "sigma": sigma,
+        "f_ring": f_ring,
+        "q": math.pi * f_ring / sigma,
+        "t40_ms": 1000 * math.log(100) / sigma,
+        "r2": r2,
+        "peaks": len(peak_size),
+    }
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two injections at one break (Tian's method).
+
+    A 0 V source sits in the loop wire with its + node on the probe node x.
+    Run 1 drives that source (ac 1), run 2 a current source into x (ac 1).
+    Each run gives v(x) and the source's current from + to - (ngspice i()).
+    """
+    v1, i1, v2, i2 = (np.asarray(array, dtype=complex) for array in (v_voltage, i_voltage, v_current, i_current))
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin(freq, loop_gain):
+    """Worst phase margin in degrees over every unity crossing of a loop gain, and its frequency.
+
+    The loop gain is a return ratio (positive at low frequency for negative feedback).
+    Where loops interact it can cross unity more than once; each crossing counts.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if len(freq) < 2 or freq.shape != loop_gain.shape:
+        raise MeasurementError("loop gain needs matching arrays of at least 2 points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))) or np.any(loop_gain == 0):
+        raise MeasurementError("loop gain holds a value that is not finite or zero")
+    log_magnitude = np.log(np.abs(loop_gain))
+    phase = np.unwrap(np.angle(loop_gain))
+    worst = None
+    for index in np.nonzero(np.sign(log_magnitude[:-1]) != np.sign(log_magnitude[1:]))[0]:
+        fraction = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+        phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
+        wrapped = math.degrees(math.atan2(math.sin(phase_at), math.cos(phase_at)))
+        margin = 180 - abs(wrapped)
+        f_cross = math.exp(math.log(freq[index]) + fraction * (math.log(freq[index + 1]) - math.log(freq[index])))
+        if worst is None or margin < worst[0]:
+            worst = (margin, f_cross)
+    if worst is None:
+        raise MeasurementError("loop gain does not cross unity inside the sweep")
+    return worst
