@@ -4,6 +4,9 @@
 Vdd vdd 0 dc {vdd} pwl(0 {supplystart*vdd} {supplyedge} {vdd})
 Vbench rail 0 1.8
 Iref rail iref 10n
+* the reference source cannot drive iref above its own rail
+Dref iref rail dbench
+.model dbench d is=1e-16
 
 * sensor behind 1 Mohm; each deck drives emf from vcm
 Rsens emf inp 1meg
@@ -29,7 +32,9 @@ Rq0 qs0 qcode0 1k
 Rq1 qs1 qcode1 1k
 Rq2 qs2 qcode2 1k
 
-* bulks start at their divider value
+* the loop nodes and the bulks start at vcm, their op and divider value
+.nodeset v(out)={0.714*vdd} v(xdut.ap1)={0.714*vdd} v(xdut.vo)={0.714*vdd}
+.nodeset v(xdut.xap1.x)={0.714*vdd} v(xdut.xap2.x)={0.714*vdd}
 .nodeset v(xdut.xap1.xint.bp)={0.714*vdd} v(xdut.xap1.xint.bn)={0.714*vdd}
 .nodeset v(xdut.xap1.xfol.bp)={0.714*vdd} v(xdut.xap1.xfol.bn)={0.714*vdd}
 .nodeset v(xdut.xap2.xint.bp)={0.714*vdd} v(xdut.xap2.xint.bn)={0.714*vdd}
