@@ -46,3 +46,17 @@ The mirrors are now pfets of W/L 0.02 to 0.125, and the output stage is on nfet_
 Replicas narrower than the pair (W 3.3 to 8 um) gave forward-bias offsets of 33 to 40 mV that did not move steadily with W, because those widths fall in other model bins than the pair's.
 The replica is now the pair's own geometry (W 10 um, L 0.5 um) at I_f/2.
 
+## Operating point at ss_0C
+
+With reltol tightened to 1e-4, Newton, gmin stepping and source stepping all failed on the channel at ss_0C, where each bulk hangs on about 10 TOhm.
+ngspice's default reltol of 1e-3 converges there, while gmin stays at 1e-15 and abstol at 1e-15 A, so the configuration no longer tightens reltol.
+The bench's reference source also gets a diode to its own rail: without it, Newton drove iref to 11 V in early iterations, and even tt_27C failed after small changes to the bank.
+With both, the ac bench converges at tt_27C, ss_0C and ff_70C (`signoff sim signoff/ostap.toml ac`, schematic).
+
+## Bulks off their divider value
+
+The first MI-OTA carried the deep n-well junction model (ps2dn) on each bulk, because the kit's combined model set has no n-well junction.
+It leaks about 12 pA at ff_70C and held every bulk 42-52 mV below its divider value at 27 C and up to 146 mV at 70 C (ac bench, schematic).
+The n-well to substrate junction (ps2nw) is now read from the kit's ngspice parasitics and leaks 0.24 pA at 70 C, and the bulks sit 7 mV (tt_27C) and 11 mV (ff_70C) from their divider value.
+At ss_0C they still read about 44 mV off. There the pseudo-resistors are about 10 TOhm, and ngspice's gmin of 1e-15 S across the twenty junctions on each bulk is a comparable load, so this figure is the simulator's and not the circuit's.
+
