@@ -9,8 +9,6 @@ import pytest
 from conftest import ROOT
 from ostap.post import BULKS
 
-TIME_FORMAT = "{:.10e}"
-
 
 def run_post(bench, folder):
     result = subprocess.run([sys.executable, "-m", "ostap.post", bench], cwd=ROOT, capture_output=True,
