@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor cut, by
+readers who had only the specification and the plan. Each finding below was
+worked through as a concrete case at the worst corner. The table keeps the
+failing case, its severity, the fix (or the reason for none) and the bench,
+test or run that covers it. Findings R1 to R12 come from the first reading;
+D1 to D4 from the second, and each of those was checked by a short simulation
+or by recomputing the budget on the first-cut netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Pseudo-resistor R moves by 10^2 to 10^4 between ss_0C and ff_70C, so
+       no R both settles the bulks within 1 s at ss_0C and stays high at
+       ff_70C. Bulks keep their power-up charge and start-up fails.
+     - high
+     - R is sized for noise and phase error. A power-up hold (pu) ties each
+       bulk to vcm with the tails off until vb and vcm are in range.
+     - startup bench at every corner, with every bulk's deviation at 1 s
+   * - R2
+     - Fixed follower and loop-resistor currents add about 15 degrees of lag
+       at code 63, so f0 there falls 10 to 13 percent and the top-Q loop
+       gain rises.
+     - high
+     - Every OTA current is proportional to (6 + fcode).
+     - frange at 0 and 70 C
+   * - R3
+     - Loop loss is about 3/A. With A near 31 dB the corner drift and
+       40-sample mismatch push the top Q code past Q = 9.
+     - high
+     - Self-cascode outputs for A of at least 45 dB, the Q ladder set on the
+       transistors' loop gain, matching area in the bias path.
+     - impulse bench (40 samples), stab bench prints each OTA's A
+   * - R4
+     - The noise budget was summed in amplitude and left out flicker and
+       pseudo-resistor noise, so ff_70C reaches 106 to 118 uVrms.
+     - high
+     - Budget in power, R at ff_70C well above 10 GOhm, C_B near 1 pF.
+     - noise bench at every corner, with its largest contributors
+   * - R5
+     - On GOhm bulk nodes a failed operating point silently becomes a short
+       transient from zero, and every later analysis starts from wrong bulks.
+     - high
+     - The transient fallback is off, gmin is 1e-15, tolerances are tight,
+       the bulks get a .nodeset and every deck prints each bulk against its
+       divider value.
+     - tests/test_no_op.py, bulk lines in every bench log
+   * - R6
+     - Signed error figures can be slightly negative on a working circuit and
+       then fail a lone maximum.
+     - medium
+     - Error figures are printed as magnitudes.
+     - measurement unit tests with both signs
+   * - R7
+     - The well capacitance was missing from the schematic, so extraction
+       moves f0 by about 3 percent.
+     - medium
+     - An estimated well capacitance and junction on every bulk, the nominal
+       code chosen on the simulated netlist.
+     - ac bench
+   * - R8
+     - t40 measured from the peak times only 27 dB of ringing because the
+       pulse feeds straight through.
+     - medium
+     - The decay rate is fitted to the ringing peaks after the pulse.
+     - decay-fit unit tests
+   * - R9
+     - Lvt bank switches leak up to 1 nA per unit at ff_70C, so code 0 can
+       rise past 100 Hz.
+     - medium
+     - Series switches on nfet_01v8 at the source side, long unit devices.
+     - frange at ff_70C, bank bench off-leakage
+   * - R10
+     - Equal gain and loop-resistor currents give x = 0.5, not 0.714.
+     - medium
+     - Gain OTA at about 1.5 times the loop-resistor OTA.
+     - ac bench (q_nominal)
+   * - R11
+     - Pair-drain clearance at ss_0C is 55 to 105 mV.
+     - medium
+     - vcm near 0.58 vdd, wide nfet loads.
+     - ac and thd at ss_0C, operating-point lines
+   * - R12
+     - ac.q (peak over bandwidth) reads 2.92 for a pole Q of 3.
+     - low
+     - Both definitions are stated and each row uses its own.
+     - none needed
