@@ -2,13 +2,14 @@
 
 CELLS := mi_ota pseudo_res ap_cap bias_bank bias_ref
 BENCHES := ac frange ftrim thd noise power startup impulse stab
+BLOCK_BENCHES := ota allpass bank ref
 CONFIG := signoff/ostap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: netlist typ corners test pytest signoff pending clean
+.PHONY: netlist schematics typ corners blocks test pytest signoff pending clean
 
 # netlist the xschem leaf cells
 netlist: $(CELLS:%=build/xschem/%.spice)
@@ -18,7 +19,20 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@
 
-# every bench at one corner
+# type the generated schematics out again from their scripts
+schematics:
+	cd xschem && $(PYTHON) schematics.py
+	$(PYTHON) xschem/bias_bank.py xschem/bias_bank.sch
+	$(PYTHON) xschem/bias_ref.py xschem/bias_ref.sch
+
+# every block bench at one corner
+blocks: netlist
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
+	done
+
+# every channel bench at one corner
 corners: netlist
 	@set -e; for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \

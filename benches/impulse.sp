@@ -4,17 +4,28 @@ OSTAP channel: ringing after a short pulse at the highest Q code
 .include spice/allpass_ninv.spice
 
 .param fcode=15 qcode=7 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
+.param pulse_width=0.5m
 .include benches/fixture.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
-Vemf emf vcm dc 0 ac 1 pulse(0 20m 5m 10u 10u 0.5m 1)
+Vemf emf vcm dc 0 ac 1 pulse(0 20m 5m 10u 10u {pulse_width} 1)
 
 .control
 op
 .include benches/bulk_op.inc
 
-* 20 mV for 0.5 ms keeps the ringing near 10 mV, well inside the linear range
+* centre of this sample, to size the pulse and the record
+ac dec 200 20 2k
+meas ac f_centre max_at vm(out)
+let period = 1/f_centre
+let pulse = period/10
+let t_stop = 5m + 30*period
+let t_max = period/200
+
+* a pulse of a tenth of a period at 20 mV keeps the ringing near 10 mV, well inside the linear range
+alterparam pulse_width = $&pulse
+reset
 save out emf vcm
-tran 20u 125m 0 20u
+tran $&t_max $&t_stop 0 $&t_max
 wrdata impulse.txt v(out) v(emf,vcm)
 .endc
 .end

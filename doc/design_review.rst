@@ -94,3 +94,46 @@ or by recomputing the budget on the first-cut netlist.
      - low
      - Both definitions are stated and each row uses its own.
      - none needed
+   * - D1
+     - At the highest Q code a mismatch sample with a loop gain just above 1
+       rings with a growing envelope. The fit gives a negative σ, so Q and
+       t40 come out negative and pass rows that have only a maximum.
+     - high
+     - The decay fit fails the sample when σ is not positive, when fewer than
+       five ringing peaks remain, or when the peaks do not fit one
+       exponential (R² below 0.98). The post then exits non-zero and the
+       sample counts as unmeasured, which fails the row.
+     - decay-fit unit tests with a growing sine, too few peaks and two decays
+   * - D2
+     - The bulk divider's phase error grows as the centre falls. With
+       R = 10 GOhm, C_B = 0.5 pF and a 0.4 pF well at 100 Hz it lifts the
+       loop gain by about 19 percent, and at the top Q code the 40-sample
+       spread then reaches oscillation. Only the nominal code was checked.
+     - high
+     - The pseudo-resistors are about 54 GOhm at ff_70C and C_B is about
+       0.9 pF with a small well, so ωRC_B is about 19 at the code-0 centre
+       and the divider's phase error stays near 0.2 degrees.
+     - impulse at the top Q code with fcode 0 and 63 (row q_top_fcode_ends)
+   * - D3
+     - During the hold the bulks are clamped but the loop nodes float near
+       0 V, so the divider capacitors store a wrong voltage that feedback then
+       holds for minutes. The bulk deviations alone do not show it.
+     - high
+     - Every MI-OTA also clamps its own output to vcm while pu is high, which
+       covers out, ap1, vo and both integrator nodes. The clamps are pfets
+       driven from a local inverter, because an nfet from pu has only 0.18 V
+       of gate drive at ss_0C.
+     - ota bench hold lines; startup bench with a centre tone 1 s after the
+       ramp held to the .ac gain (row startup_tone)
+   * - D4
+     - Forward-biased source junctions at 70 C give each bulk a conductance
+       of about 0.3 nS against 1.8 nS of capacitive admittance at 200 Hz,
+       which lowers the loop gain by about a quarter and Q below 2.4.
+     - high
+     - The vb replica loop holds the pair's source about 20 mV above vcm
+       at every corner (ref bench: 20.3, 21.5 and 22.9 mV at ss_0C, tt_27C
+       and ff_70C), and the well junction is the n-well one (0.24 pA at
+       70 C) rather than the deep n-well one. A forward bias that falls with
+       temperature is not built yet.
+     - q_nominal at ff_70C, forward bias and junction current in the ota
+       bench

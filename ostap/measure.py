@@ -140,10 +140,11 @@ def ringing_peaks(time, signal):
     return time[peaks], magnitude[peaks]
 
 
-def decay_fit(time, signal, start, floor_ratio=1e-3, min_peaks=5, min_r2=0.98):
+def decay_fit(time, signal, start, floor_ratio=1e-2, min_peaks=5, min_r2=0.98):
     """Decay rate, ringing frequency, Q and 40 dB decay time of ringing after `start`.
 
-    The peaks above floor_ratio of the largest are fitted with one exponential.
+    The peaks above floor_ratio of the largest are fitted with one exponential. The default
+    fits the first 40 dB, where the slow tails of the bulk dividers are still far below the ringing.
     Raises MeasurementError when the ringing grows, has too few peaks or is not one exponential.
     """
     time, signal = _check_curve(time, signal)

@@ -159,6 +159,14 @@ def test_too_few_peaks_fail():
         measure.decay_fit(time, damped(time, 100, 200), 0.0)
 
 
+def test_slow_tail_far_below_the_ringing_keeps_the_fit():
+    q, freq = 4.5, 200.0
+    sigma = math.pi * freq / q
+    time = np.linspace(0, 0.125, 62501)
+    signal = damped(time, sigma, freq) + 0.01 * 3e-3 * np.exp(-time / 0.5)
+    assert measure.decay_fit(time, signal, 0.0)["q"] == pytest.approx(q, rel=0.01)
+
+
 def test_two_decays_fail_the_fit():
     time = np.linspace(0, 0.125, 62501)
     signal = damped(time, 400, 200, 1.0) + damped(time, 30, 200, 0.05)
