@@ -88,6 +88,8 @@ echo "op_out_top_p_vsd_mv = $&vpo2"
 echo "op_pd_top_n_vds_mv = $&vnc2"
 let dout = (v(out) - v(vcm))*1000
 echo "op_out_minus_vcm_mv = $&dout"
+* the follower's out - vcm is the input-referred offset, signed
+echo "offset_mv = $&dout"
 let itot = i(vidd)*1e9
 echo "i_total_na = $&itot"
 let rp = abs(10m/i(vr))/1e9

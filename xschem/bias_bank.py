@@ -8,8 +8,8 @@ UNIT_W, UNIT_L = 1.5, 4.0        # one unit finger: 6 um2, deep subthreshold at 
 SWITCH_W, SWITCH_L = 0.5, 0.5    # per finger: 0.1-0.3 mV drop at ss_0C, 2 pA/um off at ff_70C
 INPUT_UNITS = 13                 # iref 10 nA over 13 units: unit 0.77 nA
 BITS = [1, 2, 4, 8, 16, 32]
-QBITS = [10, 19, 40]             # gain fingers per Q bit, I_f is 132 fingers: the ladder runs from Q 1.5 to 4.5 at tt
-GAIN_FIXED = 117                 # qcode 0: 0.89 I_f; nominal qcode 5: 1.27 I_f, Q near 3 on the transistors
+QBITS = [10, 21, 40]             # gain fingers per Q bit, I_f is 132 fingers: the ladder runs from Q 1.5 to 4.5 at tt
+GAIN_FIXED = 114                 # qcode 0: 0.86 I_f; nominal qcode 5: 1.24 I_f, Q near 3.1 on the transistors
 MASTER_DIODE = 33                # fingers at I_f/132
 MASTER = "nfet_01v8"               # master line: 4x lower density than the DACs
 RES_FINGERS = 132                # 33 units of I_f/33 each
@@ -51,7 +51,7 @@ branch("md", "master_nd", "master_nd", MASTER_DIODE, UNIT_L, "vdd",
 
 # gain and loop resistor share the master, so its error cancels in their ratio
 branch("res", "ib_res", "master_nd", RES_FINGERS, UNIT_L, "vdd", "ib_res: 33 units of I_f/33, 792 um2", MASTER)
-branch("g_fix", "ib_gain", "master_nd", GAIN_FIXED, UNIT_L, "vdd", "ib_gain fixed part: 117 of the 132 fingers of I_f", MASTER)
+branch("g_fix", "ib_gain", "master_nd", GAIN_FIXED, UNIT_L, "vdd", f"ib_gain fixed part: {GAIN_FIXED} of the {RES_FINGERS} fingers of I_f", MASTER)
 for bit, fingers in enumerate(QBITS):
     branch(f"g_q{bit}", "ib_gain", "master_nd", fingers, UNIT_L, f"qcode{bit}", model=MASTER)
 

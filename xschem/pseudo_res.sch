@@ -9,7 +9,7 @@ C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=b}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=4
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,10 +25,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l4 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {cutoff, gate on source: R 48 G at ff_70C, 2.1 T at tt_27C, 10.6 T at ss_0C} 40 -60 0 0 0.2 0.2 {}
+T {cutoff, gate on source: R 0.93 T at tt_27C, 6.7 T at ss_0C, 19 G at ff_70C; W 1.68 for 4 times the current of W 0.42} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2
 L=4
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

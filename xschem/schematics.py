@@ -66,9 +66,9 @@ def pseudo_res():
     sheet = Sheet()
     for index, net in enumerate(("a", "b", "vss")):
         sheet.pin("iopin", -200, index * 40, net)
-    reason = "cutoff, gate on source: R 48 G at ff_70C, 2.1 T at tt_27C, 10.6 T at ss_0C"
-    sheet.mos(0, 0, "M1", "nfet_01v8_lvt", 0.42, 4, "a", "b", "b", "vss", reason)
-    sheet.mos(300, 0, "M2", "nfet_01v8_lvt", 0.42, 4, "b", "a", "a", "vss", "mirror image of M1 for the other polarity")
+    reason = "cutoff, gate on source: R 0.93 T at tt_27C, 6.7 T at ss_0C, 19 G at ff_70C; W 1.68 for 4 times the current of W 0.42"
+    sheet.mos(0, 0, "M1", "nfet_01v8_lvt", 1.68, 4, "a", "b", "b", "vss", reason)
+    sheet.mos(300, 0, "M2", "nfet_01v8_lvt", 1.68, 4, "b", "a", "a", "vss", "mirror image of M1 for the other polarity")
     sheet.write("pseudo_res")
 
 
@@ -105,53 +105,66 @@ def mi_ota():
     sheet.mos(800, row, "MT1", "pfet_01v8_lvt", 20, 20, "sp", "bd", "vdd", "vdd", "tail of the + side, equal to MB")
     sheet.mos(1200, row, "MT2", "pfet_01v8_lvt", 20, 20, "sn", "bd", "vdd", "vdd", "tail of the - side, equal to MB")
 
-    # bulk-driven pair with triode degeneration between the sources
+    # bulk-driven pair: each side 2 strings of 2 units in series, W/L 20 as one unit, 4 times its area
     row = 300
-    sheet.mos(0, row, "MP1", "pfet_01v8_lvt", 10, 0.5, "dp", "vb", "sp", "bp",
-              "bulk-driven input, own n-well bp")
-    sheet.mos(400, row, "MP2", "pfet_01v8_lvt", 10, 0.5, "dn", "vb", "sn", "bn",
-              "bulk-driven input, own n-well bn")
-    sheet.mos(800, row, "MD1", "pfet_01v8_lvt", 5, 0.5, "sm", "vss", "sp", "bp",
-              "half the pair's W/L; gate on vss, with gate on vb it cut gm to a third")
-    sheet.mos(1200, row, "MD2", "pfet_01v8_lvt", 5, 0.5, "sm", "vss", "sn", "bn",
-              "half the pair's W/L, shares the n-well bn")
+    internal = []
+    for side, (drain, source, bulk) in enumerate((("dp", "sp", "bp"), ("dn", "sn", "bn"))):
+        for string in range(2):
+            nodes = [source, f"{drain}_string{string + 1}", drain]
+            internal.append(nodes[1])
+            for step in range(2):
+                index = 2 * string + step
+                if index == 0:
+                    reason = ("unit W10/L0.5 as bias_ref's replica: a longer device has another Vth; "
+                              "4 units halve the Vth mismatch; 16 units broke the op at ss_0C and Q at ff_70C")
+                else:
+                    reason = "unit of the array"
+                sheet.mos(400 * index, row + 300 * side, f"MP{side + 1}_{index + 1}", "pfet_01v8_lvt", 10, 0.5,
+                          nodes[step + 1], "vb", nodes[step], bulk, reason)
+
+    # triode degeneration between the sources
+    row = 1500
+    sheet.mos(0, row, "MD1", "pfet_01v8_lvt", 5, 0.5, "sm", "vss", "sp", "bp",
+              "sets gm per input with the array; gate on vss, with gate on vb it cut gm to a third")
+    sheet.mos(400, row, "MD2", "pfet_01v8_lvt", 5, 0.5, "sm", "vss", "sn", "bn",
+              "as MD1, shares the n-well bn; its Vth mismatch moves the offset by 0.2 mV")
 
     # self-cascode nfet mirrors: the bottom device sets the diode voltage, the wide top one cascodes it
-    row = 600
+    row = 1800
     nfets = [("MNA1", "ma", "dp", "vss", "bottom"), ("MNA2", "dp", "dp", "ma", "top"),
              ("MNO1", "mo", "dp", "vss", "bottom"), ("MNO2", "out", "dp", "mo", "top"),
              ("MNB1", "mb", "dn", "vss", "bottom"), ("MNB2", "dn", "dn", "mb", "top"),
              ("MNC1", "mc", "dn", "vss", "bottom"), ("MNC2", "pd", "dn", "mc", "top")]
     for index, (name, d, g, s, part) in enumerate(nfets):
         if part == "bottom":
-            sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 5, 4, d, g, s, "vss",
-                      "W/L 1.25 keeps the pair's drain low enough at ss_0C")
+            sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 10, 8, d, g, s, "vss",
+                      "sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C")
         else:
             sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 80, 4, d, g, s, "vss",
                       "W/L 16 times the bottom's; L 4 for output resistance")
 
     # self-cascode pfet mirror to the output: wide so its gate pd clears the nfet below at ss_0C
-    row = 900
+    row = 2100
     pfets = [("MPA1", "pm", "pd", "vdd", "bottom"), ("MPA2", "pd", "pd", "pm", "top"),
              ("MPO1", "po", "pd", "vdd", "bottom"), ("MPO2", "out", "pd", "po", "top")]
     for index, (name, d, g, s, part) in enumerate(pfets):
         if part == "bottom":
-            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 16, 8, d, g, s, "vdd",
-                      "W/L 2: VSG 0.49 V at ss_0C; 60 mV across it leaves the top 100 mV")
+            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 32, 16, d, g, s, "vdd",
+                      "W/L 2: VSG 0.49 V at ss_0C; 512 um2 for matching, 60 mV across it leaves the top 100 mV")
         else:
             sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 160, 8, d, g, s, "vdd",
                       "W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm")
 
     # power-up hold: pfet clamps of the bulks and the output to vcm, on while pu_b is low
-    row = 1200
+    row = 2400
     sheet.mos(0, row, "MHP", "pfet_01v8_lvt", 0.42, 4, "bp", "pu_b", "vcm", "bp",
-              "in the well bp, no junction bias; narrow and long so off it stays far above the pseudo-resistors")
+              "in the well bp, no junction bias; narrow and long: off it leaks far less than the pseudo-resistors pass")
     sheet.mos(400, row, "MHN", "pfet_01v8_lvt", 0.42, 4, "bn", "pu_b", "vcm", "bn", "clamp of bn, in the well bn")
     sheet.mos(800, row, "MHO", "pfet_01v8_lvt", 4, 1, "out", "pu_b", "vcm", "vdd",
               "clamp of out: 38 pF from 0 V to vcm in 2.6 ms at ss_0C; L 1 keeps its off leakage from the gain at ff_70C")
 
     # capacitive bulk dividers, top plate on the bulk
-    row = 1500
+    row = 2700
     for index, (net, bulk) in enumerate((("inp1", "bp"), ("inp2", "bp"), ("inn1", "bn"), ("inn2", "bn"))):
         x = 300 * index
         sheet.mim(x, row, f"C{index + 1}", 22, bulk, net, "C_B 1 pF" if index == 0 else None)
@@ -166,24 +179,26 @@ def mi_ota():
         sheet.label(x + 150, row + 40, "vss", False)
 
     # n-well estimate of each side until drawn: junction to substrate and wiring
-    row = 1800
+    row = 3000
     for index, bulk in enumerate(("bp", "bn")):
         x = 300 * index
         sheet.lines.append(
             f"C {{sky130_fd_pr/diode.sym}} {x} {row} 0 0 "
-            f"{{name=D{index + 1} model=model__parasitic__diode_ps2nw area=128 perim=64 spiceprefix=X}}")
+            f"{{name=D{index + 1} model=model__parasitic__diode_ps2nw area=200 perim=60 spiceprefix=X}}")
         sheet.label(x, row + 30, "vss", False)
         sheet.label(x, row - 30, bulk, False)
         sheet.wire_load(x + 100, row, f"CW{bulk}", bulk, "30f")
-    sheet.text(0, row - 90, "n-well of a side about 128 um2, 64 um of edge, onto the substrate")
+    sheet.text(0, row - 90, "n-well of a side about 200 um2, 60 um of edge: 4 pair units, degeneration, clamp")
 
     # estimated wire loads
-    row = 2100
+    row = 3300
     loads = [("sp", "20f"), ("sn", "20f"), ("sm", "10f"), ("dp", "20f"), ("dn", "20f"), ("ma", "10f"),
              ("mb", "10f"), ("mc", "10f"), ("mo", "10f"), ("pd", "20f"), ("pm", "10f"), ("po", "10f"),
              ("bd", "20f"), ("pu_b", "20f")]
     for index, (net, value) in enumerate(loads):
         sheet.wire_load(150 * index, row, f"CW{net}", net, value)
+    for index, net in enumerate(internal):
+        sheet.wire_load(150 * index, row + 200, f"CW{net}", net, "10f")
     sheet.write("mi_ota")
 
 
