@@ -60,3 +60,54 @@ It leaks about 12 pA at ff_70C and held every bulk 42-52 mV below its divider va
 The n-well to substrate junction (ps2nw) is now read from the kit's ngspice parasitics and leaks 0.24 pA at 70 C, and the bulks sit 7 mV (tt_27C) and 11 mV (ff_70C) from their divider value.
 At ss_0C they still read about 44 mV off. There the pseudo-resistors are about 10 TOhm, and ngspice's gmin of 1e-15 S across the twenty junctions on each bulk is a comparable load, so this figure is the simulator's and not the circuit's.
 
+## Degeneration gated from vb
+
+With the triode degeneration devices gated from vb, as in the MI-OTA paper, their conductance at zero drain-source voltage was 208 nS against the pair's 530 nS source conductance, and gm per input was 13.5 nS at 16 nA instead of about 44 nS (ota bench, tt_27C, schematic).
+Their gates now sit on vss, which gives 41 to 43 nS.
+
+## Pair drain without headroom at 0.63 V
+
+With vcm at 0.58 of the supply, the pair's drain had 32 mV at ss_0C, the pfet mirror gate sat at 50 mV and the follower's output was 137 mV off vcm (ota bench, schematic).
+vcm is now 5/7 of the supply, and the pfet mirror bottoms are wider, so the pair keeps 125 mV and the mirror gate 0.143 V at ss_0C.
+
+## Hold switches
+
+An nfet clamp driven from pu has only 0.18 V of gate drive at ss_0C and did not clamp. The clamps are now pfets driven by a local inverter, with a source-gate voltage of vcm.
+A W 1/L 0.35 clamp held off still conducted about 15 pS into its bulk, far more than the pseudo-resistors, and the follower sat 67 mV off vcm. The bulk clamps are now W 0.42/L 4, and the output clamp has L 1 because at L 0.35 its leakage cut A at ff_70C to 16 dB.
+A series pfet in the supply leaked 150 nA at ff_70C while off, and at ss_0C a pull-up alone fought the bank's sink. The tails are now turned off by a series nfet at the ibias pin together with a pull-up on their gate.
+
+## Pseudo-resistors missing from the netlist
+
+xschem silently left out the pseudo_res instances because the project's symbol was not on the kit's library path, and a nested copy of the subcircuit then made signoff supply an empty one. The symbol is embedded in `mi_ota.sch` as a primitive, and pseudo_res is its own listed cell.
+
+## Kit diode called as a subcircuit
+
+signoff writes every device whose model name starts with the kit's prefix as a subcircuit call, so the plain n-well junction diode failed with an unknown subcircuit. `spice/well_junction.spice` wraps it in a subcircuit of the same name.
+
+## Bias reference after raising vcm
+
+After vcm moved to 5/7 of the supply, the bias reference's lvt pfet loads had a source-gate voltage of 0.53 V at ss_0C, its input node sat at 0.10 V and the bank's ib_ref output went into triode, which gave vcm 0.395 V with the replica 64 mV off.
+The input diode is now W/L 1, the loads W/L 0.125 and the loop's input pairs W 1/L 8.
+At ff_70C the loop's regular-threshold nfet output could not turn off and vb stuck at 0.59 V. A pfet_01v8_lvt common-source output against an nfet sink now spans 0.10 to 0.67 V.
+
+## Power-up hold released during the ramp
+
+The hold logic on regular-threshold devices left pu low during the supply ramp at ff_70C, and the timer, gated from ib, tripped in the first 2 ms.
+All hold logic is now on lvt devices, the timer node starts at vdd through its capacitor and is discharged by a mirrored sink, and the first inverter has a strong nfet and a weak pfet, because below 0.2 V of supply the lvt pfet leaks about thirty times more than the nfet.
+The release time still scales with the frequency code (ref bench: 12.6 ms at the nominal code, 42.9 ms at fcode 0 and 4.6 ms at fcode 63 after a 1 ms ramp at tt_27C). A ramp-end detector would remove that and is not built yet.
+
+## Mismatch samples that do not ring
+
+With a W 10/L 0.5 pair and W 5/L 4 mirror bottoms, 14 of 40 mismatch samples of the impulse bench at tt_27C did not ring at all (schematic).
+In sample 3 the second integrator node sat 158 mV above vcm, which leaves its pfet output stack no room, because the sections pass their OTAs' offsets at unity gain and vcm at 5/7 of the supply leaves only about 0.2 V above the outputs.
+The follower's offset sigma was 73 mV (ota bench, 40 samples). The pair's threshold reaches the input about thirteen times, because at DC the bulk followed only 0.29 of the input: the forward-biased source junctions and the off clamp loaded the pseudo-resistors.
+The pair is now a 2 x 2 array of the W 10/L 0.5 unit on each side, the mirror bottoms are larger, and the pseudo-resistors are four times wider. The offset sigma fell to 32 mV at tt_27C, and 35, 38 and 19 of 40 impulse samples ring and decay at tt_27C, ss_0C and ff_70C.
+A longer pair device was tried first and dropped, because at W/L 20 and L 2.5 it carries 3.7 times less current than at L 0.5 for the same source-gate voltage, and the replica in bias_ref would no longer match it.
+A pfet pseudo-resistor in the bulk's own well held the bulks within 0.03 mV, but its resistance moved 50 000 times from ss_0C to ff_70C and fell to 0.17 GOhm at ff_70C, where ac q dropped to 0.98 and noise rose to 141 uVrms. It was dropped.
+Pair arrays of 3 x 3 and 4 x 4 made the operating point fail at ss_0C and lowered q at ff_70C to 2.1-2.3. The cause is not found yet.
+
+## Impulse fit on the slow tails
+
+Fitting the ringing peaks down to 60 dB below the first one failed many samples at ff_70C (R² 0.967 to 0.98), because the bulk dividers' slow tails reach that level.
+The fit now covers the first 40 dB, which is the decay the t40 row defines, and the record is sized from the sample's own centre (30 periods, a pulse of a tenth of a period), so that fcode 0 also gets enough peaks.
+
