@@ -110,9 +110,11 @@ or by recomputing the budget on the first-cut netlist.
        loop gain by about 19 percent, and at the top Q code the 40-sample
        spread then reaches oscillation. Only the nominal code was checked.
      - high
-     - The pseudo-resistors are about 54 GOhm at ff_70C and C_B is about
-       0.9 pF with a small well, so ωRC_B is about 19 at the code-0 centre
-       and the divider's phase error stays near 0.2 degrees.
+     - The pseudo-resistors are about 19 GOhm at ff_70C and C_B is about
+       0.9 pF with a small well, so ωRC_B is about 8 at the code-0 centre.
+       The top Q code is also run at fcode 0 and 63 at every corner, where
+       Q stays between 2.3 and 4.8 and falls, rather than rises, at fcode 0
+       at ff_70C.
      - impulse at the top Q code with fcode 0 and 63 (row q_top_fcode_ends)
    * - D3
      - During the hold the bulks are clamped but the loop nodes float near
