@@ -134,8 +134,8 @@ or by recomputing the budget on the first-cut netlist.
      - high
      - The vb replica loop holds the pair's source about 20 mV above vcm
        at every corner (ref bench: 20.3, 21.5 and 22.9 mV at ss_0C, tt_27C
-       and ff_70C), and the well junction is the n-well one (0.24 pA at
-       70 C) rather than the deep n-well one. A forward bias that falls with
+       and ff_70C), and the well junction is the n-well one rather than
+       the deep n-well one. A forward bias that falls with
        temperature is not built yet.
      - q_nominal at ff_70C, forward bias and junction current in the ota
        bench
