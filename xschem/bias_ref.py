@@ -19,9 +19,11 @@ mos("MP1", "pfet_01v8_lvt", "ib", "ib", "vdd", "vdd", 8, 8, nf=2,
 mos("MP2", "pfet_01v8_lvt", "src", "ib", "vdd", "vdd", 16, 8, nf=4, note="replica feed, I_f/2")
 mos("MP4", "pfet_01v8_lvt", "nb", "ib", "vdd", "vdd", 4, 8, note="tail reference, I_f/8")
 
-# pair replica: the pair's own device (same model bin) at half its current, so with its source
+# pair replica: one string of the pair's 2 x 2 array at that string's current, so with its source
 # on vcm the pair's source sits about 20 mV above vcm at 27 C
-mos("MR", "pfet_01v8_lvt", "vss", "vb", "src", "vcm", 10, 0.5, note="pair replica W 10/0.5 at I_f/2, bulk on vcm")
+mos("MR1", "pfet_01v8_lvt", "rmid", "vb", "src", "vcm", 10, 0.5,
+    note="pair replica: one string of the pair's array, two W 10/0.5 units in series at I_f/2, bulk on vcm")
+mos("MR2", "pfet_01v8_lvt", "vss", "vb", "rmid", "vcm", 10, 0.5)
 
 # loop amplifier: forces src onto vcm by moving vb
 mos("MNB", "nfet_01v8_lvt", "nb", "nb", "vss", "vss", 2, 4, nf=2, note="tail diode")
@@ -70,7 +72,7 @@ mos("MPI2", "pfet_01v8_lvt", "pu", "n1", "vdd", "vdd", 0.84, 1, note="drives the
 mos("MNI2", "nfet_01v8_lvt", "pu", "n1", "vss", "vss", 0.42, 1)
 
 # estimated wire loads
-for net in ["src", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1"] + [node for node in nodes[1:-1] if node != "vdiv"]:
+for net in ["src", "rmid", "o1", "d1", "nb", "tail", "tail2", "d3", "vdiv", "por", "n1"] + [node for node in nodes[1:-1] if node != "vdiv"]:
     devices.append(dict(name=f"Cw_{net}", model="capa", value="10f", pins=dict(p=net, m="vss"),
                         note="estimated wire load" if net == "src" else ""))
 

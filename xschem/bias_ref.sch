@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1020 200 0 1 {name=l10 lab=ib}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l11 lab=nb}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l12 lab=vdd}
 T {tail reference, I_f/8} 1100 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 200 0 0 {name=MR
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 200 0 0 {name=MR1
 L=0.5
 W=10
 nf=1 mult=1
@@ -81,10 +81,27 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 170 0 0 {name=l13 lab=src}
 C {devices/lab_pin.sym} 1440 200 0 1 {name=l14 lab=vb}
-C {devices/lab_pin.sym} 1480 230 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1480 230 0 0 {name=l15 lab=rmid}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l16 lab=vcm}
-T {pair replica W 10/0.5 at I_f/2, bulk on vcm} 1520 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=MNB
+T {pair replica: one string of the pair's array, two W 10/0.5 units in series at I_f/2, bulk on vcm} 1520 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 200 0 0 {name=MR2
+L=0.5
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 170 0 0 {name=l17 lab=rmid}
+C {devices/lab_pin.sym} 1860 200 0 1 {name=l18 lab=vb}
+C {devices/lab_pin.sym} 1900 230 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l20 lab=vcm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 200 0 0 {name=MNB
 L=4
 W=2
 nf=2 mult=1
@@ -97,12 +114,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 170 0 0 {name=l17 lab=nb}
-C {devices/lab_pin.sym} 1860 200 0 1 {name=l18 lab=nb}
-C {devices/lab_pin.sym} 1900 230 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=l20 lab=vss}
-T {tail diode} 1940 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 200 0 0 {name=MNT
+C {devices/lab_pin.sym} 2320 170 0 0 {name=l21 lab=nb}
+C {devices/lab_pin.sym} 2280 200 0 1 {name=l22 lab=nb}
+C {devices/lab_pin.sym} 2320 230 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 2320 200 0 0 {name=l24 lab=vss}
+T {tail diode} 2360 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=MNT
 L=4
 W=1
 nf=1 mult=1
@@ -115,30 +132,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 170 0 0 {name=l21 lab=tail}
-C {devices/lab_pin.sym} 2280 200 0 1 {name=l22 lab=nb}
-C {devices/lab_pin.sym} 2320 230 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l24 lab=vss}
-T {tail, I_f/16} 2360 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=MN1
-L=8
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l25 lab=d1}
-C {devices/lab_pin.sym} 180 460 0 1 {name=l26 lab=src}
-C {devices/lab_pin.sym} 220 490 0 0 {name=l27 lab=tail}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l25 lab=tail}
+C {devices/lab_pin.sym} 180 460 0 1 {name=l26 lab=nb}
+C {devices/lab_pin.sym} 220 490 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 460 0 0 {name=l28 lab=vss}
-T {input on the replica source, W/L 0.125: high Vgs keeps the tail at 95 mV at ss_0C} 260 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 460 0 0 {name=MN2
+T {tail, I_f/16} 260 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 460 0 0 {name=MN1
 L=8
 W=1
 nf=1 mult=1
@@ -151,12 +150,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 430 0 0 {name=l29 lab=o1}
-C {devices/lab_pin.sym} 600 460 0 1 {name=l30 lab=vcm}
+C {devices/lab_pin.sym} 640 430 0 0 {name=l29 lab=d1}
+C {devices/lab_pin.sym} 600 460 0 1 {name=l30 lab=src}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 640 460 0 0 {name=l32 lab=vss}
-T {input on vcm} 680 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 460 0 0 {name=MP5
+T {input on the replica source, W/L 0.125: high Vgs keeps the tail at 95 mV at ss_0C} 680 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 460 0 0 {name=MN2
 L=8
 W=1
 nf=1 mult=1
@@ -166,15 +165,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 430 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 1020 460 0 1 {name=l34 lab=d1}
-C {devices/lab_pin.sym} 1060 490 0 0 {name=l35 lab=d1}
-C {devices/lab_pin.sym} 1060 460 0 0 {name=l36 lab=vdd}
-T {mirror load, 4 nA/sq: Vsg 0.42 V at ss_0C, 2 UT at ff_70C} 1100 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 460 0 0 {name=MP6
+C {devices/lab_pin.sym} 1060 430 0 0 {name=l33 lab=o1}
+C {devices/lab_pin.sym} 1020 460 0 1 {name=l34 lab=vcm}
+C {devices/lab_pin.sym} 1060 490 0 0 {name=l35 lab=tail}
+C {devices/lab_pin.sym} 1060 460 0 0 {name=l36 lab=vss}
+T {input on vcm} 1100 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 460 0 0 {name=MP5
 L=8
 W=1
 nf=1 mult=1
@@ -189,9 +188,27 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 430 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1440 460 0 1 {name=l38 lab=d1}
-C {devices/lab_pin.sym} 1480 490 0 0 {name=l39 lab=o1}
+C {devices/lab_pin.sym} 1480 490 0 0 {name=l39 lab=d1}
 C {devices/lab_pin.sym} 1480 460 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 460 0 0 {name=MP9
+T {mirror load, 4 nA/sq: Vsg 0.42 V at ss_0C, 2 UT at ff_70C} 1520 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 460 0 0 {name=MP6
+L=8
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 430 0 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1860 460 0 1 {name=l42 lab=d1}
+C {devices/lab_pin.sym} 1900 490 0 0 {name=l43 lab=o1}
+C {devices/lab_pin.sym} 1900 460 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 460 0 0 {name=MP9
 L=8
 W=4
 nf=4 mult=1
@@ -204,12 +221,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 430 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1860 460 0 1 {name=l42 lab=o1}
-C {devices/lab_pin.sym} 1900 490 0 0 {name=l43 lab=vb}
-C {devices/lab_pin.sym} 1900 460 0 0 {name=l44 lab=vdd}
-T {output stage at the load's density: o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C} 1940 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 460 0 0 {name=MN5
+C {devices/lab_pin.sym} 2320 430 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 2280 460 0 1 {name=l46 lab=o1}
+C {devices/lab_pin.sym} 2320 490 0 0 {name=l47 lab=vb}
+C {devices/lab_pin.sym} 2320 460 0 0 {name=l48 lab=vdd}
+T {output stage at the load's density: o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C} 2360 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 720 0 0 {name=MN5
 L=4
 W=2
 nf=2 mult=1
@@ -222,16 +239,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l45 lab=vb}
-C {devices/lab_pin.sym} 2280 460 0 1 {name=l46 lab=nb}
-C {devices/lab_pin.sym} 2320 490 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 2320 460 0 0 {name=l48 lab=vss}
-T {output stage sink, I_f/8: pulls vb to 10 mV at ss_0C} 2360 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 720 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 690 0 0 {name=l49 lab=vb}
-C {devices/lab_pin.sym} 200 750 0 0 {name=l50 lab=o1}
-T {Miller compensation, 1 pF} 260 660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 720 0 0 {name=MK1
+C {devices/lab_pin.sym} 220 690 0 0 {name=l49 lab=vb}
+C {devices/lab_pin.sym} 180 720 0 1 {name=l50 lab=nb}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 220 720 0 0 {name=l52 lab=vss}
+T {output stage sink, I_f/8: pulls vb to 10 mV at ss_0C} 260 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 690 0 0 {name=l53 lab=vb}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l54 lab=o1}
+T {Miller compensation, 1 pF} 680 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=MK1
 L=1
 W=4
 nf=1 mult=1
@@ -244,12 +261,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 690 0 0 {name=l51 lab=k1}
-C {devices/lab_pin.sym} 600 720 0 1 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 640 750 0 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 640 720 0 0 {name=l54 lab=k1}
-T {divider element, own well} 680 660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=MK2
+C {devices/lab_pin.sym} 1060 690 0 0 {name=l55 lab=k1}
+C {devices/lab_pin.sym} 1020 720 0 1 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 1060 750 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1060 720 0 0 {name=l58 lab=k1}
+T {divider element, own well} 1100 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=MK2
 L=1
 W=4
 nf=1 mult=1
@@ -262,11 +279,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 690 0 0 {name=l55 lab=k2}
-C {devices/lab_pin.sym} 1020 720 0 1 {name=l56 lab=k1}
-C {devices/lab_pin.sym} 1060 750 0 0 {name=l57 lab=k1}
-C {devices/lab_pin.sym} 1060 720 0 0 {name=l58 lab=k2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=MK3
+C {devices/lab_pin.sym} 1480 690 0 0 {name=l59 lab=k2}
+C {devices/lab_pin.sym} 1440 720 0 1 {name=l60 lab=k1}
+C {devices/lab_pin.sym} 1480 750 0 0 {name=l61 lab=k1}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l62 lab=k2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 720 0 0 {name=MK3
 L=1
 W=4
 nf=1 mult=1
@@ -279,11 +296,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 690 0 0 {name=l59 lab=k3}
-C {devices/lab_pin.sym} 1440 720 0 1 {name=l60 lab=k2}
-C {devices/lab_pin.sym} 1480 750 0 0 {name=l61 lab=k2}
-C {devices/lab_pin.sym} 1480 720 0 0 {name=l62 lab=k3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 720 0 0 {name=MK4
+C {devices/lab_pin.sym} 1900 690 0 0 {name=l63 lab=k3}
+C {devices/lab_pin.sym} 1860 720 0 1 {name=l64 lab=k2}
+C {devices/lab_pin.sym} 1900 750 0 0 {name=l65 lab=k2}
+C {devices/lab_pin.sym} 1900 720 0 0 {name=l66 lab=k3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=MK4
 L=1
 W=4
 nf=1 mult=1
@@ -296,11 +313,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 690 0 0 {name=l63 lab=k4}
-C {devices/lab_pin.sym} 1860 720 0 1 {name=l64 lab=k3}
-C {devices/lab_pin.sym} 1900 750 0 0 {name=l65 lab=k3}
-C {devices/lab_pin.sym} 1900 720 0 0 {name=l66 lab=k4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=MK5
+C {devices/lab_pin.sym} 2320 690 0 0 {name=l67 lab=k4}
+C {devices/lab_pin.sym} 2280 720 0 1 {name=l68 lab=k3}
+C {devices/lab_pin.sym} 2320 750 0 0 {name=l69 lab=k3}
+C {devices/lab_pin.sym} 2320 720 0 0 {name=l70 lab=k4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=MK5
 L=1
 W=4
 nf=1 mult=1
@@ -313,11 +330,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 690 0 0 {name=l67 lab=vdiv}
-C {devices/lab_pin.sym} 2280 720 0 1 {name=l68 lab=k4}
-C {devices/lab_pin.sym} 2320 750 0 0 {name=l69 lab=k4}
-C {devices/lab_pin.sym} 2320 720 0 0 {name=l70 lab=vdiv}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=MK6
+C {devices/lab_pin.sym} 220 950 0 0 {name=l71 lab=vdiv}
+C {devices/lab_pin.sym} 180 980 0 1 {name=l72 lab=k4}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l73 lab=k4}
+C {devices/lab_pin.sym} 220 980 0 0 {name=l74 lab=vdiv}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=MK6
 L=1
 W=4
 nf=1 mult=1
@@ -330,11 +347,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 950 0 0 {name=l71 lab=k6}
-C {devices/lab_pin.sym} 180 980 0 1 {name=l72 lab=vdiv}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=l73 lab=vdiv}
-C {devices/lab_pin.sym} 220 980 0 0 {name=l74 lab=k6}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=MK7
+C {devices/lab_pin.sym} 640 950 0 0 {name=l75 lab=k6}
+C {devices/lab_pin.sym} 600 980 0 1 {name=l76 lab=vdiv}
+C {devices/lab_pin.sym} 640 1010 0 0 {name=l77 lab=vdiv}
+C {devices/lab_pin.sym} 640 980 0 0 {name=l78 lab=k6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 980 0 0 {name=MK7
 L=1
 W=4
 nf=1 mult=1
@@ -347,11 +364,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 950 0 0 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 600 980 0 1 {name=l76 lab=k6}
-C {devices/lab_pin.sym} 640 1010 0 0 {name=l77 lab=k6}
-C {devices/lab_pin.sym} 640 980 0 0 {name=l78 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 980 0 0 {name=MNT2
+C {devices/lab_pin.sym} 1060 950 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 1020 980 0 1 {name=l80 lab=k6}
+C {devices/lab_pin.sym} 1060 1010 0 0 {name=l81 lab=k6}
+C {devices/lab_pin.sym} 1060 980 0 0 {name=l82 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 980 0 0 {name=MNT2
 L=4
 W=1
 nf=1 mult=1
@@ -364,30 +381,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 950 0 0 {name=l79 lab=tail2}
-C {devices/lab_pin.sym} 1020 980 0 1 {name=l80 lab=nb}
-C {devices/lab_pin.sym} 1060 1010 0 0 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 1060 980 0 0 {name=l82 lab=vss}
-T {follower tail, I_f/16} 1100 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 980 0 0 {name=MN3
-L=8
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 950 0 0 {name=l83 lab=d3}
-C {devices/lab_pin.sym} 1440 980 0 1 {name=l84 lab=vdiv}
-C {devices/lab_pin.sym} 1480 1010 0 0 {name=l85 lab=tail2}
+C {devices/lab_pin.sym} 1480 950 0 0 {name=l83 lab=tail2}
+C {devices/lab_pin.sym} 1440 980 0 1 {name=l84 lab=nb}
+C {devices/lab_pin.sym} 1480 1010 0 0 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1480 980 0 0 {name=l86 lab=vss}
-T {input on the divider tap, as MN1} 1520 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 980 0 0 {name=MN4
+T {follower tail, I_f/16} 1520 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 980 0 0 {name=MN3
 L=8
 W=1
 nf=1 mult=1
@@ -400,12 +399,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 950 0 0 {name=l87 lab=vcm}
-C {devices/lab_pin.sym} 1860 980 0 1 {name=l88 lab=vcm}
+C {devices/lab_pin.sym} 1900 950 0 0 {name=l87 lab=d3}
+C {devices/lab_pin.sym} 1860 980 0 1 {name=l88 lab=vdiv}
 C {devices/lab_pin.sym} 1900 1010 0 0 {name=l89 lab=tail2}
 C {devices/lab_pin.sym} 1900 980 0 0 {name=l90 lab=vss}
-T {feedback input} 1940 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 980 0 0 {name=MP7
+T {input on the divider tap, as MN1} 1940 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 980 0 0 {name=MN4
 L=8
 W=1
 nf=1 mult=1
@@ -415,15 +414,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 950 0 0 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 2280 980 0 1 {name=l92 lab=d3}
-C {devices/lab_pin.sym} 2320 1010 0 0 {name=l93 lab=d3}
-C {devices/lab_pin.sym} 2320 980 0 0 {name=l94 lab=vdd}
-T {mirror load, as MP5} 2360 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1240 0 0 {name=MP8
+C {devices/lab_pin.sym} 2320 950 0 0 {name=l91 lab=vcm}
+C {devices/lab_pin.sym} 2280 980 0 1 {name=l92 lab=vcm}
+C {devices/lab_pin.sym} 2320 1010 0 0 {name=l93 lab=tail2}
+C {devices/lab_pin.sym} 2320 980 0 0 {name=l94 lab=vss}
+T {feedback input} 2360 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1240 0 0 {name=MP7
 L=8
 W=1
 nf=1 mult=1
@@ -438,13 +437,31 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1210 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 180 1240 0 1 {name=l96 lab=d3}
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l97 lab=vcm}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l97 lab=d3}
 C {devices/lab_pin.sym} 220 1240 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=CV model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1210 0 0 {name=l99 lab=vcm}
-C {devices/lab_pin.sym} 620 1270 0 0 {name=l100 lab=vss}
-T {vcm decoupling, 3 pF, the follower's dominant pole} 680 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1240 0 0 {name=MNC
+T {mirror load, as MP5} 260 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1240 0 0 {name=MP8
+L=8
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1210 0 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 600 1240 0 1 {name=l100 lab=d3}
+C {devices/lab_pin.sym} 640 1270 0 0 {name=l101 lab=vcm}
+C {devices/lab_pin.sym} 640 1240 0 0 {name=l102 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1240 0 0 {name=CV model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1210 0 0 {name=l103 lab=vcm}
+C {devices/lab_pin.sym} 1040 1270 0 0 {name=l104 lab=vss}
+T {vcm decoupling, 3 pF, the follower's dominant pole} 1100 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 1240 0 0 {name=MNC
 L=20
 W=0.6
 nf=1 mult=1
@@ -457,16 +474,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1210 0 0 {name=l101 lab=por}
-C {devices/lab_pin.sym} 1020 1240 0 1 {name=l102 lab=nb}
-C {devices/lab_pin.sym} 1060 1270 0 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 1060 1240 0 0 {name=l104 lab=vss}
-T {timer sink, W/L 0.03 against MNB's 0.5: I_f/133} 1100 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1240 0 0 {name=CP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1210 0 0 {name=l105 lab=por}
-C {devices/lab_pin.sym} 1460 1270 0 0 {name=l106 lab=vdd}
-T {timer capacitor, 5 pF, bottom plate on vdd} 1520 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1240 0 0 {name=MPI1
+C {devices/lab_pin.sym} 1480 1210 0 0 {name=l105 lab=por}
+C {devices/lab_pin.sym} 1440 1240 0 1 {name=l106 lab=nb}
+C {devices/lab_pin.sym} 1480 1270 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1480 1240 0 0 {name=l108 lab=vss}
+T {timer sink, W/L 0.03 against MNB's 0.5: I_f/133} 1520 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=CP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1210 0 0 {name=l109 lab=por}
+C {devices/lab_pin.sym} 1880 1270 0 0 {name=l110 lab=vdd}
+T {timer capacitor, 5 pF, bottom plate on vdd} 1940 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1240 0 0 {name=MPI1
 L=4
 W=0.42
 nf=1 mult=1
@@ -479,12 +496,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 1210 0 0 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 1860 1240 0 1 {name=l108 lab=por}
-C {devices/lab_pin.sym} 1900 1270 0 0 {name=l109 lab=n1}
-C {devices/lab_pin.sym} 1900 1240 0 0 {name=l110 lab=vdd}
-T {weak pfet, W/L 0.1: little crowbar current, and at ff_70C its leakage at Vsg 0 stays below the nfet's} 1940 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1240 0 0 {name=MNI1
+C {devices/lab_pin.sym} 2320 1210 0 0 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 2280 1240 0 1 {name=l112 lab=por}
+C {devices/lab_pin.sym} 2320 1270 0 0 {name=l113 lab=n1}
+C {devices/lab_pin.sym} 2320 1240 0 0 {name=l114 lab=vdd}
+T {weak pfet, W/L 0.1: little crowbar current, and at ff_70C its leakage at Vsg 0 stays below the nfet's} 2360 1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1500 0 0 {name=MNI1
 L=0.5
 W=1
 nf=1 mult=1
@@ -497,12 +514,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 1210 0 0 {name=l111 lab=n1}
-C {devices/lab_pin.sym} 2280 1240 0 1 {name=l112 lab=por}
-C {devices/lab_pin.sym} 2320 1270 0 0 {name=l113 lab=vss}
-C {devices/lab_pin.sym} 2320 1240 0 0 {name=l114 lab=vss}
-T {strong nfet, W/L 2: n1 low from a 50 mV supply on} 2360 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1500 0 0 {name=MNF
+C {devices/lab_pin.sym} 220 1470 0 0 {name=l115 lab=n1}
+C {devices/lab_pin.sym} 180 1500 0 1 {name=l116 lab=por}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l118 lab=vss}
+T {strong nfet, W/L 2: n1 low from a 50 mV supply on} 260 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 1500 0 0 {name=MNF
 L=1
 W=0.42
 nf=1 mult=1
@@ -515,12 +532,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l115 lab=por}
-C {devices/lab_pin.sym} 180 1500 0 1 {name=l116 lab=n1}
-C {devices/lab_pin.sym} 220 1530 0 0 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 220 1500 0 0 {name=l118 lab=vss}
-T {snaps the timer to vss once it trips} 260 1440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1500 0 0 {name=MPI2
+C {devices/lab_pin.sym} 640 1470 0 0 {name=l119 lab=por}
+C {devices/lab_pin.sym} 600 1500 0 1 {name=l120 lab=n1}
+C {devices/lab_pin.sym} 640 1530 0 0 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 640 1500 0 0 {name=l122 lab=vss}
+T {snaps the timer to vss once it trips} 680 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1500 0 0 {name=MPI2
 L=1
 W=0.84
 nf=1 mult=1
@@ -533,12 +550,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1470 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 600 1500 0 1 {name=l120 lab=n1}
-C {devices/lab_pin.sym} 640 1530 0 0 {name=l121 lab=pu}
-C {devices/lab_pin.sym} 640 1500 0 0 {name=l122 lab=vdd}
-T {drives the OTAs' hold switches; L 1 for little leakage} 680 1440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1500 0 0 {name=MNI2
+C {devices/lab_pin.sym} 1060 1470 0 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 1020 1500 0 1 {name=l124 lab=n1}
+C {devices/lab_pin.sym} 1060 1530 0 0 {name=l125 lab=pu}
+C {devices/lab_pin.sym} 1060 1500 0 0 {name=l126 lab=vdd}
+T {drives the OTAs' hold switches; L 1 for little leakage} 1100 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 1500 0 0 {name=MNI2
 L=1
 W=0.42
 nf=1 mult=1
@@ -551,53 +568,56 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1470 0 0 {name=l123 lab=pu}
-C {devices/lab_pin.sym} 1020 1500 0 1 {name=l124 lab=n1}
-C {devices/lab_pin.sym} 1060 1530 0 0 {name=l125 lab=vss}
-C {devices/lab_pin.sym} 1060 1500 0 0 {name=l126 lab=vss}
-C {devices/capa.sym} 1460 1500 0 0 {name=Cw_src m=1 value=10f}
-C {devices/lab_pin.sym} 1460 1470 0 0 {name=l127 lab=src}
-C {devices/lab_pin.sym} 1460 1530 0 0 {name=l128 lab=vss}
-T {estimated wire load} 1520 1440 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1880 1500 0 0 {name=Cw_o1 m=1 value=10f}
-C {devices/lab_pin.sym} 1880 1470 0 0 {name=l129 lab=o1}
-C {devices/lab_pin.sym} 1880 1530 0 0 {name=l130 lab=vss}
-C {devices/capa.sym} 2300 1500 0 0 {name=Cw_d1 m=1 value=10f}
-C {devices/lab_pin.sym} 2300 1470 0 0 {name=l131 lab=d1}
-C {devices/lab_pin.sym} 2300 1530 0 0 {name=l132 lab=vss}
-C {devices/capa.sym} 200 1760 0 0 {name=Cw_nb m=1 value=10f}
-C {devices/lab_pin.sym} 200 1730 0 0 {name=l133 lab=nb}
-C {devices/lab_pin.sym} 200 1790 0 0 {name=l134 lab=vss}
-C {devices/capa.sym} 620 1760 0 0 {name=Cw_tail m=1 value=10f}
-C {devices/lab_pin.sym} 620 1730 0 0 {name=l135 lab=tail}
-C {devices/lab_pin.sym} 620 1790 0 0 {name=l136 lab=vss}
-C {devices/capa.sym} 1040 1760 0 0 {name=Cw_tail2 m=1 value=10f}
-C {devices/lab_pin.sym} 1040 1730 0 0 {name=l137 lab=tail2}
-C {devices/lab_pin.sym} 1040 1790 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 1460 1760 0 0 {name=Cw_d3 m=1 value=10f}
-C {devices/lab_pin.sym} 1460 1730 0 0 {name=l139 lab=d3}
-C {devices/lab_pin.sym} 1460 1790 0 0 {name=l140 lab=vss}
-C {devices/capa.sym} 1880 1760 0 0 {name=Cw_vdiv m=1 value=10f}
-C {devices/lab_pin.sym} 1880 1730 0 0 {name=l141 lab=vdiv}
-C {devices/lab_pin.sym} 1880 1790 0 0 {name=l142 lab=vss}
-C {devices/capa.sym} 2300 1760 0 0 {name=Cw_por m=1 value=10f}
-C {devices/lab_pin.sym} 2300 1730 0 0 {name=l143 lab=por}
-C {devices/lab_pin.sym} 2300 1790 0 0 {name=l144 lab=vss}
-C {devices/capa.sym} 200 2020 0 0 {name=Cw_n1 m=1 value=10f}
-C {devices/lab_pin.sym} 200 1990 0 0 {name=l145 lab=n1}
-C {devices/lab_pin.sym} 200 2050 0 0 {name=l146 lab=vss}
-C {devices/capa.sym} 620 2020 0 0 {name=Cw_k1 m=1 value=10f}
-C {devices/lab_pin.sym} 620 1990 0 0 {name=l147 lab=k1}
-C {devices/lab_pin.sym} 620 2050 0 0 {name=l148 lab=vss}
-C {devices/capa.sym} 1040 2020 0 0 {name=Cw_k2 m=1 value=10f}
-C {devices/lab_pin.sym} 1040 1990 0 0 {name=l149 lab=k2}
-C {devices/lab_pin.sym} 1040 2050 0 0 {name=l150 lab=vss}
-C {devices/capa.sym} 1460 2020 0 0 {name=Cw_k3 m=1 value=10f}
-C {devices/lab_pin.sym} 1460 1990 0 0 {name=l151 lab=k3}
-C {devices/lab_pin.sym} 1460 2050 0 0 {name=l152 lab=vss}
-C {devices/capa.sym} 1880 2020 0 0 {name=Cw_k4 m=1 value=10f}
-C {devices/lab_pin.sym} 1880 1990 0 0 {name=l153 lab=k4}
-C {devices/lab_pin.sym} 1880 2050 0 0 {name=l154 lab=vss}
-C {devices/capa.sym} 2300 2020 0 0 {name=Cw_k6 m=1 value=10f}
-C {devices/lab_pin.sym} 2300 1990 0 0 {name=l155 lab=k6}
-C {devices/lab_pin.sym} 2300 2050 0 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 1480 1470 0 0 {name=l127 lab=pu}
+C {devices/lab_pin.sym} 1440 1500 0 1 {name=l128 lab=n1}
+C {devices/lab_pin.sym} 1480 1530 0 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l130 lab=vss}
+C {devices/capa.sym} 1880 1500 0 0 {name=Cw_src m=1 value=10f}
+C {devices/lab_pin.sym} 1880 1470 0 0 {name=l131 lab=src}
+C {devices/lab_pin.sym} 1880 1530 0 0 {name=l132 lab=vss}
+T {estimated wire load} 1940 1440 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2300 1500 0 0 {name=Cw_rmid m=1 value=10f}
+C {devices/lab_pin.sym} 2300 1470 0 0 {name=l133 lab=rmid}
+C {devices/lab_pin.sym} 2300 1530 0 0 {name=l134 lab=vss}
+C {devices/capa.sym} 200 1760 0 0 {name=Cw_o1 m=1 value=10f}
+C {devices/lab_pin.sym} 200 1730 0 0 {name=l135 lab=o1}
+C {devices/lab_pin.sym} 200 1790 0 0 {name=l136 lab=vss}
+C {devices/capa.sym} 620 1760 0 0 {name=Cw_d1 m=1 value=10f}
+C {devices/lab_pin.sym} 620 1730 0 0 {name=l137 lab=d1}
+C {devices/lab_pin.sym} 620 1790 0 0 {name=l138 lab=vss}
+C {devices/capa.sym} 1040 1760 0 0 {name=Cw_nb m=1 value=10f}
+C {devices/lab_pin.sym} 1040 1730 0 0 {name=l139 lab=nb}
+C {devices/lab_pin.sym} 1040 1790 0 0 {name=l140 lab=vss}
+C {devices/capa.sym} 1460 1760 0 0 {name=Cw_tail m=1 value=10f}
+C {devices/lab_pin.sym} 1460 1730 0 0 {name=l141 lab=tail}
+C {devices/lab_pin.sym} 1460 1790 0 0 {name=l142 lab=vss}
+C {devices/capa.sym} 1880 1760 0 0 {name=Cw_tail2 m=1 value=10f}
+C {devices/lab_pin.sym} 1880 1730 0 0 {name=l143 lab=tail2}
+C {devices/lab_pin.sym} 1880 1790 0 0 {name=l144 lab=vss}
+C {devices/capa.sym} 2300 1760 0 0 {name=Cw_d3 m=1 value=10f}
+C {devices/lab_pin.sym} 2300 1730 0 0 {name=l145 lab=d3}
+C {devices/lab_pin.sym} 2300 1790 0 0 {name=l146 lab=vss}
+C {devices/capa.sym} 200 2020 0 0 {name=Cw_vdiv m=1 value=10f}
+C {devices/lab_pin.sym} 200 1990 0 0 {name=l147 lab=vdiv}
+C {devices/lab_pin.sym} 200 2050 0 0 {name=l148 lab=vss}
+C {devices/capa.sym} 620 2020 0 0 {name=Cw_por m=1 value=10f}
+C {devices/lab_pin.sym} 620 1990 0 0 {name=l149 lab=por}
+C {devices/lab_pin.sym} 620 2050 0 0 {name=l150 lab=vss}
+C {devices/capa.sym} 1040 2020 0 0 {name=Cw_n1 m=1 value=10f}
+C {devices/lab_pin.sym} 1040 1990 0 0 {name=l151 lab=n1}
+C {devices/lab_pin.sym} 1040 2050 0 0 {name=l152 lab=vss}
+C {devices/capa.sym} 1460 2020 0 0 {name=Cw_k1 m=1 value=10f}
+C {devices/lab_pin.sym} 1460 1990 0 0 {name=l153 lab=k1}
+C {devices/lab_pin.sym} 1460 2050 0 0 {name=l154 lab=vss}
+C {devices/capa.sym} 1880 2020 0 0 {name=Cw_k2 m=1 value=10f}
+C {devices/lab_pin.sym} 1880 1990 0 0 {name=l155 lab=k2}
+C {devices/lab_pin.sym} 1880 2050 0 0 {name=l156 lab=vss}
+C {devices/capa.sym} 2300 2020 0 0 {name=Cw_k3 m=1 value=10f}
+C {devices/lab_pin.sym} 2300 1990 0 0 {name=l157 lab=k3}
+C {devices/lab_pin.sym} 2300 2050 0 0 {name=l158 lab=vss}
+C {devices/capa.sym} 200 2280 0 0 {name=Cw_k4 m=1 value=10f}
+C {devices/lab_pin.sym} 200 2250 0 0 {name=l159 lab=k4}
+C {devices/lab_pin.sym} 200 2310 0 0 {name=l160 lab=vss}
+C {devices/capa.sym} 620 2280 0 0 {name=Cw_k6 m=1 value=10f}
+C {devices/lab_pin.sym} 620 2250 0 0 {name=l161 lab=k6}
+C {devices/lab_pin.sym} 620 2310 0 0 {name=l162 lab=vss}

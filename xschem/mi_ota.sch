@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l27 sig_type=std_logic lab=vdd}
 T {pulls the tail gates to vdd on hold; standard Vt so it leaks fA into bd in run} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MB
-L=20
-W=20
+L=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,10 +109,10 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l28 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l29 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {local diode for the bank's sink: 400 um2 for tail matching} 440 -60 0 0 0.2 0.2 {}
+T {local diode for the bank's sink: 400 um2 for tail matching, W/L 4 so the bank's output keeps 0.12 V at fcode 63, ss_0C} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MT1
-L=20
-W=20
+L=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {tail of the + side, equal to MB} 840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MT2
-L=20
-W=20
+L=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -100,10 +100,10 @@ def mi_ota():
               "series switch to the bank's sink: drops 1 mV at ss_0C, opens on hold")
     sheet.mos(0, row, "MHB", "pfet_01v8", 1, 0.5, "bd", "pu_b", "vdd", "vdd",
               "pulls the tail gates to vdd on hold; standard Vt so it leaks fA into bd in run")
-    sheet.mos(400, row, "MB", "pfet_01v8_lvt", 20, 20, "bd", "bd", "vdd", "vdd",
-              "local diode for the bank's sink: 400 um2 for tail matching")
-    sheet.mos(800, row, "MT1", "pfet_01v8_lvt", 20, 20, "sp", "bd", "vdd", "vdd", "tail of the + side, equal to MB")
-    sheet.mos(1200, row, "MT2", "pfet_01v8_lvt", 20, 20, "sn", "bd", "vdd", "vdd", "tail of the - side, equal to MB")
+    sheet.mos(400, row, "MB", "pfet_01v8_lvt", 40, 10, "bd", "bd", "vdd", "vdd",
+              "local diode for the bank's sink: 400 um2 for tail matching, W/L 4 so the bank's output keeps 0.12 V at fcode 63, ss_0C")
+    sheet.mos(800, row, "MT1", "pfet_01v8_lvt", 40, 10, "sp", "bd", "vdd", "vdd", "tail of the + side, equal to MB")
+    sheet.mos(1200, row, "MT2", "pfet_01v8_lvt", 40, 10, "sn", "bd", "vdd", "vdd", "tail of the - side, equal to MB")
 
     # bulk-driven pair: each side 2 strings of 2 units in series, W/L 20 as one unit, 4 times its area
     row = 300
