@@ -8,8 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
-.PHONY: netlist schematics typ corners blocks test pytest signoff pending clean
+.PHONY: setup netlist schematics typ corners blocks test pytest signoff pending clean
+
+# pinned Python packages, and the folder xschem needs in HOME
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	mkdir -p $(HOME)/.xschem
 
 # netlist the xschem leaf cells
 netlist: $(CELLS:%=build/xschem/%.spice)
@@ -26,23 +32,23 @@ schematics:
 	$(PYTHON) xschem/bias_ref.py xschem/bias_ref.sch
 
 # every block bench at one corner
-blocks: netlist
+blocks: setup netlist
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
 	done
 
 # every channel bench at one corner
-corners: netlist
+corners: setup netlist
 	@set -e; for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
 	done
 
-typ:
+typ: setup
 	$(MAKE) corners CORNER=tt_27C
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
@@ -55,7 +61,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: setup pytest signoff pending
 
 clean:
 	rm -rf build

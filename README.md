@@ -90,12 +90,13 @@ Two commands do all the work on a fresh machine:
 
 ```
 make typ
-.ci/run
+make test
 ```
 
-`make typ` netlists the schematics and runs every channel bench at 0.70 V and 27 C.
-`.ci/run` installs the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0), netlists from source and runs `make test`: the measurement tests, `signoff run` on each configuration in `signoff/`, and a print of `signoff/pending`.
-`make corners CORNER=ss_0C` runs every bench at one corner.
+Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0) and netlist the schematics.
+`make typ` runs every channel bench at 0.70 V and 27 C.
+`make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) checks the tools and runs this command.
+`make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 The design's review is in `doc/design_review.rst`, the status of each finding in `docs/review.md`, and the design failures met on the way in `docs/design-notes.md`.
