@@ -111,3 +111,14 @@ Pair arrays of 3 x 3 and 4 x 4 made the operating point fail at ss_0C and lowere
 Fitting the ringing peaks down to 60 dB below the first one failed many samples at ff_70C (R² 0.967 to 0.98), because the bulk dividers' slow tails reach that level.
 The fit now covers the first 40 dB, which is the decay the t40 row defines, and the record is sized from the sample's own centre (30 periods, a pulse of a tenth of a period), so that fcode 0 also gets enough peaks.
 
+## Replica that no longer matched the pair
+
+When the pair became a 2 x 2 array, each string of two W 10/L 0.5 units in series carried 24 % less current than the single-unit replica in bias_ref at the same source-gate voltage, so the pair's sources sat higher above vcm than the replica's.
+The extra forward bias fed the bulks more junction current, and out was still 1.048 % from its operating point 1 s after the ramp at tt_27C (signoff run of 59558d5, schematic).
+The replica is now one string of the array, two units in series at the string's current.
+
+## Top frequency code at ss_0C
+
+At fcode 63, 0 C and 0.63 V each OTA runs at about 52 nA, and its local W 20/L 20 diode needed 0.58 V, which left the bank's output at 52 mV and the tails at 44 nA instead of 52 nA. The pfet mirror gate sat at 88 mV, so the output stage had no room either.
+The local diode and the tails are now W 40/L 10 with the same area, which lifts the bank's output to 0.12 V and the tail current to 48 nA, but the pfet mirror gate stays near 84 mV, and the centre at fcode 63 still compresses at ss_0C and 0 C.
+
