@@ -13,10 +13,13 @@ cvb vb 0 0.6p
 cvcm vcm 0 2p
 cpu pu 0 0.1p
 
-* one pair device at I_f (4 ib) from a bench rail, bulk on vcm: its source against vcm is the forward bias
+* one side of the pair (2 x 2 array) at I_f (4 ib) from a bench rail, bulk on vcm: its source against vcm is the forward bias
 vprail prail 0 pwl(0 0 {ramp} {vdd})
 ipair prail ps pwl(0 0 {ramp} {4*ibias})
-xpair 0 vb ps vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair1 pm1 vb ps vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair2 0 vb pm1 vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair3 pm2 vb ps vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair4 0 vb pm2 vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .tran 20u 100m uic
 

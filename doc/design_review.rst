@@ -132,10 +132,11 @@ or by recomputing the budget on the first-cut netlist.
        of about 0.3 nS against 1.8 nS of capacitive admittance at 200 Hz,
        which lowers the loop gain by about a quarter and Q below 2.4.
      - high
-     - The vb replica loop holds the pair's source about 20 mV above vcm
-       at every corner (ref bench: 20.3, 21.5 and 22.9 mV at ss_0C, tt_27C
-       and ff_70C), and the well junction is the n-well one rather than
-       the deep n-well one. A forward bias that falls with
-       temperature is not built yet.
+     - The vb replica is one string of the pair's array at that string's
+       current, so the pair's source sits on vcm (ref bench: 0.7, 0.4 and
+       -0.7 mV from it at ss_0C, tt_27C and ff_70C), which leaves the well
+       junction without forward bias and lets it fall slightly with
+       temperature. The well junction is the n-well one rather than the
+       deep n-well one.
      - q_nominal at ff_70C, forward bias and junction current in the ota
        bench

@@ -20,7 +20,7 @@ mos("MP2", "pfet_01v8_lvt", "src", "ib", "vdd", "vdd", 16, 8, nf=4, note="replic
 mos("MP4", "pfet_01v8_lvt", "nb", "ib", "vdd", "vdd", 4, 8, note="tail reference, I_f/8")
 
 # pair replica: one string of the pair's 2 x 2 array at that string's current, so with its source
-# on vcm the pair's source sits about 20 mV above vcm at 27 C
+# on vcm the pair's source sits on vcm too, and its well junction carries no forward bias
 mos("MR1", "pfet_01v8_lvt", "rmid", "vb", "src", "vcm", 10, 0.5,
     note="pair replica: one string of the pair's array, two W 10/0.5 units in series at I_f/2, bulk on vcm")
 mos("MR2", "pfet_01v8_lvt", "vss", "vb", "rmid", "vcm", 10, 0.5)

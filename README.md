@@ -24,29 +24,29 @@ OSTAP has no logic: the frequency and Q codes switch mirror branches directly.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire loads and well junctions), from `signoff run signoff/ostap.toml` on commit 59558d5.
+Every figure below is from the schematic (xschem leaf cells with estimated wire loads and well junctions), from `signoff run signoff/ostap.toml` on commit 556fe6f.
 The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff_70C.
 
 | row | specification | worst | where | range | status |
 |---|---|---|---|---|---|
-| f0_typical | 192-208 Hz, nominal codes, tt only | 203.5 Hz | tt_27C | | met |
-| f0_trimmed | 192-208 Hz after the nearest code | 203.5 Hz | tt_27C (fcode 15) | 198.2 (fcode 22, ss_0C) to 203.5 | met |
-| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 79.5 Hz | ff_70C, 0 C | 54.1 to 79.5 | met |
-| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 369.1 Hz | ss_0C, 0 C | 369.1 to 705.1 | missed |
-| q_nominal | 2.4-3.6 | 2.52 | ff_70C | 2.52 to 3.02 | met |
-| q_mismatch | at most 9, top Q code, 40 samples at ss_0C and ff_70C | 5.87 | ss_0C | 23 of 80 samples fail the decay fit | open |
-| decay_40db | at most 150 ms, as above | 51.7 ms | ss_0C | same 23 samples | open |
-| thd | at most 1 % at 20 mVpp | 0.64 % | ss_0C | 0.21 to 0.64 | met |
-| noise | at most 120 uVrms | 91.2 uVrms | ff_70C | 72.5 to 91.2 | met |
-| power | at most 0.6 uW, tt only | 0.378 uW | tt_27C | | met |
-| startup | at most 1 % at 1 s | 1.048 % | tt_27C | 0.003 to 1.048 | missed |
-| tone_gain | at most 1 dB | 0.070 dB | ss_0C | 0.022 to 0.070 | met |
-| stability | at least 60 degrees | 63.8 degrees | ff_70C | 63.8 to 65.7 | met |
+| f0_typical | 192-208 Hz, nominal codes, tt only | 200.2 Hz | tt_27C | | met |
+| f0_trimmed | 192-208 Hz after the nearest code | 198.3 Hz | ss_0C (fcode 28) | 198.3 to 200.2 | met |
+| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 78.3 Hz | ff_70C, 0 C | 52.4 to 78.3 | met |
+| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 303.0 Hz | ss_0C, 0 C | 303.0 to 686.0 | missed |
+| q_nominal | 2.4-3.6 | 2.63 | ff_70C | 2.63 to 3.00 | met |
+| q_mismatch | at most 9, top Q code, 40 samples at ss_0C and ff_70C | 5.23 | ss_0C | 9 of 80 samples fail the decay fit | open |
+| decay_40db | at most 150 ms, as above | 54.4 ms | ss_0C | same 9 samples | open |
+| thd | at most 1 % at 20 mVpp | 0.93 % | ss_0C | 0.12 to 0.93 | met |
+| noise | at most 120 uVrms | 90.6 uVrms | ff_70C | 76.5 to 90.6 | met |
+| power | at most 0.6 uW, tt only | 0.383 uW | tt_27C | | met |
+| startup | at most 1 % at 1 s | 0.74 % | tt_27C | 0.004 to 0.74 | met |
+| tone_gain | at most 1 dB | 0.074 dB | ss_0C | 0.039 to 0.074 | met |
+| stability | at least 60 degrees | 64.0 degrees | ff_70C | 64.0 to 67.8 | met |
 | model_f0 | at most 3 % | | | the model is not built yet | open |
-| noise_stretch | at most 80 uVrms (stretch) | 91.2 uVrms | ff_70C | 72.5 to 91.2 | missed |
-| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.50 % | ss_0C | 0.51 to 1.50 | missed |
-| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.74 | tt_27C, fcode 0 | 2.31 to 4.74 | met |
-| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.076 dB | ss_0C | 0.018 to 0.076 | met |
+| noise_stretch | at most 80 uVrms (stretch) | 90.6 uVrms | ff_70C | 76.5 to 90.6 | missed |
+| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.99 % | ss_0C | 0.29 to 1.99 | missed |
+| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.68 | tt_27C, fcode 0 | 2.61 to 4.68 | met |
+| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.116 dB | ss_0C | 0.032 to 0.116 | met |
 
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed or open is listed with its reason in `signoff/pending`.
 The drawn core, the Python model, the planted faults, mc200 and the datasheet are not built yet.

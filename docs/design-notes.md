@@ -115,7 +115,7 @@ The fit now covers the first 40 dB, which is the decay the t40 row defines, and 
 
 When the pair became a 2 x 2 array, each string of two W 10/L 0.5 units in series carried 24 % less current than the single-unit replica in bias_ref at the same source-gate voltage, so the pair's sources sat higher above vcm than the replica's.
 The extra forward bias fed the bulks more junction current, and out was still 1.048 % from its operating point 1 s after the ramp at tt_27C (signoff run of 59558d5, schematic).
-The replica is now one string of the array, two units in series at the string's current.
+The replica is now one string of the array, two units in series at the string's current. The pair's source now sits on vcm (0.7, 0.4 and -0.7 mV from it at ss_0C, tt_27C and ff_70C, ref bench on 556fe6f), and out is within 0.74 % of its operating point 1 s after the ramp at tt_27C (signoff run of 556fe6f, schematic).
 
 ## Top frequency code at ss_0C
 
