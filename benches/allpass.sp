@@ -10,8 +10,8 @@ rcm vcms vcm 1k
 vpusrc pus 0 0
 rpu pus pu 1k
 
-* vb servo on the lead section's integrator: its + common source 20 mV above vcm at DC
-vtarget target vcm 20m
+* vb servo on the lead section's integrator: its + common source on vcm at DC, as bias_ref sets it
+vtarget target vcm 0
 evb vbe 0 target xlead.xint.sp 20
 vbofs vbs vbe 0.25
 lvb vbs vbf 1e9

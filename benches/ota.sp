@@ -12,8 +12,8 @@ iset vdd bankin 16n
 xbankin bankin bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbankout ibias bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* vb servo: the + common source sits 20 mV above vcm at DC; it opens above 1 mHz
-vtarget target vcm 20m
+* vb servo: the + common source sits on vcm at DC, as bias_ref sets it; it opens above 1 mHz
+vtarget target vcm 0
 evb vbe 0 target xdut.sp 20
 vbofs vbs vbe 0.25
 lvb vbs vbf 1e9

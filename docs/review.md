@@ -9,7 +9,7 @@ Figures come from `signoff sim signoff/ostap.toml BENCH --corner CORNER` on the 
 |---|---|---|---|---|
 | R1 | Bulks on cutoff pseudo-resistors cannot settle after power-up at ss_0C | The hold `pu` from bias_ref clamps every bulk and every OTA output to vcm and turns the tails off until about 13 ms after the ramp (tt_27C). | startup bench: out and each bulk 1 s after the ramp | handled: out is within 0.004 to 0.74 % of its operating point 1 s after the ramp (signoff run of 556fe6f) |
 | R2 | Fixed follower and loop-resistor currents compress f0 at high codes | Every OTA current is proportional to (6 + fcode), from one bank. | frange at 0 C and 70 C | handled in the bank; f_high_reach still misses at ss_0C, 0 C (303 Hz, signoff run of 556fe6f), where the MI-OTA's output mirror runs out of room, and is listed |
-| R3 | Loop loss of about 3/A moves the top-Q loop gain | Self-cascode mirrors, Q ladder set on the transistors' loop gain, matching area in the bank. A reaches about 37-41 dB, not 45 dB. | stab (A of each OTA), impulse with 40 samples | open: A is 40.8, 38.3 and 39.7 dB at tt_27C, ss_0C and ff_70C (ota bench on 556fe6f), below 45 dB; listed as ota_gain |
+| R3 | Loop loss of about 3/A moves the top-Q loop gain | Self-cascode mirrors, Q ladder set on the transistors' loop gain, matching area in the bank. A reaches about 37-41 dB, not 45 dB. | stab (A of each OTA), impulse with 40 samples | open: A is 40.6, 37.7 and 39.7 dB at tt_27C, ss_0C and ff_70C (ota bench), below 45 dB; listed as ota_gain |
 | R4 | Noise summed in amplitude, flicker and pseudo-resistor noise missing | C_B of about 0.9 pF at ff_70C, pseudo-resistors of 18.7 GOhm at ff_70C (ota bench), the noise bench integrates over the measured band. | noise bench, with its largest contributors | handled: 76.5 to 90.6 uVrms (signoff run of 556fe6f) |
 | R5 | A failed operating point silently becomes a transient one | The fallback is off (`optran` with a zero step), gmin 1e-15, abstol 1e-15, .nodeset on every bulk and loop node, every deck prints each bulk against its divider value. | `tests/test_ngspice_cases.py` (no_op.sp fails its op), `bulk_dev_*_mv` in every log | handled |
 | R6 | Signed error figures fail a lone maximum | Error figures are magnitudes. | `tests/test_measure.py`, both signs | handled |
