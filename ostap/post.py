@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .tables import MeasurementError, read_named, read_table, read_wrdata
+from .tables import MeasurementError, read_named, read_nodes, read_table, read_wrdata
 
 TARGET_HZ = 200.0
 BULKS = [
@@ -132,28 +132,6 @@ def post_noise(folder):
     for device, value in largest:
         figures["noise_" + device_label(device) + "_uvrms"] = 1e6 * value
     return figures
-
-
-def read_nodes(path):
-    """Read `node value` lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    table = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) != 2:
-            raise MeasurementError(f"{path}: unparsed line: {line!r}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path}: not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: not finite: {line!r}")
-        table[words[0]] = value
-    if not table:
-        raise MeasurementError(f"{path}: empty")
-    return table
 
 
 def post_startup(folder):

@@ -65,3 +65,25 @@ def read_named(path):
     if not values:
         raise MeasurementError(f"{path}: no values")
     return values
+
+
+def read_nodes(path):
+    """Read `node value` lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    table = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasurementError(f"{path}: unparsed line: {line!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path}: not a number: {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: not finite: {line!r}")
+        table[words[0]] = value
+    if not table:
+        raise MeasurementError(f"{path}: empty")
+    return table

@@ -82,6 +82,14 @@ def ap_cap():
     sheet.write("ap_cap")
 
 
+def self_cascode(sheet, row, model, body, devices, bottom, top, bottom_reason, top_reason):
+    """Place a row of self-cascode mirror devices; bottom and top are (W, L)."""
+    for index, (name, d, g, s, part) in enumerate(devices):
+        width, length = bottom if part == "bottom" else top
+        reason = bottom_reason if part == "bottom" else top_reason
+        sheet.mos(400 * index, row, name, model, width, length, d, g, s, body, reason)
+
+
 def mi_ota():
     sheet = Sheet()
     ports = [("ipin", "inp1"), ("ipin", "inp2"), ("ipin", "inn1"), ("ipin", "inn2"), ("opin", "out"),
@@ -135,25 +143,17 @@ def mi_ota():
              ("MNO1", "mo", "dp", "vss", "bottom"), ("MNO2", "out", "dp", "mo", "top"),
              ("MNB1", "mb", "dn", "vss", "bottom"), ("MNB2", "dn", "dn", "mb", "top"),
              ("MNC1", "mc", "dn", "vss", "bottom"), ("MNC2", "pd", "dn", "mc", "top")]
-    for index, (name, d, g, s, part) in enumerate(nfets):
-        if part == "bottom":
-            sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 10, 8, d, g, s, "vss",
-                      "sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C")
-        else:
-            sheet.mos(400 * index, row, name, "nfet_01v8_lvt", 80, 4, d, g, s, "vss",
-                      "W/L 16 times the bottom's; L 4 for output resistance")
+    self_cascode(sheet, row, "nfet_01v8_lvt", "vss", nfets, (10, 8), (80, 4),
+                 "sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C",
+                 "W/L 16 times the bottom's; L 4 for output resistance")
 
     # self-cascode pfet mirror to the output: wide so its gate pd clears the nfet below at ss_0C
     row = 2100
     pfets = [("MPA1", "pm", "pd", "vdd", "bottom"), ("MPA2", "pd", "pd", "pm", "top"),
              ("MPO1", "po", "pd", "vdd", "bottom"), ("MPO2", "out", "pd", "po", "top")]
-    for index, (name, d, g, s, part) in enumerate(pfets):
-        if part == "bottom":
-            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 32, 16, d, g, s, "vdd",
-                      "W/L 2: VSG 0.49 V at ss_0C; 512 um2 for matching, 60 mV across it leaves the top 100 mV")
-        else:
-            sheet.mos(400 * index, row, name, "pfet_01v8_lvt", 160, 8, d, g, s, "vdd",
-                      "W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm")
+    self_cascode(sheet, row, "pfet_01v8_lvt", "vdd", pfets, (32, 16), (160, 8),
+                 "W/L 2: VSG 0.49 V at ss_0C; 512 um2 for matching, 60 mV across it leaves the top 100 mV",
+                 "W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm")
 
     # power-up hold: pfet clamps of the bulks and the output to vcm, on while pu_b is low
     row = 2400
