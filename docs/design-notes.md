@@ -62,7 +62,7 @@ At ss_0C they still read about 44 mV off. There the pseudo-resistors are about 1
 
 ## Degeneration gated from vb
 
-With the triode degeneration devices gated from vb, as in the MI-OTA paper, their conductance at zero drain-source voltage was 208 nS against the pair's 530 nS source conductance, and gm per input was 13.5 nS at 16 nA instead of about 44 nS (ota bench, tt_27C, schematic).
+With the triode degeneration devices gated from vb, as in F. Khateb, M. Kumngern and T. Kulej, "0.5-V Nano-Power Voltage-Mode First-Order Universal Filter Based on Multiple-Input OTA" (Section II, Fig. 1), their conductance at zero drain-source voltage was 208 nS against the pair's 530 nS source conductance, and gm per input was 13.5 nS at 16 nA instead of about 44 nS (ota bench, tt_27C, schematic).
 Their gates now sit on vss, which gives 41 to 43 nS.
 
 ## Pair drain without headroom at 0.63 V
