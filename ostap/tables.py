@@ -9,25 +9,36 @@ class MeasurementError(Exception):
     """A result file or a measurement that cannot be trusted."""
 
 
-def read_table(path, columns):
-    """Read a whitespace table of numbers with exactly `columns` columns."""
+def _lines(path):
+    """The lines of a result file that must exist."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
+    return path, path.read_text().splitlines()
+
+
+def _number(where, word, line):
+    """A finite number read from one word of a result line."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasurementError(f"{where}: not a number: {line}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: not finite: {line}")
+    return value
+
+
+def read_table(path, columns):
+    """Read a whitespace table of numbers with exactly `columns` columns."""
+    path, lines = _lines(path)
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         if not line.strip():
             continue
         words = line.split()
         if len(words) != columns:
             raise MeasurementError(f"{path}:{number}: {len(words)} columns, expected {columns}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: not finite: {line.strip()}")
-        rows.append(values)
+        rows.append([_number(f"{path}:{number}", word, line.strip()) for word in words])
     if not rows:
         raise MeasurementError(f"{path}: empty")
     return np.array(rows)
@@ -47,21 +58,13 @@ def read_wrdata(path, vectors):
 
 def read_named(path):
     """Read `name = value` lines, as ngspice prints them; other lines are skipped."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
+    path, lines = _lines(path)
     values = {}
-    for line in path.read_text().splitlines():
+    for line in lines:
         name, equals, value = line.partition("=")
         if not equals or not name.strip() or " " in name.strip():
             continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: not a number: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise MeasurementError(f"{path}: not finite: {line.strip()}")
-        values[name.strip()] = number
+        values[name.strip()] = _number(path, value, line.strip())
     if not values:
         raise MeasurementError(f"{path}: no values")
     return values
@@ -69,21 +72,13 @@ def read_named(path):
 
 def read_nodes(path):
     """Read `node value` lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
+    path, lines = _lines(path)
     table = {}
-    for line in path.read_text().splitlines():
+    for line in lines:
         words = line.split()
         if len(words) != 2:
             raise MeasurementError(f"{path}: unparsed line: {line!r}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path}: not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: not finite: {line!r}")
-        table[words[0]] = value
+        table[words[0]] = _number(path, words[1], repr(line))
     if not table:
         raise MeasurementError(f"{path}: empty")
     return table
