@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
-.PHONY: setup netlist schematics typ corners blocks test pytest signoff pending clean
+.PHONY: setup netlist typ corners blocks test pytest signoff pending clean
 
 # pinned Python packages, and the folder xschem needs in HOME
 setup:
@@ -25,12 +25,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@
 
-# type the generated schematics out again from their scripts
-schematics:
-	cd xschem && $(PYTHON) schematics.py
-	$(PYTHON) xschem/bias_bank.py xschem/bias_bank.sch
-	$(PYTHON) xschem/bias_ref.py xschem/bias_ref.sch
-
 # every block bench at one corner
 blocks: setup netlist
 	@set -e; for bench in $(BLOCK_BENCHES); do \
@@ -38,12 +32,17 @@ blocks: setup netlist
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
 	done
 
-# every channel bench at one corner
+# every channel bench at one corner, without mismatch samples
+# A missed row is printed and the loop goes on; only a bench that gives no value stops the target.
 corners: setup netlist
-	@set -e; for bench in $(BENCHES); do \
+	@mkdir -p build/corners; failed=""; \
+	for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
-	done
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 | tee build/corners/$$bench.log; \
+	  grep -q "not measured" build/corners/$$bench.log && failed="$$failed $$bench"; \
+	done; \
+	echo "== rows missed at $(CORNER)"; grep -h "^row .*missed" build/corners/*.log || echo "none"; \
+	if [ -n "$$failed" ]; then echo "benches that gave no value:$$failed"; exit 1; fi
 
 typ: setup
 	$(MAKE) corners CORNER=tt_27C

@@ -12,15 +12,15 @@ from .tables import MeasurementError, read_named, read_nodes, read_table, read_w
 
 TARGET_HZ = 200.0
 BULKS = [
-    "xdut.xap1.xint.bp", "xdut.xap1.xint.bn", "xdut.xap1.xfol.bp", "xdut.xap1.xfol.bn",
-    "xdut.xap2.xint.bp", "xdut.xap2.xint.bn", "xdut.xap2.xfol.bp", "xdut.xap2.xfol.bn",
-    "xdut.xgain.bp", "xdut.xgain.bn", "xdut.xres.bp", "xdut.xres.bn",
+    "xdut.xcore.xap1.xint.bp", "xdut.xcore.xap1.xint.bn", "xdut.xcore.xap1.xfol.bp", "xdut.xcore.xap1.xfol.bn",
+    "xdut.xcore.xap2.xint.bp", "xdut.xcore.xap2.xint.bn", "xdut.xcore.xap2.xfol.bp", "xdut.xcore.xap2.xfol.bn",
+    "xdut.xcore.xgain.bp", "xdut.xcore.xgain.bn", "xdut.xcore.xres.bp", "xdut.xcore.xres.bn",
 ]
 
 
 def bulk_label(node):
     """bulk_ap1_int_p style label of a bulk node."""
-    parts = node.split(".")[1:]
+    parts = [part for part in node.split(".") if part not in ("xdut", "xcore")]
     side = {"bp": "p", "bn": "n"}[parts[-1]]
     return "_".join(part[1:] for part in parts[:-1]) + "_" + side
 
@@ -116,7 +116,7 @@ def device_label(device):
     parts = device.split(".")
     if len(parts) > 1 and len(parts[0]) == 1:
         parts = parts[1:]
-    parts = [part for part in parts if part != "xdut" and "sky130" not in part]
+    parts = [part for part in parts if part not in ("xdut", "xcore") and "sky130" not in part]
     return re.sub(r"\W", "_", "_".join(parts))
 
 
@@ -205,9 +205,8 @@ def post_stab(folder):
         figures[f"t_dc_{loop}_db"] = 20 * math.log10(abs(loop_gain[0]))
         margins.append(pm)
     figures["pm_deg"] = min(margins)
-    # an integrator's loop closes through a unity follower, and the R-OTA's on itself,
-    # so their loop gain at the lowest frequency is the OTA's own gain
-    gains = {loop: figures[f"t_dc_{loop}_db"] for loop in loops if loop.startswith(("int", "res"))}
+    # the R-OTA's loop closes on itself, so its loop gain at the lowest frequency is its own gain
+    gains = {loop: figures[f"t_dc_{loop}_db"] for loop in loops if loop.startswith("res")}
     for loop, gain in gains.items():
         figures[f"a_{loop}_db"] = gain
     if gains:

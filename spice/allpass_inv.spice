@@ -1,13 +1,14 @@
 * All-pass section, phase lead: H = (sC - gm)/(sC + gm)
+* fb carries out back to both minus inputs; the level above joins it to out.
 
-.subckt allpass_inv in out vcm vb pu ib_int ib_fol vdd vss
+.subckt allpass_inv in out fb vcm vb pu ib_int ib_fol vdd vss
 
 * integrator onto the capacitor: i = -gm (in + out)
-xint vcm vcm in out x ib_int vb vcm pu vdd vss mi_ota
+xint vcm vcm in fb x ib_int vb vcm pu vdd vss mi_ota
 xcap x vss ap_cap
 
 * follower: out = x + in
-xfol x in out vcm out ib_fol vb vcm pu vdd vss mi_ota
+xfol x in fb vcm out ib_fol vb vcm pu vdd vss mi_ota
 
 * estimated wire loads, until drawn
 cw_x x vss 30f

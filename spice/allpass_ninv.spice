@@ -1,13 +1,14 @@
 * All-pass section, phase lag: H = (gm - sC)/(sC + gm)
+* fb carries out back to both minus inputs; the level above joins it to out.
 
-.subckt allpass_ninv in out vcm vb pu ib_int ib_fol vdd vss
+.subckt allpass_ninv in out fb vcm vb pu ib_int ib_fol vdd vss
 
 * integrator onto the capacitor: i = gm (in - out)
-xint in vcm vcm out x ib_int vb vcm pu vdd vss mi_ota
+xint in vcm vcm fb x ib_int vb vcm pu vdd vss mi_ota
 xcap x vss ap_cap
 
 * follower: out = x - in
-xfol x vcm out in out ib_fol vb vcm pu vdd vss mi_ota
+xfol x vcm fb in out ib_fol vb vcm pu vdd vss mi_ota
 
 * estimated wire loads, until drawn
 cw_x x vss 30f

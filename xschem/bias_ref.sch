@@ -5,13 +5,15 @@ V {}
 S {}
 E {}
 T {bias_ref} 0 -220 0 0 0.6 0.6 {}
-T {Typed out by xschem/bias_ref.py.} 0 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=ib}
 C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vb}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vcm}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=pu}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=vb_fb}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vcm_fb}
+T {loop inputs: the level above joins vb_fb to vb and vcm_fb to vcm, and the stability bench breaks them there} -400 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MP1
 L=8
 W=8
@@ -80,7 +82,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 170 0 0 {name=l13 lab=src}
-C {devices/lab_pin.sym} 1440 200 0 1 {name=l14 lab=vb}
+C {devices/lab_pin.sym} 1440 200 0 1 {name=l14 lab=vb_fb}
 C {devices/lab_pin.sym} 1480 230 0 0 {name=l15 lab=rmid}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l16 lab=vcm}
 T {pair replica: one string of the pair's array, two W 10/0.5 units in series at I_f/2, bulk on vcm} 1520 140 0 0 0.25 0.25 {}
@@ -98,7 +100,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l17 lab=rmid}
-C {devices/lab_pin.sym} 1860 200 0 1 {name=l18 lab=vb}
+C {devices/lab_pin.sym} 1860 200 0 1 {name=l18 lab=vb_fb}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l20 lab=vcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 200 0 0 {name=MNB
@@ -418,7 +420,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 950 0 0 {name=l91 lab=vcm}
-C {devices/lab_pin.sym} 2280 980 0 1 {name=l92 lab=vcm}
+C {devices/lab_pin.sym} 2280 980 0 1 {name=l92 lab=vcm_fb}
 C {devices/lab_pin.sym} 2320 1010 0 0 {name=l93 lab=tail2}
 C {devices/lab_pin.sym} 2320 980 0 0 {name=l94 lab=vss}
 T {feedback input} 2360 920 0 0 0.25 0.25 {}

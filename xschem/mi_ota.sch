@@ -674,70 +674,70 @@ C {pseudo_res.sym} 1050 2700 0 0 {name=XR4}
 C {devices/lab_pin.sym} 1010 2700 0 0 {name=l157 sig_type=std_logic lab=inn2}
 C {devices/lab_pin.sym} 1090 2700 0 1 {name=l158 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1050 2740 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 0 3000 0 0 {name=D1 model=model__parasitic__diode_ps2nw area=200 perim=60 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 0 3000 0 0 {name=D1 model=model__parasitic__diode_ps2nw lvs_ignore=open area=200 perim=60 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3030 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 2970 0 0 {name=l161 sig_type=std_logic lab=bp}
-C {devices/capa.sym} 100 3000 0 0 {name=CWbp m=1 value=30f}
+C {devices/capa.sym} 100 3000 0 0 {name=CWbp lvs_ignore=open m=1 value=30f}
 C {devices/lab_pin.sym} 100 2970 0 0 {name=l162 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 100 3030 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 300 3000 0 0 {name=D2 model=model__parasitic__diode_ps2nw area=200 perim=60 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 300 3000 0 0 {name=D2 model=model__parasitic__diode_ps2nw lvs_ignore=open area=200 perim=60 spiceprefix=X}
 C {devices/lab_pin.sym} 300 3030 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 2970 0 0 {name=l165 sig_type=std_logic lab=bn}
-C {devices/capa.sym} 400 3000 0 0 {name=CWbn m=1 value=30f}
+C {devices/capa.sym} 400 3000 0 0 {name=CWbn lvs_ignore=open m=1 value=30f}
 C {devices/lab_pin.sym} 400 2970 0 0 {name=l166 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 400 3030 0 0 {name=l167 sig_type=std_logic lab=vss}
 T {n-well of a side about 200 um2, 60 um of edge: 4 pair units, degeneration, clamp} 0 2910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3300 0 0 {name=CWsp m=1 value=20f}
+C {devices/capa.sym} 0 3300 0 0 {name=CWsp lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 0 3270 0 0 {name=l168 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 0 3330 0 0 {name=l169 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 150 3300 0 0 {name=CWsn m=1 value=20f}
+C {devices/capa.sym} 150 3300 0 0 {name=CWsn lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 150 3270 0 0 {name=l170 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 150 3330 0 0 {name=l171 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 3300 0 0 {name=CWsm m=1 value=10f}
+C {devices/capa.sym} 300 3300 0 0 {name=CWsm lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 300 3270 0 0 {name=l172 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} 300 3330 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 3300 0 0 {name=CWdp m=1 value=20f}
+C {devices/capa.sym} 450 3300 0 0 {name=CWdp lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 450 3270 0 0 {name=l174 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 450 3330 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 3300 0 0 {name=CWdn m=1 value=20f}
+C {devices/capa.sym} 600 3300 0 0 {name=CWdn lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 600 3270 0 0 {name=l176 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 600 3330 0 0 {name=l177 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 750 3300 0 0 {name=CWma m=1 value=10f}
+C {devices/capa.sym} 750 3300 0 0 {name=CWma lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 750 3270 0 0 {name=l178 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 750 3330 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 3300 0 0 {name=CWmb m=1 value=10f}
+C {devices/capa.sym} 900 3300 0 0 {name=CWmb lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 900 3270 0 0 {name=l180 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 900 3330 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1050 3300 0 0 {name=CWmc m=1 value=10f}
+C {devices/capa.sym} 1050 3300 0 0 {name=CWmc lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 1050 3270 0 0 {name=l182 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 1050 3330 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 3300 0 0 {name=CWmo m=1 value=10f}
+C {devices/capa.sym} 1200 3300 0 0 {name=CWmo lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 1200 3270 0 0 {name=l184 sig_type=std_logic lab=mo}
 C {devices/lab_pin.sym} 1200 3330 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1350 3300 0 0 {name=CWpd m=1 value=20f}
+C {devices/capa.sym} 1350 3300 0 0 {name=CWpd lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 1350 3270 0 0 {name=l186 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1350 3330 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1500 3300 0 0 {name=CWpm m=1 value=10f}
+C {devices/capa.sym} 1500 3300 0 0 {name=CWpm lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 1500 3270 0 0 {name=l188 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 1500 3330 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1650 3300 0 0 {name=CWpo m=1 value=10f}
+C {devices/capa.sym} 1650 3300 0 0 {name=CWpo lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 1650 3270 0 0 {name=l190 sig_type=std_logic lab=po}
 C {devices/lab_pin.sym} 1650 3330 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 3300 0 0 {name=CWbd m=1 value=20f}
+C {devices/capa.sym} 1800 3300 0 0 {name=CWbd lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 1800 3270 0 0 {name=l192 sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 1800 3330 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1950 3300 0 0 {name=CWpu_b m=1 value=20f}
+C {devices/capa.sym} 1950 3300 0 0 {name=CWpu_b lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 1950 3270 0 0 {name=l194 sig_type=std_logic lab=pu_b}
 C {devices/lab_pin.sym} 1950 3330 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 3500 0 0 {name=CWdp_string1 m=1 value=10f}
+C {devices/capa.sym} 0 3500 0 0 {name=CWdp_string1 lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 0 3470 0 0 {name=l196 sig_type=std_logic lab=dp_string1}
 C {devices/lab_pin.sym} 0 3530 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 150 3500 0 0 {name=CWdp_string2 m=1 value=10f}
+C {devices/capa.sym} 150 3500 0 0 {name=CWdp_string2 lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 150 3470 0 0 {name=l198 sig_type=std_logic lab=dp_string2}
 C {devices/lab_pin.sym} 150 3530 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 3500 0 0 {name=CWdn_string1 m=1 value=10f}
+C {devices/capa.sym} 300 3500 0 0 {name=CWdn_string1 lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 300 3470 0 0 {name=l200 sig_type=std_logic lab=dn_string1}
 C {devices/lab_pin.sym} 300 3530 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 450 3500 0 0 {name=CWdn_string2 m=1 value=10f}
+C {devices/capa.sym} 450 3500 0 0 {name=CWdn_string2 lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 450 3470 0 0 {name=l202 sig_type=std_logic lab=dn_string2}
 C {devices/lab_pin.sym} 450 3530 0 0 {name=l203 sig_type=std_logic lab=vss}

@@ -77,7 +77,7 @@ The nominal codes are fcode 15 and qcode 5.
 | allpass_inv, allpass_ninv | `spice/` | two MI-OTAs and ap_cap each |
 | channel | `spice/channel.spice` | the whole channel with estimated wire loads |
 
-`xschem/schematics.py`, `xschem/bias_bank.py` and `xschem/bias_ref.py` type out the schematics, which are committed beside them.
+The `.sch` files are the sources of the leaf cells.
 The sizes and their reasons are in the schematics' comments.
 
 ## Using it
@@ -99,4 +99,4 @@ Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplo
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
-The design's review is in `doc/design_review.rst`, the status of each finding in `docs/review.md`, and the design failures met on the way in `docs/design-notes.md`.
+The design's review is in `doc/design_review.rst`, the status of each finding in `docs/review.md`, and the design failures met on the way in `doc/design_notes.md`.
