@@ -11,13 +11,15 @@ or by recomputing the budget on the first-cut netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 8 30 17
+   :widths: 5 30 7 24 14 20
 
    * - id
      - failing case
      - severity
      - fix
      - covered by
+     - status
+
    * - R1
      - Pseudo-resistor R moves by 10^2 to 10^4 between ss_0C and ff_70C, so
        no R both settles the bulks within 1 s at ss_0C and stays high at
@@ -26,6 +28,8 @@ or by recomputing the budget on the first-cut netlist.
      - R is sized for noise and phase error. A power-up hold (pu) ties each
        bulk to vcm with the tails off until vb and vcm are in range.
      - startup bench at every corner, with every bulk's deviation at 1 s
+     - handled: out is within 0.004 to 0.74 % of its operating point 1 s after the ramp (signoff run of 556fe6f)
+
    * - R2
      - Fixed follower and loop-resistor currents add about 15 degrees of lag
        at code 63, so f0 there falls 10 to 13 percent and the top-Q loop
@@ -33,6 +37,8 @@ or by recomputing the budget on the first-cut netlist.
      - high
      - Every OTA current is proportional to (6 + fcode).
      - frange at 0 and 70 C
+     - handled in the bank; f_high_reach still misses at ss_0C, 0 C (303 Hz, signoff run of 556fe6f), where the MI-OTA's output mirror runs out of room, and is listed
+
    * - R3
      - Loop loss is about 3/A. With A near 31 dB the corner drift and
        40-sample mismatch push the top Q code past Q = 9.
@@ -40,12 +46,16 @@ or by recomputing the budget on the first-cut netlist.
      - Self-cascode outputs for A of at least 45 dB, the Q ladder set on the
        transistors' loop gain, matching area in the bias path.
      - impulse bench (40 samples), stab bench prints each OTA's A
+     - open: A is 40.6, 37.7 and 39.7 dB at tt_27C, ss_0C and ff_70C (ota bench), below 45 dB; listed as ota_gain
+
    * - R4
      - The noise budget was summed in amplitude and left out flicker and
        pseudo-resistor noise, so ff_70C reaches 106 to 118 uVrms.
      - high
      - Budget in power, R at ff_70C well above 10 GOhm, C_B near 1 pF.
      - noise bench at every corner, with its largest contributors
+     - handled: 76.5 to 90.6 uVrms (signoff run of 556fe6f)
+
    * - R5
      - On GOhm bulk nodes a failed operating point silently becomes a short
        transient from zero, and every later analysis starts from wrong bulks.
@@ -53,13 +63,17 @@ or by recomputing the budget on the first-cut netlist.
      - The transient fallback is off, gmin is 1e-15, tolerances are tight,
        the bulks get a .nodeset and every deck prints each bulk against its
        divider value.
-     - tests/test_no_op.py, bulk lines in every bench log
+     - ``tests/test_ngspice_cases.py`` (no_op.sp fails its operating point), bulk lines in every bench log
+     - handled
+
    * - R6
      - Signed error figures can be slightly negative on a working circuit and
        then fail a lone maximum.
      - medium
      - Error figures are printed as magnitudes.
      - measurement unit tests with both signs
+     - handled
+
    * - R7
      - The well capacitance was missing from the schematic, so extraction
        moves f0 by about 3 percent.
@@ -67,33 +81,45 @@ or by recomputing the budget on the first-cut netlist.
      - An estimated well capacitance and junction on every bulk, the nominal
        code chosen on the simulated netlist.
      - ac bench
+     - handled on the schematic; the extracted core is not built yet
+
    * - R8
      - t40 measured from the peak times only 27 dB of ringing because the
        pulse feeds straight through.
      - medium
      - The decay rate is fitted to the ringing peaks after the pulse.
      - decay-fit unit tests
+     - handled
+
    * - R9
      - Lvt bank switches leak up to 1 nA per unit at ff_70C, so code 0 can
        rise past 100 Hz.
      - medium
      - Series switches on nfet_01v8 at the source side, long unit devices.
      - frange at ff_70C, bank bench off-leakage
+     - handled
+
    * - R10
      - Equal gain and loop-resistor currents give x = 0.5, not 0.714.
      - medium
      - Gain OTA at about 1.5 times the loop-resistor OTA.
      - ac bench (q_nominal)
+     - handled: q_nominal 2.63 to 3.00 (signoff run of 556fe6f)
+
    * - R11
      - Pair-drain clearance at ss_0C is 55 to 105 mV.
      - medium
      - vcm near 0.58 vdd, wide nfet loads.
      - ac and thd at ss_0C, operating-point lines
+     - handled
+
    * - R12
      - ac.q (peak over bandwidth) reads 2.92 for a pole Q of 3.
      - low
      - Both definitions are stated and each row uses its own.
      - none needed
+     - handled
+
    * - D1
      - At the highest Q code a mismatch sample with a loop gain just above 1
        rings with a growing envelope. The fit gives a negative σ, so Q and
@@ -104,6 +130,8 @@ or by recomputing the budget on the first-cut netlist.
        exponential (R² below 0.98). The post then exits non-zero and the
        sample counts as unmeasured, which fails the row.
      - decay-fit unit tests with a growing sine, too few peaks and two decays
+     - handled
+
    * - D2
      - The bulk divider's phase error grows as the centre falls. With
        R = 10 GOhm, C_B = 0.5 pF and a 0.4 pF well at 100 Hz it lifts the
@@ -116,6 +144,8 @@ or by recomputing the budget on the first-cut netlist.
        Q stays between 2.3 and 4.8 and falls, rather than rises, at fcode 0
        at ff_70C.
      - impulse at the top Q code with fcode 0 and 63 (row q_top_fcode_ends)
+     - handled: Q at the top Q code is 2.61 to 4.68 at fcode 0 and 63 (signoff run of 556fe6f); at ff_70C Q falls rather than rises at fcode 0
+
    * - D3
      - During the hold the bulks are clamped but the loop nodes float near
        0 V, so the divider capacitors store a wrong voltage that feedback then
@@ -127,6 +157,8 @@ or by recomputing the budget on the first-cut netlist.
        of gate drive at ss_0C.
      - ota bench hold lines; startup bench with a centre tone 1 s after the
        ramp held to the .ac gain (row startup_tone)
+     - handled: the tone comes out within 0.032 to 0.116 dB of the .ac gain (signoff run of 556fe6f)
+
    * - D4
      - Forward-biased source junctions at 70 C give each bulk a conductance
        of about 0.3 nS against 1.8 nS of capacitive admittance at 200 Hz,
@@ -140,3 +172,4 @@ or by recomputing the budget on the first-cut netlist.
        deep n-well one.
      - q_nominal at ff_70C, forward bias and junction current in the ota
        bench
+     - handled: q_nominal at ff_70C is 2.63 (signoff run of 556fe6f)

@@ -99,4 +99,4 @@ Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplo
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
-The design's review is in `doc/design_review.rst`, the status of each finding in `docs/review.md`, and the design failures met on the way in `doc/design_notes.md`.
+The design review, with the status of each finding and the run that shows it, is in `doc/design_review.rst`, and the design failures met on the way in `doc/design_notes.md`.
