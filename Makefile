@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
-.PHONY: setup netlist typ corners blocks test pytest signoff pending clean
+.PHONY: setup netlist layout lvs lvs_netlist typ corners blocks test pytest signoff pending clean
 
 # pinned Python packages, and the folder xschem needs in HOME
 setup:
@@ -24,6 +24,35 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@
+
+# LVS netlists: the leaves without the wire loads and well junctions that extraction replaces
+LVS_CELLS := mi_ota pseudo_res ap_cap
+lvs_netlist: build/lvs/allpass_inv.spice
+
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set lvs_ignore 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/lvs $<
+	@test -s $@
+
+build/lvs/allpass_inv.spice: spice/allpass_inv.spice $(LVS_CELLS:%=build/lvs/%.spice)
+	cat spice/allpass_inv.spice > $@
+	for cell in $(LVS_CELLS); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/lvs/$$cell.spice >> $@; \
+	done
+
+# the drawn core, from its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/allpass_inv.gds
+
+build/layout/allpass_inv.gds: layout/allpass_inv.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/allpass_inv.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep "DRC errors" build/layout/magic.log
+	@test -s $@
+
+lvs: layout lvs_netlist
+	signoff extract signoff/allpass_inv.toml allpass_inv
 
 # every block bench at one corner
 blocks: setup netlist
@@ -50,7 +79,7 @@ typ: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout lvs_netlist
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
