@@ -9,8 +9,4 @@ xcap x vss ap_cap
 
 * follower: out = x + in
 xfol x in fb vcm out ib_fol vb vcm pu vdd vss mi_ota
-
-* estimated wire loads, until drawn
-cw_x x vss 30f
-cw_out out vss 30f
 .ends allpass_inv
