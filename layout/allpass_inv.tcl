@@ -214,6 +214,7 @@ proc build_block {cell rows ports trunk_order} {
             lassign $p inst cname nets cx
             lassign [dict get $::geo($cname) ext] ex1 ey1 ex2 ey2
             box values 0 0 0 0
+            set origin($inst) [list [g $cx] [g [expr {$rowy($r) - $ey1}]]]
             getcell $cname child 0 0 parent [g $cx]um [g [expr {$rowy($r) - $ey1}]]um
             identify $inst
         }
@@ -266,10 +267,10 @@ proc build_block {cell rows ports trunk_order} {
     foreach key [array names span] {
         lassign [split $key ,] c dir net
         if {[lsearch -exact $ports $net] >= 0 || [info exists labelled($net)]} continue
-        set labelled($net) 1
         set x [lindex $span($key) 0]
         set yt $track($c,$dir,$net)
-        box values [g [expr {$x - 0.19}]]um [g [expr {$yt - 0.165}]]um [g [expr {$x + 0.19}]]um [g [expr {$yt + 0.165}]]um
+        set labelled($net) [list [expr {$x - 0.19}] [expr {$yt - 0.165}] [expr {$x + 0.19}] [expr {$yt + 0.165}]]
+        box values {*}[lmap v $labelled($net) {format %sum [g $v]}]
         label $net c m3
     }
 
@@ -279,7 +280,8 @@ proc build_block {cell rows ports trunk_order} {
         lappend pterms [list $net $trunkx($net) [expr {$ybot + 0.1}] m2 down]
     }
     set ::geo($cell) [dict create ext [list [expr {$xmin - 0.5}] [expr {$ybot - 0.2}] $xmax $ytop] \
-        terms $pterms trunkx [array get trunkx] ybot $ybot]
+        terms $pterms trunkx [array get trunkx] ybot $ybot labels [array get labelled] \
+        origins [array get origin]]
 }
 
 # ---- device cells ----
@@ -367,7 +369,7 @@ for {set i 1} {$i <= $cap_units} {incr i} {
     }
 }
 set ports {in out fb vcm vb pu ib_int ib_fol vdd vss}
-build_block allpass_inv $rows [concat $ports x] {vss x vcm}
+build_block allpass_inv $rows $ports {vss x vcm}
 
 # Substrate guard ring around the core, tied to vss at the vss trunk
 load allpass_inv
@@ -384,6 +386,17 @@ set vssx [dict get [dict get $geo(allpass_inv) trunkx] vss]
 set ybot [dict get $geo(allpass_inv) ybot]
 rect m2 [expr {$vssx - 0.14}] [expr {$y1 - 0.18}] [expr {$vssx + 0.14}] $ybot
 via1 $vssx $y1 h
+
+# Label the bulks in the top cell, so that they can be probed in a flattened netlist.
+set inner [dict get $geo(mi_ota) labels]
+foreach inst {xint xfol} {
+    lassign [dict get [dict get $geo(allpass_inv) origins] $inst] ox oy
+    foreach net {bp bn} {
+        lassign [dict get $inner $net] bx1 by1 bx2 by2
+        rect m3 [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]
+        label ${inst}_$net c m3
+    }
+}
 
 # ---- write ----
 select top cell
