@@ -122,3 +122,30 @@ The replica is now one string of the array, two units in series at the string's 
 At fcode 63, 0 C and 0.63 V each OTA runs at about 52 nA, and its local W 20/L 20 diode needed 0.58 V, which left the bank's output at 52 mV and the tails at 44 nA instead of 52 nA. The pfet mirror gate sat at 88 mV, so the output stage had no room either.
 The local diode and the tails are now W 40/L 10 with the same area, which lifts the bank's output to 0.12 V and the tail current to 48 nA, but the pfet mirror gate stays near 84 mV, and the centre at fcode 63 still compresses at ss_0C and 0 C.
 
+
+## P-diffusion too far from its taps
+
+The first drawing of the core made each output mirror top (W 160/L 8) of four fingers 40 um wide.
+Magic's full rules then reported LU.3 (p-diffusion more than 15 um from an n-tap) at four places (signoff run signoff/allpass_inv.toml --only drc, on the first drawing).
+Each top is now two units of four 20 um fingers, placed crossed over two rows (A B, then B A), which passes.
+
+## Metal3 beside the MIM capacitors
+
+Unrelated metal3 must keep 1.34 um from a MIM capacitor (capm.11). The via stack under each top-plate tab and the routing tracks above a row of capacitors were 0.8 to 1.0 um away (Magic DRC in make layout, 352 errors on the first drawing).
+The stack now lands 1.44 um below the plate, and each capacitor row keeps its tracks 1.44 um away.
+
+## The extracted core lowers the centre
+
+With the drawn core in the channel, f0 at tt_27C fell from 200.3 Hz to 192.7 Hz and Q rose from 2.99 to 3.10 (signoff sim ac at tt_27C on commit 0061e25, schematic, against the same run with allpass_inv's layout key in signoff/ostap.toml, extracted core). At ss_0C f0 went from 141.9 to 137.0 Hz, at ff_70C from 230.3 to 220.4 Hz.
+The lead section's own 90-degree frequency fell 6.5 %, from 191.2 Hz to 178.7 Hz (apcore at tt_27C, schematic core against extracted core).
+Most of it is the extraction of the MIM capacitors. Magic adds the metal4-over-metal3 overlap (84 aF/um², 90 fF on a 32 um unit) in parallel to every MIM device, although the kit's MIM model already holds the whole capacitance between the plates. That is 4.3 % more on x (1.56 pF over the 15 units) and on every divider capacitor.
+The rest is the bulks: 190 to 200 fF extracted, of which about 100 fF is well and wiring to vss, against the schematic's estimate of about 60 fF, which lowers the divider ratio by about 2 %.
+No layout change removes the overlap term. f0_typical still holds with 0.7 Hz to spare, and f0_trimmed picks its code on the extracted netlist.
+
+## The lead section is not flat
+
+The apcore bench gives a gain spread of 3.58, 3.93 and 2.96 dB at tt_27C, ss_0C and ff_70C, against the specification's 0.5 dB (signoff run signoff/allpass_inv.toml on commit 0061e25, extracted core with schematic bias cells).
+The gain peaks by 2.4 to 2.6 dB at the section's 90-degree frequency and falls by 1.2 to 1.3 dB at ten times that frequency.
+The peak comes from vcm. The unused MI-OTA inputs of both sections and of the loop-resistor OTA hang their divider capacitors on vcm, whose driver in bias_ref has tens of megohms at 200 Hz. vcm then carries the section's input at -15.6 dB at f90 (tt_27C, schematic core, diagnostic copy of apcore).
+With vcm held by a large capacitor in that copy, the spread falls to 2.19 dB and f90 rises from 191 Hz to 218 Hz. What remains is the follower's roll-off.
+Both causes lie outside the layout, in bias_ref's vcm driver and in the follower's bandwidth, so the row stays open.
