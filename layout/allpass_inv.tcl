@@ -128,9 +128,23 @@ proc cap_cell {cell spec} {
 # A block is rows of cells, bottom up. Below each row runs a channel of metal3 tracks:
 # its lower tracks take the row below's upward terminals, its upper tracks the row
 # above's downward ones, so stubs of the two groups never meet. A net on more than
-# one track, or a port, gets a metal2 trunk left of the rows.
+# one track, or a port, gets a metal2 trunk left of the rows. Tracks and trunks follow
+# order, where * stands for the other nets, so that quiet nets lie beside the bulks.
 
-proc build_block {cell rows ports trunk_order} {
+proc ordered {nets order} {
+    set rest [lsort [lmap net $nets {expr {[lsearch -exact $order $net] < 0 ? $net : [continue]}}]]
+    set result {}
+    foreach net $order {
+        if {$net eq "*"} {
+            lappend result {*}$rest
+        } elseif {[lsearch -exact $nets $net] >= 0} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+proc build_block {cell rows ports order} {
     global pitch margin gap
     load $cell
     set nrows [llength $rows]
@@ -180,7 +194,7 @@ proc build_block {cell rows ports trunk_order} {
     for {set c 0} {$c <= $nrows} {incr c} {
         set n 0
         foreach dir {up down} {
-            foreach net [lsort $group($c,$dir)] {
+            foreach net [ordered $group($c,$dir) $order] {
                 set track($c,$dir,$net) [expr {$y + $margin + $n * $pitch}]
                 lappend tracks($net) [list $c $dir]
                 incr n
@@ -194,10 +208,9 @@ proc build_block {cell rows ports trunk_order} {
     }
     set ytop $y
 
-    # trunks, ordered so that quiet nets lie beside the bulks
+    # trunks
     set trunk_nets {}
-    foreach net [concat $trunk_order [lsort [array names tracks]]] {
-        if {[lsearch -exact $trunk_nets $net] >= 0} continue
+    foreach net [ordered [array names tracks] $order] {
         if {[lsearch -exact $ports $net] >= 0 || [llength $tracks($net)] > 1} {lappend trunk_nets $net}
     }
     set k 0
@@ -353,7 +366,7 @@ set row_pmirror_c [list [mos mpo2b ptop out pd po vdd] [mos mpa2b ptop pd pd pm 
 build_block mi_ota \
     [list $row_caps $row_pair $row_pseudo $row_nmirror_a $row_nmirror_b $row_tail $row_pmirror_a $row_pmirror_b $row_pmirror_c] \
     {inp1 inp2 inn1 inn2 out ibias vb vcm pu vdd vss} \
-    {vss bp vcm bn vdd}
+    {inp1 bp inp2 vss vdd * vb vcm inn1 bn inn2}
 
 # ---- allpass_inv ----
 
@@ -369,7 +382,7 @@ for {set i 1} {$i <= $cap_units} {incr i} {
     }
 }
 set ports {in out fb vcm vb pu ib_int ib_fol vdd vss}
-build_block allpass_inv $rows $ports {vss x vcm}
+build_block allpass_inv $rows $ports {vss x vcm *}
 
 # Substrate guard ring around the core, tied to vss at the vss trunk
 load allpass_inv
