@@ -136,16 +136,17 @@ The stack now lands 1.44 um below the plate, and each capacitor row keeps its tr
 
 ## The extracted core lowers the centre
 
-With the drawn core in the channel, f0 at tt_27C fell from 200.3 Hz to 192.7 Hz and Q rose from 2.99 to 3.10 (signoff sim ac at tt_27C on commit 0061e25, schematic, against the same run with allpass_inv's layout key in signoff/ostap.toml, extracted core). At ss_0C f0 went from 141.9 to 137.0 Hz, at ff_70C from 230.3 to 220.4 Hz.
-The lead section's own 90-degree frequency fell 6.5 %, from 191.2 Hz to 178.7 Hz (apcore at tt_27C, schematic core against extracted core).
-Most of it is the extraction of the MIM capacitors. Magic adds the metal4-over-metal3 overlap (84 aF/um², 90 fF on a 32 um unit) in parallel to every MIM device, although the kit's MIM model already holds the whole capacitance between the plates. That is 4.3 % more on x (1.56 pF over the 15 units) and on every divider capacitor.
-The rest is the bulks: 190 to 200 fF extracted, of which about 100 fF is well and wiring to vss, against the schematic's estimate of about 60 fF, which lowers the divider ratio by about 2 %.
-No layout change removes the overlap term. f0_typical still holds with 0.7 Hz to spare, and f0_trimmed picks its code on the extracted netlist.
+With the drawn core in the channel, f0 at tt_27C fell from 200.3 Hz to 194.5 Hz and Q rose from 2.99 to 3.08. At ss_0C f0 went from 141.9 to 138.2 Hz (Q 2.78 to 2.85), at ff_70C from 230.3 to 222.7 Hz (Q 2.63 to 2.70).
+These are signoff sim ac at each corner on commit 0061e25 (schematic) against the same runs on commit c52ac4f with allpass_inv's layout key in signoff/ostap.toml (extracted core).
+The lead section's own 90-degree frequency fell 5.1 %, from 191.2 Hz to 181.5 Hz (apcore at tt_27C, schematic core on commit 0061e25 against the extracted core on c52ac4f).
+Most of it is the extraction of the MIM capacitors. Magic adds the metal4-over-metal3 overlap (84 aF/um², 90 fF on a 32 um unit) in parallel to every MIM device, although the kit's MIM model already holds the whole capacitance between the plates. That puts 4.3 % more on x (1.35 pF over the 15 units, of the 1.56 pF that x has to vss) and on every divider capacitor.
+The bulks themselves carry 43 to 47 fF to vss (well and wiring), and 2 to 4 fF to the other bulk and to the hold line.
+No layout change removes the overlap term. f0_typical still holds, and ftrim picks fcode 16 at tt_27C for 202.7 Hz on the extracted core (signoff sim ftrim on c52ac4f with the layout key).
 
 ## The lead section is not flat
 
-The apcore bench gives a gain spread of 3.58, 3.93 and 2.96 dB at tt_27C, ss_0C and ff_70C, against the specification's 0.5 dB (signoff run signoff/allpass_inv.toml on commit 0061e25, extracted core with schematic bias cells).
-The gain peaks by 2.4 to 2.6 dB at the section's 90-degree frequency and falls by 1.2 to 1.3 dB at ten times that frequency.
-The peak comes from vcm. The unused MI-OTA inputs of both sections and of the loop-resistor OTA hang their divider capacitors on vcm, whose driver in bias_ref has tens of megohms at 200 Hz. vcm then carries the section's input at -15.6 dB at f90 (tt_27C, schematic core, diagnostic copy of apcore).
-With vcm held by a large capacitor in that copy, the spread falls to 2.19 dB and f90 rises from 191 Hz to 218 Hz. What remains is the follower's roll-off.
+The apcore bench gives a gain spread of 3.46, 3.82 and 2.91 dB at tt_27C, ss_0C and ff_70C, against the specification's 0.5 dB (signoff run signoff/allpass_inv.toml on commit c52ac4f, extracted core with schematic bias cells).
+The gain peaks by 1.8 to 2.6 dB just below the section's 90-degree frequency and falls by 1.2 to 1.3 dB at ten times that frequency.
+The peak comes from vcm. The unused MI-OTA inputs of both sections and of the loop-resistor OTA hang their divider capacitors on vcm, whose driver in bias_ref has tens of megohms at 200 Hz. vcm then carries the section's input at -15.6 dB at f90 (tt_27C, schematic core, a diagnostic copy of apcore on commit 0061e25).
+With vcm held by a large capacitor in that copy, the spread falls from 3.26 to 2.19 dB and f90 rises from 191 Hz to 218 Hz. What remains is the follower's roll-off.
 Both causes lie outside the layout, in bias_ref's vcm driver and in the follower's bandwidth, so the row stays open.
