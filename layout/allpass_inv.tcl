@@ -2,23 +2,24 @@
 
 # Sizes follow xschem/mi_ota.sch, pseudo_res.sch and ap_cap.sch: {W L fingers}, W per finger.
 # A device of more fingers is one generator cell; netgen merges its fingers.
-set size(pair)  {10 0.5 1}
-set size(degen) {5 0.5 1}
-set size(clamp) {0.42 4 1}
-set size(clamp_out) {4 1 1}
-set size(tail)  {20 10 2}
-set size(hold_inv_p) {1 0.35 1}
-set size(hold_inv_n) {1 0.35 1}
-set size(hold_sw)  {4 0.5 1}
-set size(hold_pull) {1 0.5 1}
-set size(nbot)  {10 8 1}
-set size(ntop)  {20 4 4}
-set size(pbot)  {16 16 2}
-# Two units each: a 40 um finger puts p-diffusion more than 15 um from its taps (LU.3).
-set size(ptop)  {20 8 4}
-set size(pseudo) {1.68 4 1}
-set size(cdiv)  {22 22}
-set size(cap)   {32 32}
+set size(pair)       {10 0.5 1}   ;# MP1_x, MP2_x units
+set size(degen)      {5 0.5 1}    ;# MD1, MD2
+set size(clamp)      {0.42 4 1}   ;# MHP, MHN
+set size(clamp_out)  {4 1 1}      ;# MHO
+set size(tail)       {20 10 2}    ;# MB, MT1, MT2: W 40
+set size(hold_inv_p) {1 0.35 1}   ;# MIP
+set size(hold_inv_n) {1 0.35 1}   ;# MIN
+set size(hold_sw)    {4 0.5 1}    ;# MSI
+set size(hold_pull)  {1 0.5 1}    ;# MHB
+set size(nbot)       {10 8 1}     ;# MNA1, MNO1, MNB1, MNC1
+set size(ntop)       {20 4 4}     ;# MNA2, MNO2, MNB2, MNC2: W 80
+set size(pbot)       {16 16 2}    ;# MPA1, MPO1: W 32
+# MPA2, MPO2: W 160 as two units each, because a 40 um finger puts p-diffusion
+# more than 15 um from its taps (LU.3)
+set size(ptop)       {20 8 4}
+set size(pseudo)     {1.68 4 1}   ;# pseudo_res M1, M2
+set size(cdiv)       {22 22}      ;# C1 to C4
+set size(cap)        {32 32}      ;# ap_cap units
 set cap_units 15
 set cap_columns 5
 
