@@ -10,7 +10,7 @@ xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qco
 Vemf emf vcm dc 0 ac 1 sin(0 {vin_pp/2} {ftone} 1)
 
 .control
-set nodes = ( out xdut.xcore.xap1.xint.bp xdut.xcore.xap1.xint.bn xdut.xcore.xap1.xfol.bp xdut.xcore.xap1.xfol.bn xdut.xcore.xap2.xint.bp xdut.xcore.xap2.xint.bn xdut.xcore.xap2.xfol.bp xdut.xcore.xap2.xfol.bn xdut.xcore.xgain.bp xdut.xcore.xgain.bn xdut.xcore.xres.bp xdut.xcore.xres.bn )
+set nodes = ( out xdut.xcore.xap1.xint_bp xdut.xcore.xap1.xint_bn xdut.xcore.xap1.xfol_bp xdut.xcore.xap1.xfol_bn xdut.xcore.xap2.xint.bp xdut.xcore.xap2.xint.bn xdut.xcore.xap2.xfol.bp xdut.xcore.xap2.xfol.bn xdut.xcore.xgain.bp xdut.xcore.xgain.bn xdut.xcore.xres.bp xdut.xcore.xres.bn )
 
 * settled state: the operating point
 op

@@ -12,7 +12,7 @@ from .tables import MeasurementError, read_named, read_nodes, read_table, read_w
 
 TARGET_HZ = 200.0
 BULKS = [
-    "xdut.xcore.xap1.xint.bp", "xdut.xcore.xap1.xint.bn", "xdut.xcore.xap1.xfol.bp", "xdut.xcore.xap1.xfol.bn",
+    "xdut.xcore.xap1.xint_bp", "xdut.xcore.xap1.xint_bn", "xdut.xcore.xap1.xfol_bp", "xdut.xcore.xap1.xfol_bn",
     "xdut.xcore.xap2.xint.bp", "xdut.xcore.xap2.xint.bn", "xdut.xcore.xap2.xfol.bp", "xdut.xcore.xap2.xfol.bn",
     "xdut.xcore.xgain.bp", "xdut.xcore.xgain.bn", "xdut.xcore.xres.bp", "xdut.xcore.xres.bn",
 ]
@@ -20,7 +20,7 @@ BULKS = [
 
 def bulk_label(node):
     """bulk_ap1_int_p style label of a bulk node."""
-    parts = [part for part in node.split(".") if part not in ("xdut", "xcore")]
+    parts = [part for part in re.split(r"[._]", node) if part not in ("xdut", "xcore")]
     side = {"bp": "p", "bn": "n"}[parts[-1]]
     return "_".join(part[1:] for part in parts[:-1]) + "_" + side
 
