@@ -122,3 +122,31 @@ The replica is now one string of the array, two units in series at the string's 
 At fcode 63, 0 C and 0.63 V each OTA runs at about 52 nA, and its local W 20/L 20 diode needed 0.58 V, which left the bank's output at 52 mV and the tails at 44 nA instead of 52 nA. The pfet mirror gate sat at 88 mV, so the output stage had no room either.
 The local diode and the tails are now W 40/L 10 with the same area, which lifts the bank's output to 0.12 V and the tail current to 48 nA, but the pfet mirror gate stays near 84 mV, and the centre at fcode 63 still compresses at ss_0C and 0 C.
 
+
+## P-diffusion too far from its taps
+
+The first drawing of the core made each output mirror top (W 160/L 8) of four fingers 40 um wide.
+Magic's full rules then reported LU.3 (p-diffusion more than 15 um from an n-tap) at four places (signoff run signoff/allpass_inv.toml --only drc, on the first drawing).
+Each top is now two units of four 20 um fingers, placed crossed over two rows (A B, then B A), which passes.
+
+## Metal3 beside the MIM capacitors
+
+Unrelated metal3 must keep 1.34 um from a MIM capacitor (capm.11). The via stack under each top-plate tab and the routing tracks above a row of capacitors were 0.8 to 1.0 um away (Magic DRC in make layout, 352 errors on the first drawing).
+The stack now lands 1.44 um below the plate, and each capacitor row keeps its tracks 1.44 um away.
+
+## The extracted core lowers the centre
+
+With the drawn core in the channel, f0 at tt_27C fell from 200.3 Hz to 194.5 Hz and Q rose from 2.99 to 3.08. At ss_0C f0 went from 141.9 to 138.2 Hz (Q 2.78 to 2.85), at ff_70C from 230.3 to 222.7 Hz (Q 2.63 to 2.70).
+These are signoff sim ac at each corner on commit 0061e25 (schematic) against the same runs on commit c52ac4f with allpass_inv's layout key in signoff/ostap.toml (extracted core).
+The lead section's own 90-degree frequency fell 5.1 %, from 191.2 Hz to 181.5 Hz (apcore at tt_27C, schematic core on commit 0061e25 against the extracted core on c52ac4f).
+Most of it is the extraction of the MIM capacitors. Magic adds the metal4-over-metal3 overlap (84 aF/um², 90 fF on a 32 um unit) in parallel to every MIM device, although the kit's MIM model already holds the whole capacitance between the plates. That puts 4.3 % more on x (1.35 pF over the 15 units, of the 1.56 pF that x has to vss) and on every divider capacitor.
+The bulks themselves carry 43 to 47 fF to vss (well and wiring), and 2 to 4 fF to the other bulk and to the hold line.
+No layout change removes the overlap term. f0_typical still holds, and ftrim picks fcode 16 at tt_27C for 202.7 Hz on the extracted core (signoff sim ftrim on c52ac4f with the layout key).
+
+## The lead section is not flat
+
+The apcore bench gives a gain spread of 3.46, 3.82 and 2.91 dB at tt_27C, ss_0C and ff_70C, against the specification's 0.5 dB (signoff run signoff/allpass_inv.toml on commit c52ac4f, extracted core with schematic bias cells).
+The gain peaks by 1.8 to 2.6 dB just below the section's 90-degree frequency and falls by 1.2 to 1.3 dB at ten times that frequency.
+The peak comes from vcm. The unused MI-OTA inputs of both sections and of the loop-resistor OTA hang their divider capacitors on vcm, whose driver in bias_ref has tens of megohms at 200 Hz. vcm then carries the section's input at -15.6 dB at f90 (tt_27C, schematic core, a diagnostic copy of apcore on commit 0061e25).
+With vcm held by a large capacitor in that copy, the spread falls from 3.26 to 2.19 dB and f90 rises from 191 Hz to 218 Hz. What remains is the follower's roll-off.
+Both causes lie outside the layout, in bias_ref's vcm driver and in the follower's bandwidth, so the row stays open.
