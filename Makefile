@@ -6,11 +6,14 @@ BLOCK_BENCHES := ota allpass bank ref
 CONFIG := signoff/ostap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS := ss_0C_hv ff_70C_lv ss_0C_mimlow ff_70C_mimhigh
+CROSSING_BENCHES := $(BLOCK_BENCHES) ac stab
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
-.PHONY: setup netlist typ corners blocks test pytest signoff pending clean
+.PHONY: setup netlist typ corners blocks crossings test pytest signoff pending clean
 
 # pinned Python packages, and the folder xschem needs in HOME
 setup:
@@ -42,6 +45,23 @@ corners: setup netlist
 	  grep -q "not measured" build/corners/$$bench.log && failed="$$failed $$bench"; \
 	done; \
 	echo "== rows missed at $(CORNER)"; grep -h "^row .*missed" build/corners/*.log || echo "none"; \
+	if [ -n "$$failed" ]; then echo "benches that gave no value:$$failed"; exit 1; fi
+
+# each block's shortest bench and the channel's ac and stab at the crossings of the specification's ranges
+# Misses are printed and kept in build/crossings/; only a bench that gives no value stops the target.
+crossings: setup netlist
+	@mkdir -p build/crossings; failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
+	      --out build/crossings/$$bench.$$corner > $$log 2>&1 || failed="$$failed $$bench@$$corner"; \
+	    cat $$log; \
+	    grep -q "not measured\|ngspice:\|FAILED" $$log && failed="$$failed $$bench@$$corner"; \
+	  done; \
+	done; \
+	echo "== rows missed at the crossings"; grep -h "^row .*missed" build/crossings/*.log || echo "none"; \
 	if [ -n "$$failed" ]; then echo "benches that gave no value:$$failed"; exit 1; fi
 
 typ: setup

@@ -12,8 +12,8 @@ Vemf emf vcm dc 0 ac 1
 op
 .include benches/bulk_op.inc
 
-* response from the sensor EMF to out
-ac dec 400 20 2k
+* response from the sensor EMF to out, the band and the stop band above it
+ac dec 400 20 30k
 let response = mag(v(out))
 wrdata ac.txt response
 .endc

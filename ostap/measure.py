@@ -67,6 +67,29 @@ def band_q(freq, magnitude):
     return f_peak, f_peak / (f_hi - f_lo), 20 * math.log10(gain)
 
 
+def stopband(freq, magnitude, centre_db, low=1e3, high=20e3):
+    """Centre gain in dB minus the largest gain from low to high, and where that gain lies.
+
+    The edges are interpolated on a log axis.
+    """
+    freq, magnitude = _check_curve(freq, magnitude)
+    if np.any(freq <= 0) or np.any(magnitude <= 0):
+        raise MeasurementError("frequency and magnitude must be positive")
+    if not math.isfinite(centre_db):
+        raise MeasurementError("centre gain is not finite")
+    if not 0 < low < high:
+        raise MeasurementError("stop band needs 0 < low < high")
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasurementError(f"sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
+    logf = np.log10(freq)
+    gain_db = 20 * np.log10(magnitude)
+    inside = (freq > low) & (freq < high)
+    candidates = np.concatenate(([low, high], freq[inside]))
+    gains = np.concatenate((np.interp(np.log10([low, high]), logf, gain_db), gain_db[inside]))
+    top = int(np.argmax(gains))
+    return centre_db - float(gains[top]), float(candidates[top])
+
+
 def nearest_code(codes, frequencies, target):
     """The code whose frequency lies nearest the target; a tie goes to the lower code."""
     if len(codes) == 0 or len(codes) != len(frequencies):

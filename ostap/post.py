@@ -11,6 +11,9 @@ from . import measure
 from .tables import MeasurementError, read_named, read_nodes, read_table, read_wrdata
 
 TARGET_HZ = 200.0
+BAND_TOP_HZ = 2e3
+STOP_LOW_HZ = 1e3
+STOP_HIGH_HZ = 20e3
 BULKS = [
     "xdut.xcore.xap1.xint.bp", "xdut.xcore.xap1.xint.bn", "xdut.xcore.xap1.xfol.bp", "xdut.xcore.xap1.xfol.bn",
     "xdut.xcore.xap2.xint.bp", "xdut.xcore.xap2.xint.bn", "xdut.xcore.xap2.xfol.bp", "xdut.xcore.xap2.xfol.bn",
@@ -60,8 +63,11 @@ def read_tone(path):
 
 def post_ac(folder):
     freq, (magnitude,) = read_wrdata(folder / "ac.txt", 1)
-    f0, q, gain_db = measure.band_q(freq, magnitude)
-    return {"f0_hz": f0, "q": q, "gain_db": gain_db}
+    # centre and Q from 20 Hz to 2 kHz only, so a resonance above the band is never taken for the centre
+    band = freq <= BAND_TOP_HZ * (1 + 1e-9)
+    f0, q, gain_db = measure.band_q(freq[band], magnitude[band])
+    stopband, f_stop = measure.stopband(freq, magnitude, gain_db, STOP_LOW_HZ, STOP_HIGH_HZ)
+    return {"f0_hz": f0, "q": q, "gain_db": gain_db, "stopband_db": stopband, "stopband_peak_hz": f_stop}
 
 
 def post_frange(folder):

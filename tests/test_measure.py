@@ -58,6 +58,58 @@ def test_garbled_curves_fail():
         measure.peak_and_band(freq[:3], magnitude[:3])
 
 
+def channel(freq, f0, q):
+    """The ideal channel: x/(1+x) (s + w0)^2 / (s^2 + s w0/q + w0^2) with x = (2q - 1)/(2q + 1)."""
+    s = 1j * np.asarray(freq) / f0
+    x = (2 * q - 1) / (2 * q + 1)
+    return np.abs(x / (1 + x) * (s + 1) ** 2 / (s ** 2 + s / q + 1))
+
+
+def test_stopband_of_the_ideal_channel():
+    freq = np.logspace(np.log10(20), np.log10(30e3), 1300)
+    magnitude = channel(freq, 200, 3)
+    _, _, centre_db = measure.band_q(freq[freq <= 2e3], magnitude[freq <= 2e3])
+    # the skirt falls towards the 2Q floor, so the stop band's largest gain is at 1 kHz
+    expected = 20 * math.log10(channel(200, 200, 3) / channel(1e3, 200, 3))
+    depth, where = measure.stopband(freq, magnitude, centre_db)
+    assert depth == pytest.approx(expected, abs=0.01)
+    assert depth == pytest.approx(14.89, abs=0.01)
+    assert where == pytest.approx(1e3)
+    assert 20 * math.log10(channel(200, 200, 3) / channel(1e6, 200, 3)) == pytest.approx(20 * math.log10(6), abs=0.01)
+
+
+@pytest.mark.parametrize("depths", [(5.8, 9.0), (9.0, 5.8)])
+def test_stopband_takes_the_largest_resonance_in_both_orders(depths):
+    freq = np.logspace(np.log10(20), np.log10(30e3), 1300)
+    main = band_pass(freq, 200, 3, 2.5)
+    places = (2e3, 10e3)
+    bumps = [band_pass(freq, f, 20, 2.5 * 10 ** (-depth / 20)) for f, depth in zip(places, depths)]
+    magnitude = np.maximum(main, np.maximum(*bumps))
+    depth, where = measure.stopband(freq, magnitude, 20 * math.log10(2.5))
+    assert depth == pytest.approx(5.8, abs=0.01)
+    assert where == pytest.approx(places[depths.index(5.8)], rel=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(20, 15e3), (1.5e3, 30e3)])
+def test_stopband_needs_the_whole_stop_band(low, high):
+    freq = np.logspace(np.log10(low), np.log10(high), 801)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        measure.stopband(freq, channel(freq, 200, 3), 8.0)
+
+
+def test_stopband_of_a_garbled_curve_fails():
+    freq = np.logspace(np.log10(20), np.log10(30e3), 801)
+    magnitude = channel(freq, 200, 3)
+    broken = magnitude.copy()
+    broken[400] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.stopband(freq, broken, 8.0)
+    with pytest.raises(MeasurementError):
+        measure.stopband(freq[::-1], magnitude[::-1], 8.0)
+    with pytest.raises(MeasurementError):
+        measure.stopband(freq, -magnitude, 8.0)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_nearest_code_in_both_orders(order):
     codes = [14, 15, 16, 17][::order]

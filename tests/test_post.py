@@ -32,13 +32,25 @@ def band_pass(freq, f0, q, gain):
 
 
 def test_ac(tmp_path):
-    freq = np.logspace(np.log10(20), np.log10(2000), 801)
-    write_wrdata(tmp_path / "ac.txt", freq, band_pass(freq, 203.0, 2.9, 2.5))
+    freq = np.logspace(np.log10(20), np.log10(30e3), 1300)
+    # a resonance at 3.47 kHz, 5.8 dB below the centre and stronger than the centre's skirt there
+    magnitude = np.maximum(band_pass(freq, 203.0, 2.9, 2.5), band_pass(freq, 3470.0, 20, 2.5 * 10 ** (-5.8 / 20)))
+    write_wrdata(tmp_path / "ac.txt", freq, magnitude)
     code, figures, _ = run_post("ac", tmp_path)
     assert code == 0
     assert figures["f0_hz"] == pytest.approx(203.0, rel=1e-3)
     assert figures["q"] == pytest.approx(2.9, rel=3e-3)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    assert figures["stopband_db"] == pytest.approx(5.8, abs=0.02)
+    assert figures["stopband_peak_hz"] == pytest.approx(3470.0, rel=0.01)
+
+
+def test_ac_that_stops_at_the_band_fails(tmp_path):
+    freq = np.logspace(np.log10(20), np.log10(2000), 801)
+    write_wrdata(tmp_path / "ac.txt", freq, band_pass(freq, 203.0, 2.9, 2.5))
+    code, figures, error = run_post("ac", tmp_path)
+    assert code != 0 and not figures
+    assert "does not cover" in error
 
 
 @pytest.mark.parametrize("content", [None, "", "1.0 2.0\n1.5 nan\n", "1.0 2.0 3.0\n", "1.0 abc\n"])

@@ -212,8 +212,8 @@ C {devices/lab_pin.sym} 1900 490 0 0 {name=l43 lab=o1}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 460 0 0 {name=MP9
 L=8
-W=4
-nf=4 mult=1
+W=8
+nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -227,11 +227,11 @@ C {devices/lab_pin.sym} 2320 430 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2280 460 0 1 {name=l46 lab=o1}
 C {devices/lab_pin.sym} 2320 490 0 0 {name=l47 lab=vb}
 C {devices/lab_pin.sym} 2320 460 0 0 {name=l48 lab=vdd}
-T {output stage at the load's density: o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C} 2360 400 0 0 0.25 0.25 {}
+T {output stage at the load's density (I_f/4): o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C} 2360 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 720 0 0 {name=MN5
 L=4
-W=2
-nf=2 mult=1
+W=4
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -245,11 +245,11 @@ C {devices/lab_pin.sym} 220 690 0 0 {name=l49 lab=vb}
 C {devices/lab_pin.sym} 180 720 0 1 {name=l50 lab=nb}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l52 lab=vss}
-T {output stage sink, I_f/8: pulls vb to 10 mV at ss_0C} 260 660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {output stage sink, I_f/4: its gm puts the vb pole and the Miller zero at twice the loop's crossing and more} 260 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 690 0 0 {name=l53 lab=vb}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l54 lab=o1}
-T {Miller compensation, 1 pF} 680 660 0 0 0.25 0.25 {}
+T {Miller compensation, 2 pF: crossing near 0.9 kHz at fcode 15, 75 deg} 680 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=MK1
 L=1
 W=4
@@ -464,8 +464,8 @@ C {devices/lab_pin.sym} 1040 1210 0 0 {name=l103 lab=vcm}
 C {devices/lab_pin.sym} 1040 1270 0 0 {name=l104 lab=vss}
 T {vcm decoupling, 3 pF, the follower's dominant pole} 1100 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 1240 0 0 {name=MNC
-L=20
-W=0.6
+L=8
+W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -476,15 +476,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 1210 0 0 {name=l105 lab=por}
+C {devices/lab_pin.sym} 1480 1210 0 0 {name=l105 lab=ns}
 C {devices/lab_pin.sym} 1440 1240 0 1 {name=l106 lab=nb}
 C {devices/lab_pin.sym} 1480 1270 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1480 1240 0 0 {name=l108 lab=vss}
-T {timer sink, W/L 0.03 against MNB's 0.5: I_f/133} 1520 1180 0 0 0.25 0.25 {}
+T {timer sink, W/L 0.125 against MNB's 0.5: I_f/32, on por only through MNS} 1520 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=CP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1210 0 0 {name=l109 lab=por}
 C {devices/lab_pin.sym} 1880 1270 0 0 {name=l110 lab=vdd}
-T {timer capacitor, 5 pF, bottom plate on vdd} 1940 1180 0 0 0.25 0.25 {}
+T {timer capacitor, 5 pF, bottom plate on vdd: holds por on vdd below 0.2 V of supply} 1940 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1240 0 0 {name=MPI1
 L=4
 W=0.42
@@ -623,3 +623,90 @@ C {devices/lab_pin.sym} 200 2310 0 0 {name=l160 lab=vss}
 C {devices/capa.sym} 620 2280 0 0 {name=Cw_k6 m=1 value=10f}
 C {devices/lab_pin.sym} 620 2250 0 0 {name=l161 lab=k6}
 C {devices/lab_pin.sym} 620 2310 0 0 {name=l162 lab=vss}
+T {ramp-end detector: while the supply rises, CD's current C*dV/dt through MD, copied eight times by MDM, holds x low and MNS off} 200 2460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2540 0 0 {name=CD model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 2510 0 0 {name=l201 lab=g}
+C {devices/lab_pin.sym} 200 2570 0 0 {name=l202 lab=vdd}
+T {ramp sense, 5 pF from vdd: 315 pA at a 10 ms ramp to 0.63 V} 260 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2540 0 0 {name=MD
+L=8
+W=0.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 2510 0 0 {name=l203 lab=g}
+C {devices/lab_pin.sym} 600 2540 0 1 {name=l204 lab=g}
+C {devices/lab_pin.sym} 640 2570 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 640 2540 0 0 {name=l206 lab=vss}
+T {ramp diode, W/L 1/16: leaks 1 pA at ff_70C} 680 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2540 0 0 {name=MDM
+L=8
+W=4
+nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 2510 0 0 {name=l207 lab=x}
+C {devices/lab_pin.sym} 1020 2540 0 1 {name=l208 lab=g}
+C {devices/lab_pin.sym} 1060 2570 0 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 1060 2540 0 0 {name=l210 lab=vss}
+T {copy of MD, eight fingers: 2.5 nA at a 10 ms ramp against MPX's 0.75 nA at fcode 63, ff_70C} 1100 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2540 0 0 {name=MPX
+L=16
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 2510 0 0 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 1440 2540 0 1 {name=l212 lab=ib}
+C {devices/lab_pin.sym} 1480 2570 0 0 {name=l213 lab=x}
+C {devices/lab_pin.sym} 1480 2540 0 0 {name=l214 lab=vdd}
+T {pull-up of x, ib/38 to ib/17 over the corners: after the ramp MDM's current decays as 1/t and x rises when it falls below this} 1520 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 2540 0 0 {name=MNS
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 2510 0 0 {name=l215 lab=por}
+C {devices/lab_pin.sym} 1860 2540 0 1 {name=l216 lab=x}
+C {devices/lab_pin.sym} 1900 2570 0 0 {name=l217 lab=ns}
+C {devices/lab_pin.sym} 1900 2540 0 0 {name=l218 lab=vss}
+T {connects the timer sink once x is high} 1940 2480 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2300 2540 0 0 {name=Cw_g m=1 value=10f}
+C {devices/lab_pin.sym} 2300 2510 0 0 {name=l219 lab=g}
+C {devices/lab_pin.sym} 2300 2570 0 0 {name=l220 lab=vss}
+T {estimated wire load} 2360 2480 0 0 0.25 0.25 {}
+C {devices/capa.sym} 200 2800 0 0 {name=Cw_x m=1 value=10f}
+C {devices/lab_pin.sym} 200 2770 0 0 {name=l221 lab=x}
+C {devices/lab_pin.sym} 200 2830 0 0 {name=l222 lab=vss}
+C {devices/capa.sym} 620 2800 0 0 {name=Cw_ns m=1 value=10f}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=l223 lab=ns}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l224 lab=vss}
