@@ -48,7 +48,7 @@ corners: setup netlist
 	if [ -n "$$failed" ]; then echo "benches that gave no value:$$failed"; exit 1; fi
 
 # each block's shortest bench and the channel's ac and stab at the crossings of the specification's ranges
-# Misses are printed and kept in build/crossings/; only a bench that gives no value stops the target.
+# signoff sim exits 1 on a missed row too, so the logs are read: only a bench that gives no value stops the target.
 crossings: setup netlist
 	@mkdir -p build/crossings; failed=""; \
 	for corner in $(CROSSINGS); do \
@@ -56,9 +56,9 @@ crossings: setup netlist
 	    echo "== $$bench at $$corner"; \
 	    log=build/crossings/$$bench.$$corner.log; \
 	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
-	      --out build/crossings/$$bench.$$corner > $$log 2>&1 || failed="$$failed $$bench@$$corner"; \
+	      --out build/crossings/$$bench.$$corner > $$log 2>&1; \
 	    cat $$log; \
-	    grep -q "not measured\|ngspice:\|FAILED" $$log && failed="$$failed $$bench@$$corner"; \
+	    grep -q "not measured\|ngspice:\|FAILED\|SIGNOFF ERROR" $$log && failed="$$failed $$bench@$$corner"; \
 	  done; \
 	done; \
 	echo "== rows missed at the crossings"; grep -h "^row .*missed" build/crossings/*.log || echo "none"; \

@@ -122,3 +122,21 @@ The replica is now one string of the array, two units in series at the string's 
 At fcode 63, 0 C and 0.63 V each OTA runs at about 52 nA, and its local W 20/L 20 diode needed 0.58 V, which left the bank's output at 52 mV and the tails at 44 nA instead of 52 nA. The pfet mirror gate sat at 88 mV, so the output stage had no room either.
 The local diode and the tails are now W 40/L 10 with the same area, which lifts the bank's output to 0.12 V and the tail current to 48 nA, but the pfet mirror gate stays near 84 mV, and the centre at fcode 63 still compresses at ss_0C and 0 C.
 
+
+## Power-up hold released during a slow ramp
+
+The timer of the hold discharged its 5 pF capacitor with a sink mirrored from ib_ref, so it raced the supply slope with a current that follows the frequency code.
+At fcode 63 pu fell at 7.4 ms of a 10 ms ramp at ff_70C (ref bench with its ports brought up to date, on the circuit of 13caa73, schematic), and after a 1 ms ramp the release ran from 4.6 ms at fcode 63 to 42.9 ms at fcode 0 at tt_27C.
+The ref bench also fed ib from an ideal source that rose with the supply, which hid part of the race: with ib from an nfet mirror on the bench's own rail, as the bank gives it, pu fell at 9.0 ms of the 10 ms ramp at tt_27C as well (same bench, circuit of 13caa73).
+A ramp-end detector now gates the timer. CD (5 pF from vdd) drives its current C dV/dt into the nfet diode MD, and MDM copies it eight times into node x against MPX, a pull-up of about ib/38 to ib/17. While the supply rises, x stays low, MNS keeps the timer sink MNC off and por rides vdd on CP. When the ramp ends, MD's current decays as C nUT/t, x rises, MNS connects MNC (now I_f/32) and por trips the inverters.
+pu now never falls during a ramp, at any code or corner, and it releases 1.7 to 8.1 ms after the end of a 10 ms ramp at fcode 63 (ref and startup benches on 42eb0e1, schematic).
+The wait after the ramp still scales with the bias current (20 to 69 ms at fcode 0), and that is intended, because vcm and vb slew at currents that scale with the code. At release they are within 1.7 mV of their final values at every code and corner (ref bench on 42eb0e1).
+With MDM at three copies pu fell during the 10 ms ramp at ff, 70 C and 0.63 V, with five it held, so eight leaves a margin of about two against the mismatch of the two mirrors (ref bench, edited netlist).
+A 1 pF CP, tried to shorten the wait, let por fall at 0.12 V of supply at ff_70C, where x sits half-way and MNS conducts, and the hold latched released. CP stays at 5 pF.
+
+## vb loop short of phase margin
+
+With the bias loops broken at their own ports, the vb replica loop had 61.05, 62.84 and 60.43 degrees at tt_27C, ss_0C and ff_70C (stab bench on 13caa73, schematic).
+The output stage at I_f/8 put the vb pole, loaded by every pair gate of the channel, near twice the 1.8 kHz crossing, and the Miller capacitor's right-half-plane zero gm/CC sat near 9 kHz.
+Doubling CC alone gave 66 to 67 degrees and doubling the stage current alone 71 to 73 degrees (stab bench, edited netlist).
+MN5 and MP9 now run at I_f/4 at the same current density and CC is 2 pF, which gives 75.4, 76.3 and 74.8 degrees at fcode 15 and 74.3 to 76.9 degrees at fcode 0 and 63 at ss_0C and ff_70C (stab bench on 42eb0e1, schematic). The extra 2.1 nA at fcode 15 leaves the power at 0.384 uW at tt_27C (power bench on 42eb0e1).
