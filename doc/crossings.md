@@ -1,0 +1,67 @@
+# Crossings of the specification's ranges
+
+The sign-off corners pair slow transistors with cold, the low supply and high MIM, and fast transistors with hot, the high supply and low MIM.
+The crossings take the other pairings that the specification's ranges allow, so that a block that only works because its corner parameters move together is found before the corners count as closed.
+They are run outside CI with `make crossings`, which runs each block bench (ota, allpass, bank, ref) and the channel's ac and stab benches once at each crossing, without mismatch samples.
+
+| crossing | process | temperature | supply | MIM and resistors |
+|---|---|---|---|---|
+| ss_0C_hv | ss | 0 C | 0.77 V | high |
+| ff_70C_lv | ff | 70 C | 0.63 V | low |
+| ss_0C_mimlow | ss | 0 C | 0.63 V | low |
+| ff_70C_mimhigh | ff | 70 C | 0.77 V | high |
+
+The four corners are defined in `crossings/crossings.toml`, which includes `signoff/ostap.toml` and adds only these corners, so CI's `signoff run` loop over `signoff/*.toml` never picks them up.
+You run one bench at one crossing with `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`.
+The target prints every missed row and fails only when a bench gives no value; each log stays in `build/crossings/`.
+
+## Results
+
+Every figure below comes from `make crossings` on commit 69f41cc, on the schematic with estimated wire loads, one `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` a cell.
+
+### Channel
+
+| figure | row | ss_0C_hv | ff_70C_lv | ss_0C_mimlow | ff_70C_mimhigh |
+|---|---|---|---|---|---|
+| ac f0_hz (nominal codes, untrimmed) | f0_typical, typical only | 181.3 | 215.8 | 175.0 | 186.2 |
+| ac q | q_nominal, 2.4 to 3.6 | 3.15 | **1.91** | 2.85 | 2.54 |
+| ac gain_db | | 5.65 | 3.03 | 4.80 | 4.53 |
+| ac stopband_db | stopband, at least 12 | **6.20** | **3.65** | **6.53** | **4.73** |
+| ac stopband_peak_hz | | 3231 | 3604 | 2797 | 3502 |
+| stab pm_deg (weakest loop) | stability, at least 60 | 64.5 | 66.1 | 67.8 | 64.3 |
+| stab pm_vb_deg | | 75.9 | 75.1 | 74.8 | 76.4 |
+| stab pm_vcm_deg | | 79.9 | 91.8 | 81.0 | 89.7 |
+| stab a_min_db (loop resistor's gain) | | 43.1 | 18.5 | 36.9 | 27.7 |
+
+Misses are in bold. The f0_typical row holds at the typical corner only, so its figures here are for reference.
+At ff_70C_lv the loop resistor's gain falls to 18.5 dB and Q to 1.91, because the top pfet of the MI-OTA's output stack has only 89 mV at 0.63 V and 70 C (ota bench, op_out_top_p_vsd_mv).
+The stop band misses at every crossing, as it does at the sign-off corners, because the all-pass sections are not flat above the band.
+
+### Blocks
+
+| figure | ss_0C_hv | ff_70C_lv | ss_0C_mimlow | ff_70C_mimhigh |
+|---|---|---|---|---|
+| ota a_db (DC gain) | 43.4 | 31.6 | 37.5 | 40.0 |
+| ota gm_ns | 45.7 | 40.6 | 35.0 | 43.8 |
+| ota ugf_hz | 4404 | 3870 | 3452 | 4212 |
+| ota offset_mv | -3.73 | -0.15 | -2.99 | 0.69 |
+| ota op_out_top_p_vsd_mv | 143 | 89 | 103 | 128 |
+| bank ratio_gain_res | 1.239 | 1.243 | 1.239 | 1.243 |
+| bank ratio_f63_f15 | 3.31 | 3.26 | 3.31 | 3.26 |
+| bank leak_lsb | -0.018 | 0.108 | -0.020 | 0.105 |
+| ref vcm_ratio | 0.711 | 0.717 | 0.709 | 0.717 |
+| ref vb_v (fcode 15) | 0.198 | 0.453 | 0.098 | 0.554 |
+| ref replica_minus_vcm_mv | 0.02 | -0.14 | 0.04 | -0.13 |
+| ref pu_release_ms, 1 ms ramp, fcode 0 / 15 / 63 | 68.9 / 20.9 / 7.8 | 20.9 / 7.6 / 3.4 | 56.0 / 17.2 / 6.6 | 27.3 / 9.7 / 4.1 |
+| ref pu_release_ms, 10 ms ramp, fcode 0 / 15 / 63 | 77.5 / 29.5 / 16.4 | 28.9 / 15.9 / 11.7 | 64.5 / 25.7 / 15.1 | 35.5 / 18.1 / 12.6 |
+| ref vb_error_at_release_mv, fcode 63, 1 ms ramp | 0.28 | 0.37 | 4.15 | 0.38 |
+| allpass | no value | no value | no value | no value |
+
+The hold never releases during a ramp at a crossing: pu stays above 0.99 of the supply over the whole 10 ms ramp at every code.
+With a 1 ms ramp at ss_0C_hv and ss_0C_mimlow the lowest pu, counted from 0.3 V of supply, is 0.57 and 0.63 of the supply, because the hold's inverters lag the supply there. pu is above 0.9 of the supply from 0.33 V at ss_0C_hv (a transient of the ref bench's deck at that crossing, 1 ms ramp, fcode 15).
+The allpass bench gives no value at any crossing, nor at the sign-off corners: its instances of allpass_inv and allpass_ninv lack the feedback port those sections now have, and ngspice stops with "Too few parameters".
+
+## What is still open
+
+The crossings are recorded for the design of commit 69f41cc and must be run again on the final design.
+The open items are Q and the loop resistor's gain at ff_70C_lv, the stop band at every crossing, and the allpass bench, which cannot run. They stand in `signoff/pending` under the crossings row.
