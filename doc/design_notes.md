@@ -130,7 +130,19 @@ At fcode 63 pu fell at 7.4 ms of a 10 ms ramp at ff_70C (ref bench with its port
 The ref bench also fed ib from an ideal source that rose with the supply, which hid part of the race: with ib from an nfet mirror on the bench's own rail, as the bank gives it, pu fell at 9.0 ms of the 10 ms ramp at tt_27C as well (same bench, circuit of 13caa73).
 A ramp-end detector now gates the timer. CD (5 pF from vdd) drives its current C dV/dt into the nfet diode MD, and MDM copies it eight times into node x against MPX, a pull-up of about ib/38 to ib/17. While the supply rises, x stays low, MNS keeps the timer sink MNC off and por rides vdd on CP. When the ramp ends, MD's current decays as C nUT/t, x rises, MNS connects MNC (now I_f/32) and por trips the inverters.
 pu now never falls during a ramp, at any code or corner, and it releases 1.7 to 8.1 ms after the end of a 10 ms ramp at fcode 63 (ref and startup benches on 42eb0e1, schematic).
+The release times in milliseconds from the start of the ramp are (ref bench on 42eb0e1, schematic):
+
+| ramp | fcode | tt_27C | ss_0C | ff_70C |
+|---|---|---|---|---|
+| 1 ms | 0 | 39.2 | 69.7 | 22.0 |
+| 1 ms | 15 | 12.5 | 21.3 | 7.9 |
+| 1 ms | 63 | 5.0 | 8.0 | 3.5 |
+| 10 ms | 0 | 47.8 | 78.2 | 30.2 |
+| 10 ms | 15 | 21.0 | 29.7 | 16.3 |
+| 10 ms | 63 | 13.5 | 16.5 | 11.9 |
+
 The wait after the ramp still scales with the bias current (20 to 69 ms at fcode 0), and that is intended, because vcm and vb slew at currents that scale with the code. At release they are within 1.7 mV of their final values at every code and corner (ref bench on 42eb0e1).
+In the channel, out is within 0.75, 0.30 and 0.005 % of its operating point 1 s after a 1 ms ramp at fcode 15, and within 0.43, 0.67 and 0.017 % 1 s after a 10 ms ramp at fcode 63, at tt_27C, ss_0C and ff_70C (startup bench on 42eb0e1, schematic).
 With MDM at three copies pu fell during the 10 ms ramp at ff, 70 C and 0.63 V, with five it held, so eight leaves a margin of about two against the mismatch of the two mirrors (ref bench, edited netlist).
 A 1 pF CP, tried to shorten the wait, let por fall at 0.12 V of supply at ff_70C, where x sits half-way and MNS conducts, and the hold latched released. CP stays at 5 pF.
 
