@@ -17,9 +17,15 @@ ac dec 400 10 1k
 let response = mag(v(out))
 wrdata ac_lo.txt response
 
-* highest code
+* highest code, with the gain OTA's room there
 alterparam fcode=63
 reset
+op
+let hi_room_gain_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xgain.po))
+let hi_room_gain_pt_mv = 1000*(v(xdut.xcore.xgain.po) - v(out))
+let hi_room_gain_pd_mv = 1000*v(xdut.xcore.xgain.pd)
+let hi_room_gain_pair_mv = 1000*(v(xdut.xcore.xgain.sp) - v(xdut.xcore.xgain.dp))
+print hi_room_gain_pb_mv hi_room_gain_pt_mv hi_room_gain_pd_mv hi_room_gain_pair_mv
 ac dec 400 100 5k
 let response = mag(v(out))
 wrdata ac_hi.txt response

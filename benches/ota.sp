@@ -1,24 +1,38 @@
 MI-OTA block bench
 
-* supplies and references
+* supply and the bench's own reference rail
 vsup vdd 0 {vdd}
-vcmsrc vcms 0 {0.714*vdd}
-rcm vcms vcm 1k
-vpusrc pus 0 dc 0 pwl(0 {vdd} 5m {vdd} 5.1m 0)
+vrail rail 0 1.8
+iiref rail iref 10n
+diref iref rail dbench
+.model dbench d is=1e-16
+
+* nominal codes: fcode 15, qcode 5
+vhi hi 0 {vdd}
+rf0 hi fcode0 1k
+rf1 hi fcode1 1k
+rf2 hi fcode2 1k
+rf3 hi fcode3 1k
+rf4 0 fcode4 1k
+rf5 0 fcode5 1k
+rq0 hi qcode0 1k
+rq1 0 qcode1 1k
+rq2 hi qcode2 1k
+
+* bias from the bank and the reference; the other OTAs' sinks draw from vdd
+xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
++ ib_int1 ibias ib_int2 ib_fol2 ib_gain ib_res ib_ref vdd 0 bias_bank
+vspare1 vdd ib_int1 0
+vspare2 vdd ib_int2 0
+vspare3 vdd ib_fol2 0
+vspare4 vdd ib_gain 0
+vspare5 vdd ib_res 0
+xref ib_ref vb vcm puref vdd 0 vb vcm bias_ref
+cpuref puref 0 0.1p
+
+* the follower's own hold, driven by the bench for the hold test
+vpusrc pus 0 dc 0 pwl(0 {vdd} 100m {vdd} 100.1m 0)
 rpu pus pu 1k
-
-* the bank's sink: 16 nA through an nfet mirror, as the bank's outputs are
-iset vdd bankin 16n
-xbankin bankin bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xbankout ibias bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-
-* vb servo: the + common source sits on vcm at DC, as bias_ref sets it; it opens above 1 mHz
-vtarget target vcm 0
-evb vbe 0 target xdut.sp 20
-vbofs vbs vbe 0.25
-lvb vbs vbf 1e9
-cvb vbf 0 1
-rvb vbf vb 1k
 
 * follower, loop opened for ac by a large L and C
 vidd vdd vddota 0
@@ -116,19 +130,19 @@ meas ac z200 find zout at=200
 let gm = ac1.a200/z200*1e9
 echo "gm_ns = $&gm"
 
-* power-up hold: pu high to 5 ms with the integrator's 38 pF on out, then released
+* power-up hold: pu high to 100 ms, while bias_ref also starts from zero, with the integrator's 38 pF on out, then released
 alter cload = 38p
-tran 20u 6m uic
+tran 50u 101m uic
 let eout = abs(v(out) - v(vcm))*1000
 let ebp = abs(v(xdut.bp) - v(vcm))*1000
 let ebn = abs(v(xdut.bn) - v(vcm))*1000
-meas tran hold_out_mv find eout at=4.99m
-meas tran hold_bp_mv find ebp at=4.99m
-meas tran hold_bn_mv find ebn at=4.99m
+meas tran hold_out_mv find eout at=99.9m
+meas tran hold_bp_mv find ebp at=99.9m
+meas tran hold_bn_mv find ebn at=99.9m
 meas tran hold_out_settle when eout=3 fall=1
 let settle = hold_out_settle*1000
 echo "hold_out_settle_ms = $&settle"
 let ihold = i(vidd)*1e9
-meas tran hold_i_total_na find ihold at=4.99m
+meas tran hold_i_total_na find ihold at=99.9m
 .endc
 .end

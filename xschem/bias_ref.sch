@@ -264,10 +264,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l55 lab=k1}
-C {devices/lab_pin.sym} 1020 720 0 1 {name=l56 lab=vss}
-C {devices/lab_pin.sym} 1060 750 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1020 720 0 1 {name=l56 lab=nb}
+C {devices/lab_pin.sym} 1060 750 0 0 {name=l57 lab=nb}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l58 lab=k1}
-T {divider element, own well} 1100 660 0 0 0.25 0.25 {}
+T {divider element, own well; the string starts on nb, so vcm tracks the nfet Vgs} 1100 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=MK2
 L=1
 W=4
@@ -402,10 +402,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 950 0 0 {name=l87 lab=d3}
-C {devices/lab_pin.sym} 1860 980 0 1 {name=l88 lab=vdiv}
+C {devices/lab_pin.sym} 1860 980 0 1 {name=l88 lab=k3}
 C {devices/lab_pin.sym} 1900 1010 0 0 {name=l89 lab=tail2}
 C {devices/lab_pin.sym} 1900 980 0 0 {name=l90 lab=vss}
-T {input on the divider tap, as MN1} 1940 920 0 0 0.25 0.25 {}
+T {input on the divider tap 3/7 up from nb: vcm = nb + 3/7 (vdd - nb) follows the nfet mirrors and leaves the pfet output stacks room} 1940 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 980 0 0 {name=MN4
 L=8
 W=1
