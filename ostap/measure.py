@@ -140,12 +140,52 @@ def ringing_peaks(time, signal):
     return time[peaks], magnitude[peaks]
 
 
-def decay_fit(time, signal, start, floor_ratio=1e-2, min_peaks=5, min_r2=0.98):
+def _damped_sine(time, sigma, omega, a, b, offset):
+    return np.exp(-sigma * time) * (a * np.sin(omega * time) + b * np.cos(omega * time)) + offset
+
+
+def _damped_sine_fit(time, signal, peak_time, peak_size, floor_ratio, min_r2):
+    """Decay rate and ringing frequency of a short ringing, from one damped sine fitted to the record."""
+    from scipy.optimize import curve_fit
+
+    # the pulse's own feedthrough can make the first extreme, so a longer ringing is fitted from its second
+    if len(peak_time) >= 3:
+        peak_time, peak_size = peak_time[1:], peak_size[1:]
+
+    # start from the peaks: their spacing gives the frequency, their ratio the decay
+    spacing = peak_time[1] - peak_time[0]
+    omega = math.pi / spacing
+    sigma = math.log(peak_size[0] / peak_size[1]) / spacing
+    origin = peak_time[0]
+    span = time - origin
+    window = (span >= 0) & (span <= math.log(1 / floor_ratio) / max(sigma, omega / 50) + spacing)
+    span, values = span[window], signal[window]
+    basis = np.column_stack([np.exp(-sigma * span) * np.sin(omega * span),
+                             np.exp(-sigma * span) * np.cos(omega * span), np.ones_like(span)])
+    a, b, offset = np.linalg.lstsq(basis, values, rcond=None)[0]
+    try:
+        (sigma, omega, a, b, offset), _ = curve_fit(_damped_sine, span, values, p0=[sigma, omega, a, b, offset],
+                                                    maxfev=4000)
+    except RuntimeError as error:
+        raise MeasurementError(f"damped sine fit did not converge: {error}") from error
+    residual = np.sum((values - _damped_sine(span, sigma, omega, a, b, offset)) ** 2)
+    spread = np.sum((values - np.mean(values)) ** 2)
+    r2 = 1 - residual / spread if spread > 0 else 0.0
+    if not 2 / 3 < omega * spacing / math.pi < 3 / 2:
+        raise MeasurementError("damped sine fit left the ringing frequency of the peaks")
+    if r2 < min_r2:
+        raise MeasurementError(f"ringing does not fit one damped sine (R2 {r2:.4f} < {min_r2})")
+    return sigma, omega / (2 * math.pi), r2
+
+
+def decay_fit(time, signal, start, floor_ratio=1e-2, min_peaks=9, min_r2=0.98):
     """Decay rate, ringing frequency, Q and 40 dB decay time of ringing after `start`.
 
-    The peaks above floor_ratio of the largest are fitted with one exponential. The default
-    fits the first 40 dB, where the slow tails of the bulk dividers are still far below the ringing.
-    Raises MeasurementError when the ringing grows, has too few peaks or is not one exponential.
+    With at least min_peaks peaks above floor_ratio of the largest, the peaks are fitted with one
+    exponential; the default fits the first 40 dB, where the slow tails of the bulk dividers are
+    still far below the ringing. A shorter (low-Q) ringing gets one damped sine fitted to the record.
+    Raises MeasurementError when the ringing grows, stalls (decays by less than floor_ratio over the
+    record), has fewer than two peaks, or is not one exponential.
     """
     time, signal = _check_curve(time, signal)
     keep = time > start
@@ -157,23 +197,31 @@ def decay_fit(time, signal, start, floor_ratio=1e-2, min_peaks=5, min_r2=0.98):
         raise MeasurementError("ringing does not decay: its largest peak is the last, or the peaks grow")
     peak_time, peak_size = peak_time[first:], peak_size[first:]
     above = peak_size > floor_ratio * peak_size[0]
-    if not np.all(above):
+    decayed = not np.all(above)
+    if decayed:
         last = int(np.argmin(above))
         peak_time, peak_size = peak_time[:last], peak_size[:last]
-    if len(peak_size) < min_peaks:
-        raise MeasurementError(f"{len(peak_size)} ringing peaks, at least {min_peaks} needed")
+    if len(peak_size) < 2:
+        raise MeasurementError(f"{len(peak_size)} ringing peak, at least 2 needed")
 
-    slope, intercept = np.polyfit(peak_time, np.log(peak_size), 1)
-    fitted = slope * peak_time + intercept
-    residual = np.sum((np.log(peak_size) - fitted) ** 2)
-    spread = np.sum((np.log(peak_size) - np.mean(np.log(peak_size))) ** 2)
-    r2 = 1 - residual / spread if spread > 0 else 0.0
-    sigma = -slope
+    if len(peak_size) >= min_peaks:
+        method = "peaks"
+        slope, intercept = np.polyfit(peak_time, np.log(peak_size), 1)
+        fitted = slope * peak_time + intercept
+        residual = np.sum((np.log(peak_size) - fitted) ** 2)
+        spread = np.sum((np.log(peak_size) - np.mean(np.log(peak_size))) ** 2)
+        r2 = 1 - residual / spread if spread > 0 else 0.0
+        sigma = -slope
+        f_ring = (len(peak_time) - 1) / (2 * (peak_time[-1] - peak_time[0]))
+        if r2 < min_r2 and sigma > 0:
+            raise MeasurementError(f"peaks do not fit one exponential (R2 {r2:.4f} < {min_r2})")
+    else:
+        method = "damped sine"
+        sigma, f_ring, r2 = _damped_sine_fit(time[keep], signal[keep], peak_time, peak_size, floor_ratio, min_r2)
     if sigma <= 0:
         raise MeasurementError(f"ringing does not decay (sigma {sigma:.3g} 1/s)")
-    if r2 < min_r2:
-        raise MeasurementError(f"peaks do not fit one exponential (R2 {r2:.4f} < {min_r2})")
-    f_ring = (len(peak_time) - 1) / (2 * (peak_time[-1] - peak_time[0]))
+    if not decayed and sigma * (time[-1] - peak_time[0]) < math.log(1 / floor_ratio):
+        raise MeasurementError(f"ringing does not decay by {-20 * math.log10(floor_ratio):.0f} dB within the record")
     return {
         "sigma": sigma,
         "f_ring": f_ring,
@@ -181,6 +229,7 @@ def decay_fit(time, signal, start, floor_ratio=1e-2, min_peaks=5, min_r2=0.98):
         "t40_ms": 1000 * math.log(100) / sigma,
         "r2": r2,
         "peaks": len(peak_size),
+        "method": method,
     }
 
 

@@ -153,10 +153,36 @@ def test_growing_ringing_fails():
         measure.decay_fit(time, damped(time, -20, 200), 0.0)
 
 
-def test_too_few_peaks_fail():
-    time = np.linspace(0, 0.008, 4001)
-    with pytest.raises(MeasurementError, match="peaks"):
-        measure.decay_fit(time, damped(time, 100, 200), 0.0)
+def test_stalled_ringing_fails():
+    time = np.linspace(0, 0.125, 62501)
+    with pytest.raises(MeasurementError, match="does not decay"):
+        measure.decay_fit(time, damped(time, 2, 200), 0.0)
+
+
+def test_one_peak_without_ringing_fails():
+    time = np.linspace(0, 0.125, 62501)
+    with pytest.raises(MeasurementError, match="at least 2"):
+        measure.decay_fit(time, 0.01 * time / 0.002 * np.exp(1 - time / 0.002), 0.0)
+
+
+@pytest.mark.parametrize("q", [0.8, 1.5, 2.5])
+def test_low_q_ringing_gets_a_damped_sine_fit(q):
+    freq = 180.0
+    sigma = math.pi * freq / q
+    time = np.linspace(0, 0.1, 50001)
+    signal = damped(time, sigma, freq) + 3e-5 * np.exp(-time / 0.5)
+    fit = measure.decay_fit(time, signal, 0.0)
+    assert fit["method"] == "damped sine"
+    assert fit["q"] == pytest.approx(q, rel=0.01)
+    assert fit["f_ring"] == pytest.approx(freq, rel=0.01)
+    assert fit["t40_ms"] == pytest.approx(1000 * math.log(100) / sigma, rel=0.01)
+
+
+def test_low_q_fit_rejects_two_frequencies():
+    time = np.linspace(0, 0.1, 50001)
+    signal = damped(time, math.pi * 180 / 1.5, 180) + damped(time, math.pi * 900 / 6, 900, 0.005)
+    with pytest.raises(MeasurementError, match="fit"):
+        measure.decay_fit(time, signal, 0.0)
 
 
 def test_slow_tail_far_below_the_ringing_keeps_the_fit():

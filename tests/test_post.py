@@ -169,6 +169,21 @@ def test_impulse_q_and_t40(tmp_path):
     assert figures["t40_ms"] == pytest.approx(1000 * math.log(100) / sigma, rel=0.01)
 
 
+def test_impulse_low_q_is_measured(tmp_path):
+    sigma = math.pi * 190.0 / 1.2
+    impulse_file(tmp_path, sigma, 190.0)
+    code, figures, _ = run_post("impulse", tmp_path)
+    assert code == 0
+    assert figures["q"] == pytest.approx(1.2, rel=0.01)
+    assert figures["decay_peaks"] < 5
+
+
+def test_impulse_stalled_fails(tmp_path):
+    impulse_file(tmp_path, 1.0, 190.0)
+    code, figures, error = run_post("impulse", tmp_path)
+    assert code == 1 and not figures and "does not decay" in error
+
+
 def test_impulse_growing_fails(tmp_path):
     impulse_file(tmp_path, -10.0, 190.0)
     code, figures, error = run_post("impulse", tmp_path)
