@@ -122,3 +122,27 @@ The replica is now one string of the array, two units in series at the string's 
 At fcode 63, 0 C and 0.63 V each OTA runs at about 52 nA, and its local W 20/L 20 diode needed 0.58 V, which left the bank's output at 52 mV and the tails at 44 nA instead of 52 nA. The pfet mirror gate sat at 88 mV, so the output stage had no room either.
 The local diode and the tails are now W 40/L 10 with the same area, which lifts the bank's output to 0.12 V and the tail current to 48 nA, but the pfet mirror gate stays near 84 mV, and the centre at fcode 63 still compresses at ss_0C and 0 C.
 
+
+## Q collapse under mismatch from the loop nodes' offset
+
+At the top Q code, 7 of 40 impulse samples at ff_70C were not measured and 8 more rang with Q below 2.3 (`signoff sim signoff/ostap.toml impulse --corner ff_70C --samples 40` on 13caa73, schematic).
+The operating-point lines of `benches/bulk_op.inc` show the cause in every one of them: an integrator node sat 70 to 150 mV above vcm, and the top pfet of that OTA's output stack had 2 to 60 mV of source-drain voltage left, so the OTA's gain and the loop gain collapsed.
+Every sample whose stacks all kept 80 mV or more rang with Q 3.4 to 4.7.
+The integrator node carries about 1.5 times the MI-OTA offset, which was 31 mV (sigma) at ss_0C and 47 mV at ff_70C (ota bench with bias_ref, 40 samples), and vcm at 5/7 of the supply left only 0.18 to 0.22 V above it.
+Two parts make the offset. The pair's threshold mismatch reaches the input about seven times. At 70 C the pair's source junction also loads the bulk: its conductance at zero bias is about that of the pseudo-resistors, so a source that mismatch moves by 20 mV moves its bulk by up to 28 mV.
+The pair devices now have four fingers of the W 10/L 0.5 unit at the unit replica's current, so the pair runs at a quarter of the replica's density and its sources sit about 1.4 UT below the bulks, where the junction conductance is four times lower. The offset fell to 19.6 mV at ss_0C and 24.8 mV at ff_70C (ota bench, 40 samples).
+vcm is now nb + 3/7 (vdd - nb), where nb is the gate of bias_ref's nfet diode, so it follows the nfet mirrors' Vgs: the pfet stacks gain room at tt and ff, and the pair keeps its room at ss.
+With the wider mirrors below, all 40 samples at ff_70C ring and are measured, with Q 3.83 to 5.71 and t40 at most 34.6 ms (impulse bench, ff_70C, 40 samples, schematic, on the commit that follows 13caa73).
+
+## Top frequency code at ss_0C, second attempt
+
+At fcode 63, ss_0C and 0 C the pfet mirror gate pd sat at 86 mV and the pair had 56 mV, and f_high_reach read 340 Hz (frange bench, schematic).
+The pfet mirror bottoms are now W 64/L 8 (W/L 8, the same area), which lifts pd to 153 mV there, and the nfet mirror bottoms W 40/L 8 (W/L 5), which lowers dp by 44 mV and gives the pair 98 mV. f_high_reach is 407.7 Hz at 0 C and 475 Hz at 70 C (frange, ss_0C, schematic), only just above 400 Hz.
+Wider tails (W 80) moved it by 1 % only and were dropped.
+Longer self-cascode tops (W 320/L 4 on the nfet mirrors) kept the gain but lowered the dp pole, and the channel's second resonance rose to 3 dB below the centre peak, which broke the impulse fit. The tops are W 160/L 2, which keeps the second resonance 7.4 dB below the peak at ff_70C (impulse deck swept to 50 kHz).
+The MI-OTA gain fell to about 31.5 dB at ss_0C and 38.7 dB at ff_70C (ota bench, no mismatch), further from 45 dB, so the Q ladder's fixed part is now 118 of 132 fingers.
+
+## Decay fit on short ringing
+
+The peak fit needs five peaks within 40 dB, which a sample with Q below about 1.7 does not have, so low-Q samples went unmeasured.
+A ringing with fewer than nine peaks now gets one damped sine fitted to the record from its second extreme, because the pulse's own feedthrough often makes the first. On the unmeasured samples of 13caa73 it reads Q 0.77 to 2.3 with R2 above 0.9995; the three whose OTA stack had collapsed (one latched at 26 Hz) still fail.
