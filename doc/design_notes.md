@@ -147,3 +147,4 @@ The MI-OTA gain fell to about 31.5 dB at ss_0C and 38.7 dB at ff_70C (ota bench,
 The peak fit needs five peaks within 40 dB, which a sample with Q below about 1.7 does not have, so low-Q samples went unmeasured.
 A ringing with fewer than nine peaks now gets one damped sine fitted to the record from its second extreme, because the pulse's own feedthrough often makes the first. On the unmeasured samples of 13caa73 it reads Q 0.77 to 2.3 with R2 above 0.9995; the three whose OTA stack had collapsed (one latched at 26 Hz) still fail.
 At ss_0C all 40 samples ring and are measured as well: Q 2.26 to 4.76 and t40 at most 45.4 ms (impulse bench, ss_0C, 40 samples, schematic, on f4f166d).
+The own row q_nominal_mismatch is not met yet: ac q reads 2.75 to 3.95 over 40 samples at tt_27C, with 4 samples above 3.6 (ac bench, tt_27C, 40 samples, schematic). The nominal Q is set at 3.27 so that ss_0C keeps 2.52, and the gain's corner spread leaves the mismatch no room above.
