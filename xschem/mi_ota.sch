@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {tail of the - side, equal to MB} 1240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP1_1
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,11 +166,11 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l40 sig_type=std_logic lab=dp_string1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l41 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l42 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l43 sig_type=std_logic lab=bp}
-T {unit W10/L0.5 as bias_ref's replica: a longer device has another Vth; 4 units halve the Vth mismatch; 16 units broke the op at ss_0C and Q at ff_70C} 40 240 0 0 0.2 0.2 {}
+T {4 fingers of bias_ref's W10/L0.5 replica unit: same bin; 4 times its density sits the source about 1.4 UT below the bulk, and halves the offset} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MP1_2
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l47 sig_type=std_logic lab=bp}
 T {unit of the array} 440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MP1_3
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,8 +207,8 @@ C {devices/lab_pin.sym} 820 300 0 1 {name=l51 sig_type=std_logic lab=bp}
 T {unit of the array} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MP1_4
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 1220 300 0 1 {name=l55 sig_type=std_logic lab=bp}
 T {unit of the array} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MP2_1
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -242,11 +242,11 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l56 sig_type=std_logic lab=dn_string1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l57 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l58 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l59 sig_type=std_logic lab=bn}
-T {unit W10/L0.5 as bias_ref's replica: a longer device has another Vth; 4 units halve the Vth mismatch; 16 units broke the op at ss_0C and Q at ff_70C} 40 540 0 0 0.2 0.2 {}
+T {4 fingers of bias_ref's W10/L0.5 replica unit: same bin; 4 times its density sits the source about 1.4 UT below the bulk, and halves the offset} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MP2_2
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,8 +264,8 @@ C {devices/lab_pin.sym} 420 600 0 1 {name=l63 sig_type=std_logic lab=bn}
 T {unit of the array} 440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MP2_3
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,8 +283,8 @@ C {devices/lab_pin.sym} 820 600 0 1 {name=l67 sig_type=std_logic lab=bn}
 T {unit of the array} 840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MP2_4
 L=0.5
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -302,8 +302,8 @@ C {devices/lab_pin.sym} 1220 600 0 1 {name=l71 sig_type=std_logic lab=bn}
 T {unit of the array} 1240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MD1
 L=0.5
-W=5
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -318,11 +318,11 @@ C {devices/lab_pin.sym} 20 1530 0 1 {name=l72 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l74 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l75 sig_type=std_logic lab=bp}
-T {sets gm per input with the array; gate on vss, with gate on vb it cut gm to a third} 40 1440 0 0 0.2 0.2 {}
+T {half the pair's W/L, gate on vss; with gate on vb it cut gm to a third} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MD2
 L=0.5
-W=5
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 420 1500 0 1 {name=l79 sig_type=std_logic lab=bn}
 T {as MD1, shares the n-well bn; its Vth mismatch moves the offset by 0.2 mV} 440 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MNA1
 L=8
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -356,10 +356,10 @@ C {devices/lab_pin.sym} 20 1770 0 1 {name=l80 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l81 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C} 40 1740 0 0 0.2 0.2 {}
+T {sets the current: W/L 5 puts dp 44 mV lower than W/L 1.25, so the pair keeps 98 mV at fcode 63, ss_0C} 40 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1800 0 0 {name=MNA2
-L=4
-W=80
+L=2
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -375,10 +375,10 @@ C {devices/lab_pin.sym} 420 1770 0 1 {name=l84 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l85 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l86 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {W/L 16 times the bottom's; L 4 for output resistance} 440 1740 0 0 0.2 0.2 {}
+T {W/L 16 times the bottom's; L 2 keeps dp's pole and the second resonance down} 440 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1800 0 0 {name=MNO1
 L=8
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -394,10 +394,10 @@ C {devices/lab_pin.sym} 820 1770 0 1 {name=l88 sig_type=std_logic lab=mo}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l89 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 820 1830 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C} 840 1740 0 0 0.2 0.2 {}
+T {sets the current: W/L 5 puts dp 44 mV lower than W/L 1.25, so the pair keeps 98 mV at fcode 63, ss_0C} 840 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=MNO2
-L=4
-W=80
+L=2
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -413,10 +413,10 @@ C {devices/lab_pin.sym} 1220 1770 0 1 {name=l92 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l93 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l94 sig_type=std_logic lab=mo}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {W/L 16 times the bottom's; L 4 for output resistance} 1240 1740 0 0 0.2 0.2 {}
+T {W/L 16 times the bottom's; L 2 keeps dp's pole and the second resonance down} 1240 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1800 0 0 {name=MNB1
 L=8
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -432,10 +432,10 @@ C {devices/lab_pin.sym} 1620 1770 0 1 {name=l96 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l97 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1620 1830 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1800 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C} 1640 1740 0 0 0.2 0.2 {}
+T {sets the current: W/L 5 puts dp 44 mV lower than W/L 1.25, so the pair keeps 98 mV at fcode 63, ss_0C} 1640 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1800 0 0 {name=MNB2
-L=4
-W=80
+L=2
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,10 +451,10 @@ C {devices/lab_pin.sym} 2020 1770 0 1 {name=l100 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l101 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2020 1830 0 1 {name=l102 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {W/L 16 times the bottom's; L 4 for output resistance} 2040 1740 0 0 0.2 0.2 {}
+T {W/L 16 times the bottom's; L 2 keeps dp's pole and the second resonance down} 2040 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1800 0 0 {name=MNC1
 L=8
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -470,10 +470,10 @@ C {devices/lab_pin.sym} 2420 1770 0 1 {name=l104 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=l105 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2420 1830 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 1800 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {sets the current: 80 um2 for matching, more costs phase at dp; W/L 1.25 keeps the pair's drain low at ss_0C} 2440 1740 0 0 0.2 0.2 {}
+T {sets the current: W/L 5 puts dp 44 mV lower than W/L 1.25, so the pair keeps 98 mV at fcode 63, ss_0C} 2440 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1800 0 0 {name=MNC2
-L=4
-W=80
+L=2
+W=160
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -489,10 +489,10 @@ C {devices/lab_pin.sym} 2820 1770 0 1 {name=l108 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2780 1800 0 0 {name=l109 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2820 1830 0 1 {name=l110 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 2820 1800 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {W/L 16 times the bottom's; L 4 for output resistance} 2840 1740 0 0 0.2 0.2 {}
+T {W/L 16 times the bottom's; L 2 keeps dp's pole and the second resonance down} 2840 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MPA1
-L=16
-W=32
+L=8
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -508,10 +508,10 @@ C {devices/lab_pin.sym} 20 2130 0 1 {name=l112 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l113 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {W/L 2: VSG 0.49 V at ss_0C; 512 um2 for matching, 60 mV across it leaves the top 100 mV} 40 2040 0 0 0.2 0.2 {}
+T {W/L 8, 512 um2: VSG 63 mV below W/L 2, so the nfet stack under pd keeps 150 mV at fcode 63, ss_0C} 40 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2100 0 0 {name=MPA2
-L=8
-W=160
+L=4
+W=320
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -527,10 +527,10 @@ C {devices/lab_pin.sym} 420 2130 0 1 {name=l116 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l117 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 420 2070 0 1 {name=l118 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm} 440 2040 0 0 0.2 0.2 {}
+T {W/L 10 times the bottom's, the area of the former L 8 device} 440 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=MPO1
-L=16
-W=32
+L=8
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -546,10 +546,10 @@ C {devices/lab_pin.sym} 820 2130 0 1 {name=l120 sig_type=std_logic lab=po}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l121 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 820 2070 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 2100 0 1 {name=l123 sig_type=std_logic lab=vdd}
-T {W/L 2: VSG 0.49 V at ss_0C; 512 um2 for matching, 60 mV across it leaves the top 100 mV} 840 2040 0 0 0.2 0.2 {}
+T {W/L 8, 512 um2: VSG 63 mV below W/L 2, so the nfet stack under pd keeps 150 mV at fcode 63, ss_0C} 840 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MPO2
-L=8
-W=160
+L=4
+W=320
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 1220 2130 0 1 {name=l124 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l125 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l126 sig_type=std_logic lab=po}
 C {devices/lab_pin.sym} 1220 2100 0 1 {name=l127 sig_type=std_logic lab=vdd}
-T {W/L 10 times the bottom's; L 8 gives the gain in the 0.2 V above vcm} 1240 2040 0 0 0.2 0.2 {}
+T {W/L 10 times the bottom's, the area of the former L 8 device} 1240 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MHP
 L=4
 W=0.42
@@ -674,19 +674,19 @@ C {pseudo_res.sym} 1050 2700 0 0 {name=XR4}
 C {devices/lab_pin.sym} 1010 2700 0 0 {name=l157 sig_type=std_logic lab=inn2}
 C {devices/lab_pin.sym} 1090 2700 0 1 {name=l158 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1050 2740 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 0 3000 0 0 {name=D1 model=model__parasitic__diode_ps2nw lvs_ignore=open area=200 perim=60 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 0 3000 0 0 {name=D1 model=model__parasitic__diode_ps2nw lvs_ignore=open area=350 perim=80 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3030 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 2970 0 0 {name=l161 sig_type=std_logic lab=bp}
 C {devices/capa.sym} 100 3000 0 0 {name=CWbp lvs_ignore=open m=1 value=30f}
 C {devices/lab_pin.sym} 100 2970 0 0 {name=l162 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 100 3030 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/diode.sym} 300 3000 0 0 {name=D2 model=model__parasitic__diode_ps2nw lvs_ignore=open area=200 perim=60 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 300 3000 0 0 {name=D2 model=model__parasitic__diode_ps2nw lvs_ignore=open area=350 perim=80 spiceprefix=X}
 C {devices/lab_pin.sym} 300 3030 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 2970 0 0 {name=l165 sig_type=std_logic lab=bn}
 C {devices/capa.sym} 400 3000 0 0 {name=CWbn lvs_ignore=open m=1 value=30f}
 C {devices/lab_pin.sym} 400 2970 0 0 {name=l166 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 400 3030 0 0 {name=l167 sig_type=std_logic lab=vss}
-T {n-well of a side about 200 um2, 60 um of edge: 4 pair units, degeneration, clamp} 0 2910 0 0 0.2 0.2 {}
+T {n-well of a side about 350 um2, 80 um of edge: 4 pair devices of 4 fingers, degeneration, clamp} 0 2910 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 3300 0 0 {name=CWsp lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 0 3270 0 0 {name=l168 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 0 3330 0 0 {name=l169 sig_type=std_logic lab=vss}
