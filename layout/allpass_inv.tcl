@@ -2,8 +2,8 @@
 
 # Sizes follow xschem/mi_ota.sch, pseudo_res.sch and ap_cap.sch: {W L fingers}, W per finger.
 # A device of more fingers is one generator cell; netgen merges its fingers.
-set size(pair)       {10 0.5 1}   ;# MP1_x, MP2_x units
-set size(degen)      {5 0.5 1}    ;# MD1, MD2
+set size(pair)       {10 0.5 4}   ;# MP1_x, MP2_x units: W 40
+set size(degen)      {10 0.5 2}   ;# MD1, MD2: W 20
 set size(clamp)      {0.42 4 1}   ;# MHP, MHN
 set size(clamp_out)  {4 1 1}      ;# MHO
 set size(tail)       {20 10 2}    ;# MB, MT1, MT2: W 40
@@ -11,17 +11,17 @@ set size(hold_inv_p) {1 0.35 1}   ;# MIP
 set size(hold_inv_n) {1 0.35 1}   ;# MIN
 set size(hold_sw)    {4 0.5 1}    ;# MSI
 set size(hold_pull)  {1 0.5 1}    ;# MHB
-set size(nbot)       {10 8 1}     ;# MNA1, MNO1, MNB1, MNC1
-set size(ntop)       {20 4 4}     ;# MNA2, MNO2, MNB2, MNC2: W 80
-set size(pbot)       {16 16 2}    ;# MPA1, MPO1: W 32
-# MPA2, MPO2: W 160 as two units each, because a 40 um finger puts p-diffusion
+set size(nbot)       {20 8 2}     ;# MNA1, MNO1, MNB1, MNC1: W 40
+set size(ntop)       {20 2 8}     ;# MNA2, MNO2, MNB2, MNC2: W 160
+set size(pbot)       {16 8 4}     ;# MPA1, MPO1: W 64
+# MPA2, MPO2: W 320 as two units each, because a 40 um finger puts p-diffusion
 # more than 15 um from its taps (LU.3)
-set size(ptop)       {20 8 4}
+set size(ptop)       {20 4 8}     ;# W 160 a unit
 set size(pseudo)     {1.68 4 1}   ;# pseudo_res M1, M2
 set size(cdiv)       {22 22}      ;# C1 to C4
 set size(cap)        {32 32}      ;# ap_cap units
-set cap_units 15
-set cap_columns 5
+set cap_units 14
+set cap_columns 7
 
 # Routing pitch: met3 tracks, met2 stubs and trunks
 set pitch 0.7
