@@ -3,46 +3,51 @@ All-pass sections, each alone
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-* supplies and references
+* supply and the bench's own reference rail
 vsup vdd 0 {vdd}
-vcmsrc vcms 0 {0.714*vdd}
-rcm vcms vcm 1k
-vpusrc pus 0 0
-rpu pus pu 1k
+vrail rail 0 1.8
+iiref rail iref 10n
+diref iref rail dbench
+.model dbench d is=1e-16
 
-* vb servo on the lead section's integrator: its + common source on vcm at DC, as bias_ref sets it
-vtarget target vcm 0
-evb vbe 0 target xlead.xint.sp 20
-vbofs vbs vbe 0.25
-lvb vbs vbf 1e9
-cvb vbf 0 1
-rvb vbf vb 1k
+* nominal codes: fcode 15, qcode 5
+vhi hi 0 {vdd}
+rf0 hi fcode0 1k
+rf1 hi fcode1 1k
+rf2 hi fcode2 1k
+rf3 hi fcode3 1k
+rf4 0 fcode4 1k
+rf5 0 fcode5 1k
+rq0 hi qcode0 1k
+rq1 0 qcode1 1k
+rq2 hi qcode2 1k
 
-* bias sinks of the bank
-ilead_int iblead_int 0 16n
-ilead_fol iblead_fol 0 16n
-ilag_int iblag_int 0 16n
-ilag_fol iblag_fol 0 16n
+* bias from the bank and the reference; the gain and loop-resistor sinks draw from vdd
+xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
++ iblead_int iblead_fol iblag_int iblag_fol ib_gain ib_res ib_ref vdd 0 bias_bank
+vspare1 vdd ib_gain 0
+vspare2 vdd ib_res 0
+xref ib_ref vb vcm pu vdd 0 vb vcm bias_ref
 
 * sections driven from vcm through 1 kOhm, each loaded by the next stage's inputs
 vin ins vcm dc 0 ac 1
 rin ins in 1k
-xlead in outlead vcm vb pu iblead_int iblead_fol vdd 0 allpass_inv
-xlag in outlag vcm vb pu iblag_int iblag_fol vdd 0 allpass_ninv
+xlead in outlead outlead vcm vb pu iblead_int iblead_fol vdd 0 allpass_inv
+xlag in outlag outlag vcm vb pu iblag_int iblag_fol vdd 0 allpass_ninv
 cload_lead outlead 0 1.3p
 cload_lag outlag 0 1.3p
 
-.nodeset v(xlead.xint.bp)={0.714*vdd} v(xlead.xint.bn)={0.714*vdd} v(xlead.xfol.bp)={0.714*vdd} v(xlead.xfol.bn)={0.714*vdd}
+.nodeset v(xlead.xint_bp)={0.714*vdd} v(xlead.xint_bn)={0.714*vdd} v(xlead.xfol_bp)={0.714*vdd} v(xlead.xfol_bn)={0.714*vdd}
 .nodeset v(xlag.xint.bp)={0.714*vdd} v(xlag.xint.bn)={0.714*vdd} v(xlag.xfol.bp)={0.714*vdd} v(xlag.xfol.bn)={0.714*vdd}
 .nodeset v(xlead.x)={0.714*vdd} v(outlead)={0.714*vdd} v(xlag.x)={0.714*vdd} v(outlag)={0.714*vdd}
 
 .control
 op
 echo "op_vb_v = $&v(vb)"
-let d1 = (v(xlead.xint.bp) - v(vcm))*1000
-let d2 = (v(xlead.xint.bn) - v(vcm))*1000
-let d3 = (v(xlead.xfol.bp) - v(vcm))*1000
-let d4 = (v(xlead.xfol.bn) - v(vcm))*1000
+let d1 = (v(xlead.xint_bp) - v(vcm))*1000
+let d2 = (v(xlead.xint_bn) - v(vcm))*1000
+let d3 = (v(xlead.xfol_bp) - v(vcm))*1000
+let d4 = (v(xlead.xfol_bn) - v(vcm))*1000
 let d5 = (v(xlag.xint.bp) - v(vcm))*1000
 let d6 = (v(xlag.xint.bn) - v(vcm))*1000
 let d7 = (v(xlag.xfol.bp) - v(vcm))*1000

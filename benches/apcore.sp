@@ -42,6 +42,9 @@ iin 0 in dc 0 ac 1
 xres vcm vcm in in in ib_res vb vcm pu vdd 0 mi_ota
 cload in 0 2p
 
+* test current into vcm, off for the section's sweep
+ivcm 0 vcm dc 0 ac 0
+
 * lead section, then the lag section as its load
 xap1 in ap1 ap1 vcm vb pu ib_int1 ib_fol1 vdd 0 allpass_inv
 xap2 ap1 vo vo vcm vb pu ib_int2 ib_fol2 vdd 0 allpass_ninv
@@ -92,5 +95,22 @@ echo "flat_db = $&flat"
 meas ac gain_lo_db find gain at=$&flo
 meas ac gain_f90_db find gain at=$&f90_hz
 meas ac gain_hi_db find gain at=$&fhi
+
+* vcm carried from the section's input
+let vcm_in = db(v(vcm)/v(in))
+meas ac vcm_in_f90_db find vcm_in at=$&f90_hz
+meas ac vcm_in_max_db max vcm_in from=$&flo to=$&fhi
+set f90v = "$&f90_hz"
+set flov = "$&flo"
+set fhiv = "$&fhi"
+
+* vcm output impedance: the test current alone
+alter @iin[acmag] = 0
+alter @ivcm[acmag] = 1
+ac dec 100 1 100k
+let zvcm = mag(v(vcm))/1e6
+meas ac zvcm_f90_mohm find zvcm at=$f90v
+meas ac zvcm_hi_mohm find zvcm at=$fhiv
+meas ac zvcm_max_mohm max zvcm from=$flov to=$fhiv
 .endc
 .end

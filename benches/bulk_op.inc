@@ -26,17 +26,17 @@ let dc_ap2_x_mv = 1000*(v(xdut.xcore.xap2.x) - v(vcm))
 print dc_out_mv dc_ap1_mv dc_vo_mv dc_ap1_x_mv dc_ap2_x_mv
 
 * room of each OTA's output stack (pfet bottom and top, nfet top and bottom) and pair
-let room_ap1_int_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xap1.xint.po))
-let room_ap1_int_pt_mv = 1000*(v(xdut.xcore.xap1.xint.po) - v(xdut.xcore.xap1.x))
-let room_ap1_int_nt_mv = 1000*(v(xdut.xcore.xap1.x) - v(xdut.xcore.xap1.xint.mo))
-let room_ap1_int_nb_mv = 1000*v(xdut.xcore.xap1.xint.mo)
-let room_ap1_int_pair_mv = 500*(v(xdut.xcore.xap1.xint.sp) - v(xdut.xcore.xap1.xint.dp) + v(xdut.xcore.xap1.xint.sn) - v(xdut.xcore.xap1.xint.dn) - abs(v(xdut.xcore.xap1.xint.sp) - v(xdut.xcore.xap1.xint.dp) - v(xdut.xcore.xap1.xint.sn) + v(xdut.xcore.xap1.xint.dn)))
+let room_ap1_int_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xap1.xint_po))
+let room_ap1_int_pt_mv = 1000*(v(xdut.xcore.xap1.xint_po) - v(xdut.xcore.xap1.x))
+let room_ap1_int_nt_mv = 1000*(v(xdut.xcore.xap1.x) - v(xdut.xcore.xap1.xint_mo))
+let room_ap1_int_nb_mv = 1000*v(xdut.xcore.xap1.xint_mo)
+let room_ap1_int_pair_mv = 500*(v(xdut.xcore.xap1.xint_sp) - v(xdut.xcore.xap1.xint_dp) + v(xdut.xcore.xap1.xint_sn) - v(xdut.xcore.xap1.xint_dn) - abs(v(xdut.xcore.xap1.xint_sp) - v(xdut.xcore.xap1.xint_dp) - v(xdut.xcore.xap1.xint_sn) + v(xdut.xcore.xap1.xint_dn)))
 print room_ap1_int_pb_mv room_ap1_int_pt_mv room_ap1_int_nt_mv room_ap1_int_nb_mv room_ap1_int_pair_mv
-let room_ap1_fol_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xap1.xfol.po))
-let room_ap1_fol_pt_mv = 1000*(v(xdut.xcore.xap1.xfol.po) - v(xdut.ap1))
-let room_ap1_fol_nt_mv = 1000*(v(xdut.ap1) - v(xdut.xcore.xap1.xfol.mo))
-let room_ap1_fol_nb_mv = 1000*v(xdut.xcore.xap1.xfol.mo)
-let room_ap1_fol_pair_mv = 500*(v(xdut.xcore.xap1.xfol.sp) - v(xdut.xcore.xap1.xfol.dp) + v(xdut.xcore.xap1.xfol.sn) - v(xdut.xcore.xap1.xfol.dn) - abs(v(xdut.xcore.xap1.xfol.sp) - v(xdut.xcore.xap1.xfol.dp) - v(xdut.xcore.xap1.xfol.sn) + v(xdut.xcore.xap1.xfol.dn)))
+let room_ap1_fol_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xap1.xfol_po))
+let room_ap1_fol_pt_mv = 1000*(v(xdut.xcore.xap1.xfol_po) - v(xdut.ap1))
+let room_ap1_fol_nt_mv = 1000*(v(xdut.ap1) - v(xdut.xcore.xap1.xfol_mo))
+let room_ap1_fol_nb_mv = 1000*v(xdut.xcore.xap1.xfol_mo)
+let room_ap1_fol_pair_mv = 500*(v(xdut.xcore.xap1.xfol_sp) - v(xdut.xcore.xap1.xfol_dp) + v(xdut.xcore.xap1.xfol_sn) - v(xdut.xcore.xap1.xfol_dn) - abs(v(xdut.xcore.xap1.xfol_sp) - v(xdut.xcore.xap1.xfol_dp) - v(xdut.xcore.xap1.xfol_sn) + v(xdut.xcore.xap1.xfol_dn)))
 print room_ap1_fol_pb_mv room_ap1_fol_pt_mv room_ap1_fol_nt_mv room_ap1_fol_nb_mv room_ap1_fol_pair_mv
 let room_ap2_int_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xap2.xint.po))
 let room_ap2_int_pt_mv = 1000*(v(xdut.xcore.xap2.xint.po) - v(xdut.xcore.xap2.x))
@@ -64,8 +64,8 @@ let room_res_pair_mv = 500*(v(xdut.xcore.xres.sp) - v(xdut.xcore.xres.dp) + v(xd
 print room_res_pb_mv room_res_pt_mv room_res_nt_mv room_res_nb_mv room_res_pair_mv
 
 * room of the nfet stack under each pfet mirror gate
-let room_ap1_int_pd_mv = 1000*v(xdut.xcore.xap1.xint.pd)
-let room_ap1_fol_pd_mv = 1000*v(xdut.xcore.xap1.xfol.pd)
+let room_ap1_int_pd_mv = 1000*v(xdut.xcore.xap1.xint_pd)
+let room_ap1_fol_pd_mv = 1000*v(xdut.xcore.xap1.xfol_pd)
 let room_ap2_int_pd_mv = 1000*v(xdut.xcore.xap2.xint.pd)
 let room_ap2_fol_pd_mv = 1000*v(xdut.xcore.xap2.xfol.pd)
 let room_gain_pd_mv = 1000*v(xdut.xcore.xgain.pd)

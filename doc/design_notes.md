@@ -204,3 +204,38 @@ The peak fit needs five peaks within 40 dB, which a sample with Q below about 1.
 A ringing with fewer than nine peaks now gets one damped sine fitted to the record from its second extreme, because the pulse's own feedthrough often makes the first. On the unmeasured samples of 13caa73 it reads Q 0.77 to 2.3 with R2 above 0.9995; the three whose OTA stack had collapsed (one latched at 26 Hz) still fail.
 At ss_0C all 40 samples ring and are measured as well: Q 2.26 to 4.76 and t40 at most 45.4 ms (impulse bench, ss_0C, 40 samples, schematic, on f4f166d).
 The own row q_nominal_mismatch is not met yet: ac q reads 2.75 to 3.95 over 40 samples at tt_27C, with 4 samples above 3.6 (ac bench, tt_27C, 40 samples, schematic). The nominal Q is set at 3.27 so that ss_0C keeps 2.52, and the gain's corner spread leaves the mismatch no room above.
+
+## vcm as a signal ground, and the followers' bandwidth
+
+The vcm follower in bias_ref ran at I_f/16, so its output impedance was 68 MOhm at the lead section's 90-degree frequency, and the divider capacitors of the unused MI-OTA inputs made vcm carry the section's input at -15.5 dB (apcore at tt_27C on the attempt's netlist against bias_ref of 9f79d41, schematic bias cells, extracted core).
+The follower's tail is now I_f, with its mirror loads sixteen times wider at the same density. The input pair is W 4/L 2, which keeps the old current density and the old 8 um2 of gate on the divider tap. A pair sixteen times wider at L 8 loaded the tap with 1 pF, which the divider's picoamperes could not charge before the hold released: vcm was 64 mV low at release at fcode 63, ss_0C (ref bench, edited netlist).
+The follower branches of the bank are twice as large (12 fixed units, every bit doubled), so each follower runs at twice the integrator's current.
+The figures below are from apcore, ac, stab, noise and power on the attempt's netlist (extracted core, schematic bias cells and lag section).
+
+| figure | tt_27C | ss_0C | ff_70C |
+|---|---|---|---|
+| vcm impedance at f90 (MOhm) | 4.2 | 5.8 | 3.6 |
+| largest vcm share of the input, f90/10 to 10 f90 (dB) | -31.4 | -30.1 | -32.6 |
+| flat_db (was 3.46, 3.83, 2.90) | 1.12 | 1.07 | 1.37 |
+| gain at f90/10, f90, 10 f90 (dB) | -0.16, +0.54, +0.11 | -0.24, +0.45, -0.13 | -0.38, +0.42, +0.20 |
+| pm_vcm_deg | 84.4 | 87.9 | 88.7 |
+| stopband_db | 6.38 | 7.07 | 5.43 |
+| f0_hz, q | 208.4, 2.33 | 148.0, 2.12 | 236.3, 2.20 |
+| noise (uVrms) | 81.7 | 85.5 | 92.4 |
+
+Power is 0.506 uW at tt_27C (was 0.384). Stability is at least 63.9 degrees at every corner, the loop resistor's loop being the weakest.
+With vcm held by an ideal 1 F capacitor in a copy of the apcore deck, flat_db is 1.14 and 1.43 dB at tt_27C and ff_70C, so the new follower leaves nothing of the vcm fault.
+In the channel, q fell from 3.08 to 2.33 at tt_27C because vcm's coupling had been adding loop gain, and f0 rose to 208.4 Hz. The Q ladder is not re-centred yet.
+
+What still limits the section was found in copies of the apcore deck at tt_27C on the circuit of 9f79d41 with vcm held ideally and ideal sinks added to the follower currents.
+flat_db is 2.44, 1.15, 1.00, 0.82 and 0.71 dB with one, two, three, six and ten times the follower current, so follower current alone cannot reach 0.5 dB. At ten times, the follower's transfer is within 0.3 dB and 6 degrees of unity up to 2 kHz.
+The floor comes from the integrator. Its finite DC gain (about 40 dB, 35 dB at ff_70C) sets the gain below f90 to -0.17 dB (-0.38 dB at ff_70C), and its transfer lags the ideal integrator by 4 degrees at 500 Hz and 8 degrees at 1 kHz. That is a mirror pole near 7 kHz, which scales with the current as f90 does. The lag lifts the gain by +0.5 dB at about five times f90. The pfet output mirrors of mi_ota (MPA1/MPA2 and MPO1/MPO2, 1792 um2 of gate each) are the likely source.
+The follower's divider weights differ by less than 1 % (0.462 on the x and in side against 0.458 on the fb side), which is worth 0.07 dB.
+Three times the follower current would give about 0.63 uW at tt_27C, over the specification's 0.6 uW, so the follower runs at twice.
+In the channel at tt_27C, the two sections lag their ideal phase by 20 degrees at 1 kHz, 40 degrees at 2 kHz and 90 degrees at 4.6 kHz, and the lag section's gain rises to +2 dB there. With the loop resistor's pole near 5 kHz this makes the second resonance, and holding vcm ideally changes it little.
+
+The stronger vcm makes the start-up worse. out is 1.53 % from its operating point 1 s after a 1 ms ramp at tt_27C (startup on the attempt's netlist), against 0.75 % before. The lag section's follower bulks are 10 mV under their operating point at 1 s, where they were 1.6 mV above.
+With the old vcm follower and the doubled follower current the error is 0.40 %, and with the vcm follower at I_f/4 it is 1.03 % (flat_db 1.32), so the error grows with the strength of vcm. The cause is not found yet.
+At ss_0C and ff_70C out is within 0.59 % and 0.003 % (0.70 % and 0.02 % after a 10 ms ramp at fcode 63), so only tt_27C misses the specification's 1 % (startup on the attempt's netlist).
+
+This attempt is not in the design. Its start-up miss at tt_27C, the Q that would have to be re-centred with it, and the 0.506 uW it draws were weighed against a flatness that still misses by a factor of two, and the attempt was set aside until the integrator's mirror pole and DC gain are mended (see `allpass_inv:spec:allpass_flat` in `signoff/pending`). The figures above are from the attempt's own netlist (branch not merged); the circuit that is signed off keeps the vcm follower at I_f/16 and the followers at the integrator's current.
