@@ -173,3 +173,150 @@ or by recomputing the budget on the first-cut netlist.
      - q_nominal at ff_70C, forward bias and junction current in the ota
        bench
      - handled: q_nominal at ff_70C is 2.63 (signoff run of 556fe6f)
+
+Review of the first transistor cut
+----------------------------------
+
+The sign-off run of the first transistor cut, its run folders and a few extra
+runs of the benches were read against the specification. Findings C1 to C9
+come from that reading. V1 to V5 come from a review of one change made in
+answer to it (vcm made as nb + 3/7 (vdd - nb) instead of 5/7 of vdd), by a
+reader who had no part in the change and worked each case in simulation.
+Figures in the status column come from ``signoff run signoff/ostap.toml`` on
+the design of acb6965 (lead section extracted, other blocks schematic) unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 24 14 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - No room above vcm at 0.63 V: at ff, 70 C, 0.63 V, Q at the nominal
+       codes was 1.91, the gain OTA's pfet stack had 180 mV and A was 38 to
+       41 dB. The same room kept f_high_reach at 303 Hz at ss_0C.
+     - high
+     - Pair four times wider (same unit), wider and shorter mirrors, vcm on
+       the nfet mirrors.
+     - crossings; q_nominal; f_high_reach
+     - partly handled: Q at ff_70C_lv is 2.62 (doc/crossings.md, final run);
+       f_high_reach is 394.9 Hz at ss_0C, 0 C and stays pending; A is 31 to
+       39 dB (row ota_gain)
+   * - C2
+     - Q at the top Q code collapsed downward under mismatch, and 9 of 80
+       samples could not be measured.
+     - high
+     - Offset sigma cut from 31-47 to 20-25 mV (wider pair at a quarter of
+       the replica's density); the decay fit measures a short ringing with a
+       damped sine and still fails a stalled or growing one.
+     - q_mismatch, decay_40db; own row q_nominal_mismatch; decay-fit tests
+     - handled for q_mismatch (1.03 to 5.67) and decay_40db (at most
+       46.7 ms), all 80 samples measured; q_nominal_mismatch misses (2.17 to
+       4.11) and is pending
+   * - C3
+     - Bulks 10 to 30 mV below their divider values, growing with
+       temperature.
+     - medium
+     - None yet: the wider pair's sources sit below their bulks, which
+       lowers the junction load, but the nfet pseudo-resistors' n+ junctions
+       remain.
+     - bulk_dev lines of every bench
+     - open: up to 41 mV at ss_0C_hv (crossings, final run)
+   * - C4
+     - The all-pass is not flat (1.2 to 2.0 dB), and the channel has a
+       second resonance only 5.8 dB below its peak.
+     - high
+     - apcore on the drawn core and the own row stopband measure it. A
+       stronger vcm follower and faster followers reached 1.07 to 1.37 dB
+       and were set aside (design notes, "vcm as a signal ground, and the
+       followers' bandwidth").
+     - apcore (allpass_flat); stopband
+     - open: allpass_flat 3.96 dB at ss_0C, stopband 6.1 to 7.0 dB; both
+       pending
+   * - C5
+     - Noise from the gain OTA's nfet mirror bottoms keeps the stretch row at
+       90.6 uVrms.
+     - low
+     - The mirror bottoms are four times wider (W 40/L 8) after the re-size.
+     - noise bench contributors
+     - improved: 71.9 to 85.4 uVrms; the stretch row still misses at ff_70C
+   * - C6
+     - Two schematic writers, two documents folders, ideal vb servos in two
+       block benches.
+     - medium
+     - The writers were checked to reproduce the committed schematics
+       exactly and removed; one doc/ folder; ota and allpass benches take
+       their bias from bias_bank and bias_ref.
+     - this table; make netlist
+     - handled
+   * - C7
+     - The hold's release followed the code, and at fcode 63 it released
+       during a 10 ms ramp.
+     - high
+     - A ramp-end detector holds pu until the supply stops rising.
+     - ref bench; own row startup_slow_ramp
+     - partly handled: no release during any ramp at any code, corner or
+       crossing; the wait after the ramp still follows the code
+       (hold_wait_follows_code), and startup_slow_ramp misses at ss_0C
+       (1.28 %, see V1)
+   * - C8
+     - stab.sp carried its own copy of the channel, and bias_ref's loops were
+       not shown.
+     - high
+     - Every feedback wire leaves channel_core on a port that channel joins;
+       the stability bench breaks them there, bias_ref's vb and vcm loops
+       included.
+     - stab bench on the extracted core
+     - handled: weakest loop 61.7 degrees (ff_70C); vb loop 74 to 77 degrees
+   * - C9
+     - ``make typ`` failed on a fresh clone because it ran the mismatch
+       samples.
+     - medium
+     - typ runs without mismatch, runs every bench and fails only when a
+       bench gives no value.
+     - make typ
+     - handled
+   * - V1
+     - The string that makes vcm now hangs from nb with 0.28 pA at ss_0C, so
+       at fcode 63 vcm is 298 mV short of its final value when the hold
+       releases (1 ms ramp).
+     - high
+     - None yet.
+     - startup_slow_ramp; ref bench
+     - open: startup_slow_ramp 1.28 % at ss_0C; pending
+   * - V2
+     - The room probes of the lead section named schematic nets that the
+       extracted core calls by flattened names, so frange and startup gave no
+       value.
+     - high
+     - The probes use the extracted names.
+     - every channel bench log
+     - handled
+   * - V3
+     - At ss_0C nb is above vdd/2, so the new tap gives less room above vcm
+       than 5/7 would, while the nfet tops keep 330 to 400 mV spare.
+     - medium
+     - None yet; f_high_reach is 394.9 Hz with the new tap against 324 Hz
+       with the old one.
+     - f_high_reach
+     - open; pending
+   * - V4
+     - At ff_70C the string pushes 6.2 nA into nb, so the bias_ref mirrors
+       carry 3.5 to 9.7 times their current at fcode 0 and vcm hardly follows
+       the code.
+     - medium
+     - None yet.
+     - ref bench at ff_70C
+     - open
+   * - V5
+     - The vcm follower's input nfet keeps 60 mV at ss_0C, fcode 63, against
+       88 mV with the old tap.
+     - low
+     - None needed yet.
+     - ref bench
+     - noted

@@ -24,32 +24,38 @@ OSTAP has no logic: the frequency and Q codes switch mirror branches directly.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire loads and well junctions), from `signoff run signoff/ostap.toml` on commit 556fe6f.
+The figures below are from `signoff run signoff/ostap.toml` on the design of commit acb6965.
+The lead all-pass section `allpass_inv` is the extracted layout in every channel bench; every other block is the schematic (xschem leaf cells with estimated wire loads and well junctions), so signoff labels the rows "schematic".
 The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff_70C.
 
 | row | specification | worst | where | range | status |
 |---|---|---|---|---|---|
-| f0_typical | 192-208 Hz, nominal codes, tt only | 200.2 Hz | tt_27C | | met |
-| f0_trimmed | 192-208 Hz after the nearest code | 198.3 Hz | ss_0C (fcode 28) | 198.3 to 200.2 | met |
-| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 78.3 Hz | ff_70C, 0 C | 52.4 to 78.3 | met |
-| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 303.0 Hz | ss_0C, 0 C | 303.0 to 686.0 | missed |
-| q_nominal | 2.4-3.6 | 2.63 | ff_70C | 2.63 to 3.00 | met |
-| q_mismatch | at most 9, top Q code, 40 samples at ss_0C and ff_70C | 5.23 | ss_0C | 9 of 80 samples fail the decay fit | open |
-| decay_40db | at most 150 ms, as above | 54.4 ms | ss_0C | same 9 samples | open |
-| thd | at most 1 % at 20 mVpp | 0.93 % | ss_0C | 0.12 to 0.93 | met |
-| noise | at most 120 uVrms | 90.6 uVrms | ff_70C | 76.5 to 90.6 | met |
-| power | at most 0.6 uW, tt only | 0.383 uW | tt_27C | | met |
-| startup | at most 1 % at 1 s | 0.74 % | tt_27C | 0.004 to 0.74 | met |
-| tone_gain | at most 1 dB | 0.074 dB | ss_0C | 0.039 to 0.074 | met |
-| stability | at least 60 degrees | 64.0 degrees | ff_70C | 64.0 to 67.8 | met |
+| f0_typical | 192-208 Hz, nominal codes, tt only | 196.7 Hz | tt_27C | | met |
+| f0_trimmed | 192-208 Hz after the nearest code | 196.7 Hz | tt_27C | 196.7 to 198.1 | met |
+| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 75.4 Hz | ff_70C, 0 C | 50.6 to 75.4 | met |
+| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 394.9 Hz | ss_0C, 0 C | 394.9 to 697.8 | missed |
+| q_nominal | 2.4-3.6 | 2.63 | ss_0C | 2.63 to 3.37 | met |
+| q_mismatch | at most 9, top Q code, 40 samples at ss_0C and ff_70C | 5.67 | ff_70C | 1.03 to 5.67, all 80 measured | met |
+| decay_40db | at most 150 ms, as above | 46.7 ms | ss_0C | 10.3 to 46.7, all 80 measured | met |
+| thd | at most 1 % at 20 mVpp | 1.03 % | ss_0C | 0.16 to 1.03 | missed |
+| noise | at most 120 uVrms | 85.4 uVrms | ff_70C | 71.9 to 85.4 | met |
+| power | at most 0.6 uW, tt only | 0.389 uW | tt_27C | | met |
+| startup | at most 1 % at 1 s | 1.03 % | tt_27C | 0.001 to 1.03 | missed |
+| tone_gain | at most 1 dB | 0.113 dB | ss_0C | 0.020 to 0.113 | met |
+| stability | at least 60 degrees | 61.7 degrees | ff_70C | 61.7 to 66.0 | met |
 | model_f0 | at most 3 % | | | the model is not built yet | open |
-| noise_stretch | at most 80 uVrms (stretch) | 90.6 uVrms | ff_70C | 76.5 to 90.6 | missed |
-| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.99 % | ss_0C | 0.29 to 1.99 | missed |
-| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.68 | tt_27C, fcode 0 | 2.61 to 4.68 | met |
-| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.116 dB | ss_0C | 0.032 to 0.116 | met |
+| noise_stretch | at most 80 uVrms (stretch) | 85.4 uVrms | ff_70C | 71.9 to 85.4 | missed |
+| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 2.19 % | ss_0C | 0.21 to 2.19 | missed |
+| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 5.47 | tt_27C, fcode 0 | 2.55 to 5.47 | met |
+| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.208 dB | ss_0C | 0.023 to 0.208 | met |
+| startup_slow_ramp | at most 1 %, 10 ms ramp at fcode 63 (own row) | 1.28 % | ss_0C | 0.02 to 1.28 | missed |
+| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 6.12 dB | ff_70C | 6.12 to 7.05 | missed |
+| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 4.11 | tt_27C | 2.17 to 4.11 | missed |
 
+The drawn core itself is judged by `signoff run signoff/allpass_inv.toml`: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, 87 914 um2, and the row allpass_flat, which misses (3.96 dB at ss_0C against 0.5 dB, apcore).
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed or open is listed with its reason in `signoff/pending`.
-The drawn core, the Python model, the planted faults, mc200 and the datasheet are not built yet.
+thd and startup were met on the earlier, undrawn design (0.93 % and 0.74 %) and are now just over their limits. The Python model, the planted faults, mc200 and the datasheet are not built yet.
+The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the layout is pictured in `doc/allpass_inv_layout.png`.
 
 ## Pins
 
@@ -58,7 +64,7 @@ The drawn core, the Python model, the planted faults, mc200 and the datasheet ar
 | vdd, vss | supply | 0.63-0.77 V |
 | inp | input | signal, DC at vcm |
 | out | output | band-pass output, DC at vcm, drives 2 pF |
-| vcm | output | reference made inside at 5/7 of vdd, the sensor's return |
+| vcm | output | reference made inside at nb + 3/7 (vdd - nb), where nb is one nfet mirror Vgs above vss (0.444 to 0.488 V from fcode 0 to 63 at tt_27C, ref bench); the sensor's return |
 | iref | input | 10 nA reference current sunk into the IP |
 | fcode0-fcode5 | input | frequency code, CMOS levels, static (fcode0 is the LSB) |
 | qcode0-qcode2 | input | Q code, CMOS levels, static (qcode0 is the LSB) |
@@ -74,8 +80,9 @@ The nominal codes are fcode 15 and qcode 5.
 | ap_cap | `xschem/ap_cap.sch` | the all-pass capacitor, an array of cap_mim_m3_1 units |
 | bias_bank | `xschem/bias_bank.sch` | nfet_01v8_lvt mirror bank with source-side code switches |
 | bias_ref | `xschem/bias_ref.sch` | vcm follower, vb replica loop and the power-up hold |
-| allpass_inv, allpass_ninv | `spice/` | two MI-OTAs and ap_cap each |
-| channel | `spice/channel.spice` | the whole channel with estimated wire loads |
+| allpass_inv | `spice/allpass_inv.spice`, drawn by `layout/allpass_inv.tcl` | two MI-OTAs and ap_cap, phase lead: the drawn core, simulated extracted |
+| allpass_ninv | `spice/allpass_ninv.spice` | two MI-OTAs and ap_cap, phase lag |
+| channel | `spice/channel.spice` | channel_core, with every feedback wire on a port, and channel, which joins them |
 
 The `.sch` files are the sources of the leaf cells.
 The sizes and their reasons are in the schematics' comments.
@@ -97,6 +104,8 @@ Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplo
 `make typ` runs every channel bench at 0.70 V and 27 C.
 `make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) checks the tools and runs this command.
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
+`make layout` draws the core with Magic into `build/layout/`, `make lvs` matches it against the schematic, and `make crossings` runs the block benches and the channel's ac and stab benches at the four crossings of the specification's ranges (outside CI).
+`make typ` and `make corners` leave the mismatch samples out; they fail only when a bench gives no value, and print the rows that miss.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 The design review, with the status of each finding and the run that shows it, is in `doc/design_review.rst`, and the design failures met on the way in `doc/design_notes.md`.

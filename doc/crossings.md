@@ -61,7 +61,29 @@ The hold never releases during a ramp at a crossing: pu stays above 0.99 of the 
 With a 1 ms ramp at ss_0C_hv and ss_0C_mimlow the lowest pu, counted from 0.3 V of supply, is 0.57 and 0.63 of the supply, because the hold's inverters lag the supply there. pu is above 0.9 of the supply from 0.33 V at ss_0C_hv (a transient of the ref bench's deck at that crossing, 1 ms ramp, fcode 15).
 The allpass bench gives no value at any crossing, nor at the sign-off corners: its instances of allpass_inv and allpass_ninv lack the feedback port those sections now have, and ngspice stops with "Too few parameters".
 
+## Results on the final design
+
+The crossings were run again with `make crossings` on commit acb6965, after the MI-OTA was re-sized, vcm moved onto the nfet mirrors and the drawn lead core went into every channel bench.
+The lead section is the extracted core here; every other block is the schematic (signoff labels the rows "schematic" because those blocks have no layout).
+
+| figure | row | ss_0C_hv | ff_70C_lv | ss_0C_mimlow | ff_70C_mimhigh |
+|---|---|---|---|---|---|
+| ac f0_hz (nominal codes, untrimmed) | f0_typical, typical only | 178.5 | 213.7 | 180.2 | 191.2 |
+| ac q | q_nominal, 2.4 to 3.6 | 3.29 | 2.62 | 2.70 | 2.98 |
+| ac stopband_db | stopband, at least 12 | **7.26** | **5.61** | **6.88** | **6.01** |
+| stab pm_deg (weakest loop) | stability, at least 60 | 65.5 | 62.5 | 63.1 | 64.9 |
+| ota a_db (DC gain) | | 37.7 | 32.9 | 31.2 | 39.2 |
+| ota offset_mv | | -2.44 | 8.30 | -4.44 | 8.14 |
+| ota op_out_top_p_vsd_mv | | 172.5 | 106.7 | 99.1 | 176.5 |
+| allpass lead_flatness_db | | 2.11 | 1.61 | 2.73 | 1.51 |
+| allpass lag_flatness_db | | 1.07 | 1.58 | 1.59 | 1.51 |
+| ref vcm_ratio | | 0.678 | 0.671 | 0.730 | 0.639 |
+| ref replica_minus_vcm_mv | | 0.03 | -0.10 | 0.04 | -0.09 |
+
+Every bench gave its values at every crossing. Q at ff_70C_lv, which read 1.91 on the first run, is now 2.62.
+The stop band misses at every crossing, as it does at the sign-off corners, for the reason given in `signoff/pending` (row `ostap:spec:stopband`). f0_typical is a row of the typical corner only, so its figures here are for reference.
+The allpass bench now takes its bias from bias_bank and bias_ref and carries the feedback port; its flatness is the all-pass fault that `allpass_inv:spec:allpass_flat` lists.
+
 ## What is still open
 
-The crossings are recorded for the design of commit 69f41cc and must be run again on the final design.
-The open items are Q and the loop resistor's gain at ff_70C_lv, the stop band at every crossing, and the allpass bench, which cannot run. They stand in `signoff/pending` under the crossings row.
+The crossings are recorded for the final design, and the only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`.

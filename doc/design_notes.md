@@ -239,3 +239,11 @@ With the old vcm follower and the doubled follower current the error is 0.40 %, 
 At ss_0C and ff_70C out is within 0.59 % and 0.003 % (0.70 % and 0.02 % after a 10 ms ramp at fcode 63), so only tt_27C misses the specification's 1 % (startup on the attempt's netlist).
 
 This attempt is not in the design. Its start-up miss at tt_27C, the Q that would have to be re-centred with it, and the 0.506 uW it draws were weighed against a flatness that still misses by a factor of two, and the attempt was set aside until the integrator's mirror pole and DC gain are mended (see `allpass_inv:spec:allpass_flat` in `signoff/pending`). The figures above are from the attempt's own netlist (branch not merged); the circuit that is signed off keeps the vcm follower at I_f/16 and the followers at the integrator's current.
+
+## Rows lost when the re-sized MI-OTA met the drawn core
+
+The re-sized MI-OTA, the ramp-end hold and the drawn lead core were each checked on their own, and then run together for the first time (signoff run signoff/ostap.toml on the design of acb6965, lead section extracted).
+Three rows that the earlier design met are now just over their limits: thd 1.03 % at ss_0C (it was 0.93 %), startup 1.03 % at tt_27C (it was 0.75 %), and the own row startup_slow_ramp 1.28 % at ss_0C.
+The slow-ramp miss has a found cause: vcm is now made from a string that hangs from nb and carries 0.28 pA at ss_0C, so at fcode 63 vcm is still far from its final value when the hold releases. With the 5/7 tap the row reads 0.37 %, but f_high_reach then falls from 394.9 Hz to 324 Hz.
+The extracted core also lowers every centre by about 3 % (the MIM overlap that Magic adds), which took f_high_reach from 407.7 Hz on the schematic to 394.9 Hz.
+The causes of the thd and startup misses are not found yet. All four rows stand in `signoff/pending` with these figures.
