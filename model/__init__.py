@@ -1,0 +1,1 @@
+"""Small-signal model of the OSTAP channel."""

@@ -1,0 +1,345 @@
+"""Model parameters from block decks of the real cells at one corner."""
+import math
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist
+from .channel import WIRING
+from .errors import ModelError
+from .parameters import OTAS
+from .results import complex_table, log_errors, named_values, real_table
+
+ROOT = Path(__file__).resolve().parent.parent
+BANK_OUTPUT = {"int1": "ib_int1", "fol1": "ib_fol1", "int2": "ib_int2", "fol2": "ib_fol2", "gain": "ib_gain",
+               "res": "ib_res"}
+DECK_LOAD = 1e-12
+# lead section: the OTAs of spice/allpass_inv.spice, their inputs as its ports, and the model's names of its nets
+LEAD_OTAS = {"int1": ("xint_", ("vcm", "vcm", "in", "fb")), "fol1": ("xfol_", ("x", "in", "fb", "vcm"))}
+LEAD_NETS = {"in": "out", "out": "ap1", "fb": "ap1", "vcm": "vcm", "x": "x1",
+             "xint_bp": "int1.bp", "xint_bn": "int1.bn", "xfol_bp": "fol1.bp", "xfol_bn": "fol1.bn"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw"
+
+
+def spice_init():
+    """ngspice's start-up lines: one thread, the kit's compatibility mode and the project's own init."""
+    config = tomllib.loads((ROOT / "signoff" / "ostap.toml").read_text())
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+    return "\n".join(lines + list(config.get("spice", {}).get("init", []))) + "\n"
+
+
+def run(folder, name, body):
+    """Run one deck in the run folder; returns its log, or raises on any ngspice error."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(spice_init())
+    deck = folder / f"{name}.sp"
+    deck.write_text(body)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    print(f"model: ngspice {deck.name}", flush=True)
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=1200)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = log_errors(log)
+    if done.returncode != 0 or errors:
+        raise ModelError(f"{name}.sp failed (exit {done.returncode}): {'; '.join(errors[:3])}")
+    return log
+
+
+def nominal_codes():
+    """The nominal codes, as the ac bench sets them."""
+    params = netlist.deck_params(ROOT / "benches" / "ac.sp")
+    try:
+        return int(params["fcode"]), int(params["qcode"])
+    except (KeyError, ValueError):
+        raise ModelError("benches/ac.sp: no integer .param fcode and qcode") from None
+
+
+def code_sources(fcode, qcode):
+    """Static code levels through 1 kOhm, one source a bit."""
+    lines = []
+    for name, code, bits in (("fcode", fcode, 6), ("qcode", qcode, 3)):
+        for bit in range(bits):
+            level = (code >> bit) & 1
+            lines.append(f"v{name}{bit} {name}s{bit} 0 dc {{{level}*vdd}}")
+            lines.append(f"r{name}{bit} {name}s{bit} {name}{bit} 1k")
+    return "\n".join(lines)
+
+
+def bias(fcode, qcode):
+    """Supply, the bench reference and the real bank and reference cells."""
+    return f"""vsup vdd 0 {{vdd}}
+vrail rail 0 1.8
+iiref rail iref 10n
+diref iref rail dbench
+.model dbench d is=1e-16
+{code_sources(fcode, qcode)}
+xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
++ ib_int1 ib_fol1 ib_int2 ib_fol2 ib_gain ib_res ib_ref vdd 0 bias_bank
+xref ib_ref vb vcm pu vdd 0 vb vcm bias_ref
+"""
+
+
+def header_lines():
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not Path(header).is_file() or not cells or not Path(cells).is_file():
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the cells")
+    return f'.include "{header}"\n.include "{cells}"\n'
+
+
+def mim_sizes(cells):
+    """(W, L) of every MIM unit in the drawn lead core and the leaf cells."""
+    sizes = set()
+    for cell in cells.values():
+        for element in cell.instances(MIM):
+            sizes.add((netlist.spice_number(element.params["w"]), netlist.spice_number(element.params["l"])))
+    return sorted(sizes)
+
+
+def well_diode(mi_ota):
+    """Area and perimeter of the bulk's well junction in the MI-OTA, from its netlist."""
+    diodes = mi_ota.instances(WELL_DIODE)
+    if not diodes:
+        return None
+    return netlist.spice_number(diodes[0].params["area"]), netlist.spice_number(diodes[0].params["perim"])
+
+
+def blocks_deck(fcode, qcode, sizes, diode):
+    """Each OTA as a follower at its own bank current (loop closed at DC only), and the capacitors alone."""
+    lines = ["Model extraction: MI-OTAs at the bank's currents, capacitors", header_lines(), bias(fcode, qcode),
+             "* vcm and vb held at ac ground: the OTAs' own admittances are measured",
+             "cvcmhold vcm 0 1", "cvbhold vb 0 1"]
+    nodesets = []
+    for name in OTAS:
+        lines += [f"* {name}",
+                  f"vib_{name} {BANK_OUTPUT[name]} ibo_{name} 0",
+                  f"xo_{name} in_{name} vcm fb_{name} vcm out_{name} ibo_{name} vb vcm pu vdd 0 mi_ota",
+                  f"lfb_{name} out_{name} fb_{name} 1e9",
+                  f"cfb_{name} fb_{name} 0 1",
+                  f"cl_{name} out_{name} 0 {DECK_LOAD}",
+                  f"vin_{name} in_{name} vcm dc 0 ac 1",
+                  f"iout_{name} 0 out_{name} dc 0 ac 0"]
+        nodesets += [f"v(xo_{name}.bp)={{0.714*vdd}}", f"v(xo_{name}.bn)={{0.714*vdd}}"]
+    lines.append(".nodeset " + " ".join(nodesets))
+    lines.append("* capacitors alone: the all-pass array and each MIM unit size")
+    lines += ["vcap_ap cap_ap 0 dc 0 ac 1", "xcap_ap cap_ap 0 ap_cap"]
+    for index, (width, length) in enumerate(sizes):
+        lines += [f"vmim{index} mim{index} 0 dc 0 ac 1", f"xmim{index} mim{index} 0 {MIM} W={width:g} L={length:g} MF=1"]
+    if diode:
+        lines += ["vdiode dio vcm dc 0 ac 1", f"xdiode 0 dio {WELL_DIODE} area={diode[0]:g} perim={diode[1]:g}"]
+    drive = " ".join(f"v(out_{n}) v(xo_{n}.bp) i(vin_{n})" for n in OTAS)
+    caps = " ".join(["i(vcap_ap)"] + [f"i(vmim{index})" for index in range(len(sizes))] + (["i(vdiode)"] if diode else []))
+    inject = " ".join(f"v(out_{n})" for n in OTAS)
+    control = [".control", "op"]
+    for name in OTAS:
+        control += [f"let offset_{name} = v(out_{name}) - v(vcm)", f"echo \"offset_{name} = $&offset_{name}\"",
+                    f"let ibias_{name} = i(vib_{name})", f"echo \"ibias_{name} = $&ibias_{name}\""]
+    control += ["echo \"vcm_op = $&v(vcm)\"",
+                "ac dec 10 10 10k", f"wrdata drive.txt {drive}", f"wrdata caps.txt {caps}"]
+    for name in OTAS:
+        control += [f"alter @vin_{name}[acmag]=0", f"alter @iout_{name}[acmag]=1"]
+    control += ["ac dec 10 10 10k", f"wrdata inject.txt {inject}"]
+    for name in OTAS:
+        control += [f"noise v(out_{name}) vin_{name} dec 10 10 10k", "setplot previous",
+                    f"wrdata noise_{name}.txt inoise_spectrum", "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def vcm_deck(fcode, qcode):
+    """bias_ref alone at the bank's current: the admittance of its vcm output."""
+    return "\n".join(["Model extraction: vcm output admittance of bias_ref", header_lines(), bias(fcode, qcode),
+                      "ivcm 0 vcm dc 0 ac 1", ".control", "op", "ac dec 10 10 10k", "wrdata vcm.txt v(vcm)",
+                      ".endc", ".end"]) + "\n"
+
+
+def at(freq, values, target):
+    """The value at the sweep point nearest a frequency."""
+    return values[int(np.argmin(np.abs(np.log(freq / target))))]
+
+
+def ota_parameters(freq, out_drive, bulk, current, out_inject, noise):
+    """gm of the bulk pair with one pole, output admittance, divider and bulk admittances of one follower."""
+    w = 2 * math.pi * freq
+    z_out = out_inject
+    y_out = 1 / z_out - 1j * w * DECK_LOAD
+    gm_in = out_drive / z_out
+    ratio = bulk / 1.0
+    y_div = -current / (1 - ratio)
+    y_bulk = y_div / ratio - 2 * y_div
+    gm_b = gm_in / ratio
+    gm0 = abs(at(freq, gm_b, 20))
+    # one pole: phase of gm_b at 2 kHz
+    phase = np.angle(at(freq, gm_b, 2e3))
+    if not -math.pi / 2 < phase < 0:
+        raise ModelError(f"bulk gm phase {math.degrees(phase):.1f} degrees at 2 kHz: no single pole")
+    f2k = freq[int(np.argmin(np.abs(np.log(freq / 2e3))))]
+    f_pole = f2k / math.tan(-phase)
+    f200 = freq[int(np.argmin(np.abs(np.log(freq / 200))))]
+    noise_f, noise_v = noise
+    return {
+        "gm_b": gm0,
+        "f_pole": f_pole,
+        "g_out": at(freq, y_out, 20).real,
+        "c_out": at(freq, y_out, 2e3).imag / (2 * math.pi * f2k),
+        "g_div": at(freq, y_div, 20).real,
+        "c_div": [at(freq, y_div, 200).imag / (2 * math.pi * f200)] * 4,
+        "c_bulk": [at(freq, y_bulk, 200).imag / (2 * math.pi * f200)] * 2,
+        "g_bulk": [at(freq, y_bulk, 20).real] * 2,
+        "noise_f": list(noise_f),
+        "noise_v": list(noise_v),
+    }
+
+
+def capacitance(freq, current, f_at=200):
+    """C of a capacitor driven by ac 1 V from its source's current (ngspice's i() flows into the + node)."""
+    value = -at(freq, current, f_at)
+    f_point = freq[int(np.argmin(np.abs(np.log(freq / f_at))))]
+    return value.imag / (2 * math.pi * f_point)
+
+
+def lead_core(cells, otas, unit_c, wire_c, diode_c):
+    """The drawn lead core's capacitors: MIM units and extracted parasitics, on the model's nets.
+
+    The lead OTAs keep the measured gm and output admittance of mi_ota; their divider capacitors become the
+    drawn MIM units, and their bulks lose the schematic's wire load and well junction, which the extraction's
+    own capacitors replace.
+    """
+    core = cells["allpass_inv"]
+    caps = []
+    mims = core.instances(MIM)
+    for name, (prefix, inputs) in LEAD_OTAS.items():
+        ota = dict(otas[name])
+        c_div = []
+        for index, net in enumerate(inputs):
+            bulk = prefix + ("bp" if index < 2 else "bn")
+            units = [m for m in mims if set(m.nodes[:2]) == {bulk, net}]
+            sharing = sum(1 for other in inputs[(index // 2) * 2:(index // 2) * 2 + 2] if other == net)
+            total = sum(unit_c[(netlist.spice_number(m.params["w"]), netlist.spice_number(m.params["l"]))]
+                        for m in units)
+            if not units:
+                raise ModelError(f"drawn core: no MIM between {net} and {bulk}")
+            c_div.append(total / sharing)
+        ota["c_div"] = c_div
+        ota["c_bulk"] = [value - wire_c - diode_c for value in ota["c_bulk"]]
+        if min(ota["c_bulk"]) <= 0:
+            raise ModelError(f"lead {name}: bulk capacitance left without wire load and junction is not positive")
+        otas[name] = ota
+    for m in mims:
+        a, b = m.nodes[:2]
+        if {a, b} & {"vss"} and {a, b} & {"x"}:
+            caps.append(["x1", "0", unit_c[(netlist.spice_number(m.params["w"]), netlist.spice_number(m.params["l"]))]])
+    for a, b, value in core.capacitors():
+        caps.append([LEAD_NETS.get(a, "0"), LEAD_NETS.get(b, "0"), value])
+    return [entry for entry in caps if entry[0] != entry[1]]
+
+
+def schematic_caps(otas_caps_ap):
+    """The wire loads of the undrawn levels: channel_core's and the lag section's, on the model's nets."""
+    caps = []
+    channel_nets = {"out": "out", "ap1": "ap1", "vo": "vo", "inp": "inp", "vcm": "vcm"}
+    core = netlist.subcircuit(ROOT / "spice" / "channel.spice", "channel_core")
+    for a, b, value in core.capacitors():
+        if a in channel_nets or b in channel_nets:
+            caps.append([channel_nets.get(a, "0"), channel_nets.get(b, "0"), value])
+    lag = netlist.subcircuit(ROOT / "spice" / "allpass_ninv.spice", "allpass_ninv")
+    lag_nets = {"x": "x2", "out": "vo", "in": "ap1", "fb": "vo", "vcm": "vcm"}
+    for a, b, value in lag.capacitors():
+        caps.append([lag_nets.get(a, "0"), lag_nets.get(b, "0"), value])
+    caps.append(["x2", "0", otas_caps_ap])
+    return [entry for entry in caps if entry[0] != entry[1]]
+
+
+def fixture():
+    """Source resistance and load of the channel benches."""
+    elements = netlist.top_elements(ROOT / "benches" / "fixture.inc")
+    return netlist.element_value(elements, "Rsens"), netlist.element_value(elements, "Cload")
+
+
+def vcm_parameters(freq, voltage):
+    """bias_ref's vcm admittance fitted as g/(1 + s/w_v) + sC to the impedance it shows to an ac current."""
+    from scipy.optimize import least_squares
+
+    y = 1 / voltage
+    w = 2 * math.pi * freq
+    g0 = at(freq, y, 10).real
+    c0 = at(freq, y, 1e4).imag / (2 * math.pi * freq[int(np.argmin(np.abs(np.log(freq / 1e4))))])
+    if not (g0 > 0 and c0 > 0):
+        raise ModelError(f"vcm admittance is not a conductance and a capacitance (g {g0:.3g}, C {c0:.3g})")
+
+    def misfit(logs):
+        g, c, f_pole = np.exp(logs)
+        model = g / (1 + 1j * freq / f_pole) + 1j * w * c
+        error = (model - y) / np.abs(y)
+        return np.concatenate((error.real, error.imag))
+
+    fit = least_squares(misfit, np.log([g0, c0, 1e3]), x_scale=1.0)
+    g, c, f_pole = np.exp(fit.x)
+    if np.max(np.abs(misfit(fit.x))) > 0.1:
+        raise ModelError("vcm admittance does not fit g/(1 + s/w_v) + sC within 10 %")
+    return {"g": float(g), "c": float(c), "f_pole": float(f_pole)}
+
+
+def extract(folder, fcode=None, qcode=None):
+    """Run the block decks at the corner in the run folder and return the model's parameters."""
+    folder = Path(folder)
+    nominal = nominal_codes()
+    fcode = nominal[0] if fcode is None else fcode
+    qcode = nominal[1] if qcode is None else qcode
+    cells = netlist.read_subcircuits(os.environ["SIGNOFF_NETLIST"])
+    for cell in ("mi_ota", "bias_bank", "bias_ref", "ap_cap", "allpass_inv"):
+        if cell not in cells:
+            raise ModelError(f"SIGNOFF_NETLIST has no {cell}")
+    sizes = mim_sizes(cells)
+    diode = well_diode(cells["mi_ota"])
+    tag = f"f{fcode}_q{qcode}"
+    sub = folder / tag
+    sub.mkdir(exist_ok=True)
+    log = run(sub, "blocks", blocks_deck(fcode, qcode, sizes, diode))
+    names = [f"offset_{n}" for n in OTAS] + [f"ibias_{n}" for n in OTAS]
+    op = named_values(log, names)
+    freq, drive = complex_table(sub / "drive.txt", 3 * len(OTAS))
+    freq_i, inject = complex_table(sub / "inject.txt", len(OTAS))
+    if not np.array_equal(freq, freq_i):
+        raise ModelError("drive and injection sweeps differ")
+    otas = {}
+    for index, name in enumerate(OTAS):
+        noise_f, (noise_v,) = real_table(sub / f"noise_{name}.txt", 1)
+        ota = ota_parameters(freq, drive[3 * index], drive[3 * index + 1], drive[3 * index + 2], inject[index],
+                             (noise_f, noise_v))
+        ota["offset"] = op[f"offset_{name}"]
+        ota["i_bias"] = abs(op[f"ibias_{name}"])
+        otas[name] = ota
+    freq_c, currents = complex_table(sub / "caps.txt", 1 + len(sizes) + (1 if diode else 0))
+    c_ap = capacitance(freq_c, currents[0])
+    unit_c = {size: capacitance(freq_c, currents[1 + index]) for index, size in enumerate(sizes)}
+    diode_c = capacitance(freq_c, currents[-1]) if diode else 0.0
+    wire_c = sum(value for a, b, value in cells["mi_ota"].capacitors() if "bp" in (a, b))
+
+    caps = schematic_caps(c_ap)
+    if cells["allpass_inv"].instances("mi_ota"):
+        caps.append(["x1", "0", c_ap])
+        drawn = False
+    else:
+        caps += lead_core(cells, otas, unit_c, wire_c, diode_c)
+        drawn = True
+
+    log_vcm = run(sub, "vcm", vcm_deck(fcode, qcode))
+    freq_v, (v_vcm,) = complex_table(sub / "vcm.txt", 1)
+    r_source, c_load = fixture()
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "fcode": fcode, "qcode": qcode,
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "r_source": r_source, "c_load": c_load,
+        "ota": otas,
+        "vcm": vcm_parameters(freq_v, v_vcm),
+        "caps": caps,
+        "drawn_lead": drawn,
+        "c_ap": c_ap,
+    }

@@ -1,0 +1,241 @@
+"""The channel model's equations, parameter file and result readers against known answers."""
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from model import channel, equations, parameters
+from model.errors import ModelError
+from model.extract import ota_parameters, vcm_parameters
+from model.network import GROUND, Network
+from model.results import complex_table, log_errors, named_values
+
+BOLTZMANN = 1.380649e-23
+GM_B = 80e-9
+C_DIV = 10e-15
+C_AP = 40e-12
+
+
+def ideal_ota(gm_b=GM_B, noise=1e-6):
+    """An MI-OTA with a plain divider (ratio 1/2), a gain of 10^6 and no parasitics."""
+    return {"gm_b": gm_b, "f_pole": 1e9, "g_out": gm_b * 0.5e-6, "c_out": 0.0, "g_div": 0.0,
+            "c_div": [C_DIV] * 4, "c_bulk": [0.0, 0.0], "g_bulk": [0.0, 0.0], "offset": 0.0, "i_bias": 16e-9,
+            "noise_f": [1.0, 1e6], "noise_v": [noise, noise]}
+
+
+def ideal_channel(x):
+    """Channel parameters with ideal OTAs, an ideal vcm and the loop gain x = gm_gain/(2 gm_res)."""
+    otas = {name: ideal_ota() for name in parameters.OTAS}
+    otas["gain"] = ideal_ota(gm_b=2 * x * GM_B)
+    return {"corner": "ideal", "temp": 27.0, "r_source": 1.0, "c_load": 0.0, "fcode": 15.0, "qcode": 5.0,
+            "ota": otas, "vcm": {"g": 1.0, "c": 0.0, "f_pole": 1e12},
+            "caps": [["x1", "0", C_AP], ["x2", "0", C_AP]]}
+
+
+def lead_section(ota):
+    """The phase-lead section alone, driven at its input through a small resistance."""
+    net = Network()
+    net.admittance("in", GROUND, g=1.0)
+    net.drive("in", 1.0)
+    channel.add_mi_ota(net, "int", (GROUND, GROUND, "in", "out"), "x", ota)
+    channel.add_mi_ota(net, "fol", ("x", "in", "out", GROUND), "out", ota)
+    net.admittance("x", GROUND, c=C_AP)
+    return net
+
+
+def test_ideal_allpass_turns_90_degrees_at_gm_over_c():
+    gm, c = 20e-9, 40e-12
+    f90 = equations.omega_90(gm, c) / (2 * math.pi)
+    h = equations.allpass_inv(2j * math.pi * f90, gm, c)
+    assert abs(h) == pytest.approx(1.0)
+    assert math.degrees(np.angle(h)) == pytest.approx(90.0)
+    assert math.degrees(np.angle(equations.allpass_ninv(2j * math.pi * f90, gm, c))) == pytest.approx(-90.0)
+
+
+def test_model_lead_section_turns_90_degrees_at_gm_over_c():
+    print("lead section of two ideal MI-OTAs")
+    ota = ideal_ota()
+    gm = channel.gm_input(ota)
+    assert gm == pytest.approx(GM_B / 2)
+    f90 = gm / (2 * math.pi * C_AP)
+    freq = np.array([f90 / 2, f90, 2 * f90])
+    v = lead_section(ota).solve(freq)
+    h = v["out"] / v["in"]
+    phase = np.degrees(np.angle(h))
+    assert phase[1] == pytest.approx(90.0, abs=0.5)
+    # a factor of two in gm or C moves the 90-degree point by an octave
+    assert phase[0] == pytest.approx(math.degrees(np.angle(equations.allpass_inv(1j * gm / C_AP / 2, gm, C_AP))),
+                                     abs=0.5)
+    assert np.all(np.abs(np.abs(h) - 1) < 0.01)
+
+
+def test_bandpass_equation_has_the_pole_q_and_centre_gain():
+    for q in (1.5, 3.0, 4.5):
+        x = equations.loop_gain_x(q)
+        assert equations.pole_q(x) == pytest.approx(q)
+        gm, c = 20e-9, 40e-12
+        roots = np.roots([c ** 2, 2 * c * gm * (1 - x) / (1 + x), gm ** 2])
+        assert abs(roots[0]) / (-2 * roots[0].real) == pytest.approx(q)
+        assert abs(equations.bandpass(1j * gm / c, gm, c, x)) == pytest.approx(equations.centre_gain(x))
+        assert equations.centre_gain(x) == pytest.approx(q - 0.5)
+        assert abs(equations.bandpass(1e-3j * gm / c, gm, c, x)) == pytest.approx(equations.skirt_gain(x), rel=1e-3)
+
+
+def test_model_channel_has_the_pole_q_and_centre_gain():
+    for q in (3.0, 4.5):
+        print(f"ideal channel at Q {q}")
+        x = equations.loop_gain_x(q)
+        figures = channel.figures(ideal_channel(x))
+        f_ideal = GM_B / 2 / (2 * math.pi * C_AP)
+        assert figures["q_pole"] == pytest.approx(q, rel=0.01)
+        assert figures["f0_hz"] == pytest.approx(f_ideal, rel=0.01)
+        assert 10 ** (figures["gain_db"] / 20) == pytest.approx(equations.centre_gain(x), rel=0.01)
+        assert figures["t40_ms"] == pytest.approx(1000 * equations.decay_40db(2 * math.pi * f_ideal / (2 * q)),
+                                                  rel=0.01)
+
+
+def test_model_channel_q_rises_with_the_gain_ota():
+    low = channel.figures(ideal_channel(0.70))["q_pole"]
+    high = channel.figures(ideal_channel(0.80))["q_pole"]
+    assert high > low
+
+
+def test_kt_over_c_on_an_integrator_loop():
+    print("OTA-C integrator loop with its conductance's thermal noise")
+    temp = 300.0
+    ota = ideal_ota()
+    cap = 2e-12
+    net = Network()
+    channel.add_mi_ota(net, "res", (GROUND, GROUND, "out", "out"), "out", ota)
+    net.admittance("out", GROUND, c=cap)
+    conductance = 2 * channel.gm_input(ota)
+    corner = conductance / (2 * math.pi * cap)
+    freq = np.logspace(math.log10(corner) - 4, math.log10(corner) + 4, 4000)
+    current = np.full(len(freq), math.sqrt(4 * BOLTZMANN * temp * conductance))
+    density = channel.output_noise(net, freq, {"out": current}, "out")
+    power = np.trapezoid(density ** 2, freq)
+    assert power == pytest.approx(BOLTZMANN * temp / cap, rel=0.03)
+
+
+def test_ota_parameters_recover_a_known_follower():
+    gm_b, f_pole, g_out, c_out, c_div, c_bulk, load = 100e-9, 8e3, 2e-9, 0.3e-12, 1e-12, 0.4e-12, 1e-12
+    freq = np.logspace(1, 4, 31)
+    s = 2j * math.pi * freq
+    y_div = s * c_div
+    ratio = y_div / (2 * y_div + s * c_bulk)
+    y_load = g_out + s * c_out + s * load
+    drive = gm_b / (1 + s / (2 * math.pi * f_pole)) * ratio / y_load
+    current = -y_div * (1 - ratio)
+    found = ota_parameters(freq, drive, ratio, current, 1 / y_load, ([10.0, 1e4], [1e-6, 1e-7]))
+    assert found["gm_b"] == pytest.approx(gm_b, rel=0.01)
+    assert found["f_pole"] == pytest.approx(f_pole, rel=0.01)
+    assert found["g_out"] == pytest.approx(g_out, rel=0.01)
+    assert found["c_out"] == pytest.approx(c_out, rel=0.01)
+    assert found["c_div"][0] == pytest.approx(c_div, rel=0.01)
+    assert found["c_bulk"][0] == pytest.approx(c_bulk, rel=0.01)
+
+
+def test_vcm_parameters_recover_a_known_admittance():
+    freq = np.logspace(1, 4, 31)
+    y = 15e-9 / (1 + 1j * freq / 6e3) + 2j * math.pi * freq * 3e-12
+    found = vcm_parameters(freq, 1 / y)
+    assert found["g"] == pytest.approx(15e-9, rel=0.01)
+    assert found["c"] == pytest.approx(3e-12, rel=0.01)
+    assert found["f_pole"] == pytest.approx(6e3, rel=0.02)
+
+
+def write(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_parameter_file_round_trip(tmp_path):
+    data = ideal_channel(0.75)
+    parameters.save(tmp_path / "p.json", data)
+    assert parameters.load(tmp_path / "p.json")["ota"]["gain"]["gm_b"] == pytest.approx(1.5 * GM_B)
+
+
+def test_parameter_file_missing_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        parameters.load(tmp_path / "none.json")
+
+
+def test_parameter_file_missing_key_fails(tmp_path):
+    data = ideal_channel(0.75)
+    del data["ota"]["res"]["g_out"]
+    with pytest.raises(ModelError, match="g_out"):
+        parameters.load(write(tmp_path / "p.json", data))
+    data = ideal_channel(0.75)
+    del data["vcm"]
+    with pytest.raises(ModelError, match="vcm"):
+        parameters.load(write(tmp_path / "p.json", data))
+
+
+def test_parameter_file_garbled_value_fails(tmp_path):
+    data = ideal_channel(0.75)
+    data["ota"]["int1"]["gm_b"] = "80n"
+    with pytest.raises(ModelError, match="gm_b"):
+        parameters.load(write(tmp_path / "p.json", data))
+    data = ideal_channel(0.75)
+    data["ota"]["int1"]["c_div"] = [1e-12, 1e-12]
+    with pytest.raises(ModelError, match="c_div"):
+        parameters.load(write(tmp_path / "p.json", data))
+    (tmp_path / "q.json").write_text("{ not json")
+    with pytest.raises(ModelError, match="JSON"):
+        parameters.load(tmp_path / "q.json")
+
+
+def test_parameter_file_negative_gm_fails(tmp_path):
+    data = ideal_channel(0.75)
+    data["ota"]["fol2"]["gm_b"] = -GM_B
+    with pytest.raises(ModelError, match="positive"):
+        parameters.load(write(tmp_path / "p.json", data))
+
+
+def test_complex_table_reads_wrdata():
+    freq, (first, second) = complex_table(CASES / "model_drive.txt", 2)
+    assert list(freq) == [10.0, 100.0, 1000.0]
+    assert first[1] == 60 - 30j
+    assert second[2] == pytest.approx(0.42 - 1e-4j)
+
+
+def test_complex_table_wrong_columns_fail():
+    with pytest.raises(ModelError, match="columns"):
+        complex_table(CASES / "model_drive.txt", 3)
+
+
+def test_complex_table_garbled_fails(tmp_path):
+    text = (CASES / "model_drive.txt").read_text().replace("6.0e+01", "six")
+    (tmp_path / "bad.txt").write_text(text)
+    with pytest.raises(ModelError, match="not a number"):
+        complex_table(tmp_path / "bad.txt", 2)
+    with pytest.raises(ModelError, match="missing"):
+        complex_table(tmp_path / "none.txt", 2)
+
+
+def test_named_values_read_a_log():
+    text = (CASES / "model_blocks.log").read_text()
+    values = named_values(text, ["offset_int1", "ibias_int1"])
+    assert values["offset_int1"] == pytest.approx(-0.000601231)
+    assert values["ibias_int1"] == pytest.approx(-1.63987e-8)
+    assert log_errors(text) == []
+
+
+def test_named_values_missing_or_garbled_fail():
+    good = (CASES / "model_blocks.log").read_text()
+    with pytest.raises(ModelError, match="offset_fol1"):
+        named_values(good, ["offset_fol1"])
+    bad = (CASES / "model_failed.log").read_text()
+    with pytest.raises(ModelError, match="ibias_int1"):
+        named_values(bad, ["ibias_int1"])
+    assert log_errors(bad) == ["Error: no such vector inoise_spectrum"]
+
+
+def test_model_figures_fail_without_ringing():
+    data = copy.deepcopy(ideal_channel(0.75))
+    data["ota"]["gain"]["gm_b"] = 1e-15
+    with pytest.raises(ModelError):
+        channel.figures(data)
