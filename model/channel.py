@@ -51,11 +51,14 @@ def add_mi_ota(net, name, inputs, out, ota):
 
 
 def add_vcm(net, vcm):
-    """bias_ref's vcm output: g/(1 + s/w_v) + sC to ground."""
-    scale = vcm["g"]
-    net.admittance("vcm.m", GROUND, g=scale, c=scale / (2 * math.pi * vcm["f_pole"]))
-    net.transconductance("vcm.m", "vcm", GROUND, scale)
-    net.transconductance("vcm", "vcm.m", GROUND, -vcm["g"])
+    """bias_ref's vcm output: g/(1 + s/w_v) + g_slow/(1 + s/w_slow) + sC to ground."""
+    for part, g, f_pole in (("m", vcm["g"], vcm["f_pole"]), ("slow", vcm["g_slow"], vcm["f_slow"])):
+        if g <= 0:
+            continue
+        node = f"vcm.{part}"
+        net.admittance(node, GROUND, g=g, c=g / (2 * math.pi * f_pole))
+        net.transconductance(node, "vcm", GROUND, g)
+        net.transconductance("vcm", node, GROUND, -g)
     net.admittance("vcm", GROUND, c=vcm["c"])
 
 

@@ -262,27 +262,37 @@ def fixture():
 
 
 def vcm_parameters(freq, voltage):
-    """bias_ref's vcm admittance fitted as g/(1 + s/w_v) + sC to the impedance it shows to an ac current."""
+    """bias_ref's vcm admittance, fitted to the impedance it shows to an ac current.
+
+    The follower gives g/(1 + s/w_v) beside the decoupling sC; at the slow corner the string that sets vcm
+    adds g_slow/(1 + s/w_slow) at tens of hertz.
+    """
     from scipy.optimize import least_squares
 
     y = 1 / voltage
     w = 2 * math.pi * freq
-    g0 = at(freq, y, 10).real
+    g0 = at(freq, y, 1e3).real
     c0 = at(freq, y, 1e4).imag / (2 * math.pi * freq[int(np.argmin(np.abs(np.log(freq / 1e4))))])
     if not (g0 > 0 and c0 > 0):
         raise ModelError(f"vcm admittance is not a conductance and a capacitance (g {g0:.3g}, C {c0:.3g})")
 
-    def misfit(logs):
-        g, c, f_pole = np.exp(logs)
-        model = g / (1 + 1j * freq / f_pole) + 1j * w * c
-        error = (model - y) / np.abs(y)
+    def admittance(values):
+        g, c, log_pole, g_slow, log_slow = values
+        return (g0 * g / (1 + 1j * freq / math.exp(log_pole)) + 1j * w * c0 * c
+                + g0 * g_slow / (1 + 1j * freq / math.exp(log_slow)))
+
+    def misfit(values):
+        error = (admittance(values) - y) / np.abs(y)
         return np.concatenate((error.real, error.imag))
 
-    fit = least_squares(misfit, np.log([g0, c0, 1e3]), x_scale=1.0)
-    g, c, f_pole = np.exp(fit.x)
-    if np.max(np.abs(misfit(fit.x))) > 0.1:
-        raise ModelError("vcm admittance does not fit g/(1 + s/w_v) + sC within 10 %")
-    return {"g": float(g), "c": float(c), "f_pole": float(f_pole)}
+    start = [1.0, 1.0, math.log(5e3), 0.01, math.log(30.0)]
+    bounds = ([0.1, 0.1, math.log(10.0), 0.0, math.log(0.1)], [10.0, 10.0, math.log(1e7), 10.0, math.log(1e4)])
+    fit = least_squares(misfit, start, bounds=bounds)
+    if np.max(np.abs(misfit(fit.x))) > 0.05:
+        raise ModelError("vcm admittance does not fit the follower, its decoupling and the slow string within 5 %")
+    g, c, log_pole, g_slow, log_slow = fit.x
+    return {"g": float(g0 * g), "c": float(c0 * c), "f_pole": float(math.exp(log_pole)),
+            "g_slow": float(g0 * g_slow), "f_slow": float(math.exp(log_slow))}
 
 
 def extract(folder, fcode=None, qcode=None):

@@ -9,7 +9,7 @@ OTAS = ("int1", "fol1", "int2", "fol2", "gain", "res")
 OTA_SCALARS = ("gm_b", "f_pole", "g_out", "c_out", "g_div", "offset", "i_bias")
 OTA_LISTS = {"c_div": 4, "c_bulk": 2, "g_bulk": 2}
 TOP_SCALARS = ("temp", "r_source", "c_load", "fcode", "qcode")
-VCM_SCALARS = ("g", "c", "f_pole")
+VCM_SCALARS = ("g", "c", "f_pole", "g_slow", "f_slow")
 
 
 def _number(where, value):

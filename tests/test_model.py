@@ -31,7 +31,7 @@ def ideal_channel(x):
     otas = {name: ideal_ota() for name in parameters.OTAS}
     otas["gain"] = ideal_ota(gm_b=2 * x * GM_B)
     return {"corner": "ideal", "temp": 27.0, "r_source": 1.0, "c_load": 0.0, "fcode": 15.0, "qcode": 5.0,
-            "ota": otas, "vcm": {"g": 1.0, "c": 0.0, "f_pole": 1e12},
+            "ota": otas, "vcm": {"g": 1.0, "c": 0.0, "f_pole": 1e12, "g_slow": 0.0, "f_slow": 1.0},
             "caps": [["x1", "0", C_AP], ["x2", "0", C_AP]]}
 
 
@@ -140,11 +140,13 @@ def test_ota_parameters_recover_a_known_follower():
 
 def test_vcm_parameters_recover_a_known_admittance():
     freq = np.logspace(1, 4, 31)
-    y = 15e-9 / (1 + 1j * freq / 6e3) + 2j * math.pi * freq * 3e-12
+    y = 15e-9 / (1 + 1j * freq / 6e3) + 2j * math.pi * freq * 3e-12 + 1.5e-9 / (1 + 1j * freq / 20)
     found = vcm_parameters(freq, 1 / y)
     assert found["g"] == pytest.approx(15e-9, rel=0.01)
     assert found["c"] == pytest.approx(3e-12, rel=0.01)
     assert found["f_pole"] == pytest.approx(6e3, rel=0.02)
+    assert found["g_slow"] == pytest.approx(1.5e-9, rel=0.02)
+    assert found["f_slow"] == pytest.approx(20, rel=0.02)
 
 
 def write(path, data):
