@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
-.PHONY: setup netlist layout lvs lvs_netlist typ corners blocks crossings test pytest signoff pending clean
+.PHONY: setup netlist layout lvs lvs_netlist typ corners blocks crossings test pytest signoff pending clean model mc200
 
 # pinned Python packages, and the folder xschem needs in HOME
 setup:
@@ -113,3 +113,31 @@ test: setup pytest signoff pending
 
 clean:
 	rm -rf build
+
+# the model's block decks, its bench against the transistors and its plots at one corner
+MODEL_FCODES ?= 0 31 63
+MODEL_QCODES ?= 0 7
+model: setup netlist layout lvs_netlist
+	@mkdir -p build/model
+	MODEL_FCODES="$(MODEL_FCODES)" MODEL_QCODES="$(MODEL_QCODES)" \
+	  signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 2 --out build/model/$(CORNER) \
+	  | tee build/model/$(CORNER).log
+	@grep -q "f0_err_pct" build/model/$(CORNER).log
+	$(PYTHON) -m model.plots build/model/$(CORNER)/spec/model/$(CORNER) build/model
+
+# Q over 200 model samples drawn from the block decks' mismatch, against the transistors' impulse samples (outside CI)
+MC_CORNERS := ss_0C ff_70C
+MC_SAMPLES := 40
+mc200: setup netlist layout lvs_netlist
+	@mkdir -p build/mc200
+	@set -e; for corner in $(MC_CORNERS); do \
+	  echo "== model block decks over $(MC_SAMPLES) mismatch samples at $$corner"; \
+	  MODEL_QCODES=7 signoff sim $(CONFIG) model --corner $$corner --samples $(MC_SAMPLES) -j 2 \
+	    --out build/mc200/model.$$corner > build/mc200/model.$$corner.log 2>&1 || true; \
+	  tail -n 3 build/mc200/model.$$corner.log; \
+	  echo "== transistors' impulse over $(MC_SAMPLES) mismatch samples at $$corner"; \
+	  signoff sim $(CONFIG) impulse --corner $$corner --samples $(MC_SAMPLES) -j 2 \
+	    --out build/mc200/impulse.$$corner > build/mc200/impulse.$$corner.log 2>&1 || true; \
+	  tail -n 3 build/mc200/impulse.$$corner.log; \
+	done
+	$(PYTHON) -m model.mc200 build/mc200 $(MC_CORNERS)

@@ -1,4 +1,5 @@
 """Model bench: the model's centre against the transistors' at one corner."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from ostap.tables import MeasurementError, read_wrdata
 
 from . import channel, parameters
 from .errors import ModelError
-from .extract import ROOT, extract, header_lines, run
+from .extract import ROOT, extract, header_lines, nominal_codes, run
 
 
 def channel_deck():
@@ -47,9 +48,24 @@ def ota_figures(params):
         figures[f"ratio_{name}"] = channel.divider_ratio(ota)
         figures[f"offset_{name}_mv"] = 1e3 * ota["offset"]
         figures[f"ibias_{name}_na"] = 1e9 * ota["i_bias"]
-        figures[f"a_{name}_db"] = 20 * __import__("math").log10(channel.gm_input(ota) / ota["g_out"])
+        figures[f"a_{name}_db"] = 20 * math.log10(channel.gm_input(ota) / ota["g_out"])
         figures[f"fpole_{name}_khz"] = 1e-3 * ota["f_pole"]
     return figures
+
+
+def extra_codes():
+    """(fcode, qcode) pairs asked for beside the nominal ones: MODEL_FCODES at the nominal qcode, MODEL_QCODES at
+    the nominal fcode."""
+    fcode, qcode = nominal_codes()
+    codes = []
+    for variable, make in (("MODEL_FCODES", lambda code: (code, qcode)), ("MODEL_QCODES", lambda code: (fcode, code))):
+        for word in os.environ.get(variable, "").replace(",", " ").split():
+            if not word.isdigit():
+                raise ModelError(f"{variable}: not a code: {word!r}")
+            pair = make(int(word))
+            if pair != (fcode, qcode) and pair not in codes:
+                codes.append(pair)
+    return codes
 
 
 def main():
@@ -60,10 +76,16 @@ def main():
     folder = Path(folder)
     try:
         params = extract(folder)
-        parameters.save(folder / "parameters.json", params)
-        params = parameters.load(folder / "parameters.json")
+        fcode, qcode = nominal_codes()
+        parameters.save(folder / f"parameters_f{fcode}_q{qcode}.json", params)
+        params = parameters.load(folder / f"parameters_f{fcode}_q{qcode}.json")
+        paths = {}
+        for fcode, qcode in extra_codes():
+            paths[(fcode, qcode)] = folder / f"parameters_f{fcode}_q{qcode}.json"
+            parameters.save(paths[(fcode, qcode)], extract(folder, fcode, qcode))
         model = channel.figures(params)
         f_tran, q_tran, gain_tran = transistor_centre(folder)
+        extra = {codes: channel.figures(parameters.load(path)) for codes, path in paths.items()}
     except (ModelError, MeasurementError) as error:
         print(f"model bench: FAILED: {error}", file=sys.stderr)
         return 1
@@ -72,6 +94,9 @@ def main():
     figures.update({"tran_f0_hz": f_tran, "tran_q": q_tran, "tran_gain_db": gain_tran})
     figures["q_err_pct"] = measure.relative_error_pct(model["q"], q_tran)
     figures.update(ota_figures(params))
+    for (fcode, qcode), coded in extra.items():
+        for name in ("f0_hz", "q", "q_ring", "gain_db", "t40_ms"):
+            figures[f"model_{name}_f{fcode}_q{qcode}"] = coded[name]
     emit(figures)
     return 0
 

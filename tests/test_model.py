@@ -241,3 +241,51 @@ def test_model_figures_fail_without_ringing():
     data["ota"]["gain"]["gm_b"] = 1e-15
     with pytest.raises(ModelError):
         channel.figures(data)
+
+
+def test_transistor_q_reads_the_samples_and_marks_the_unmeasured():
+    from model.mc200 import transistor_q
+
+    found = transistor_q(CASES / "model_values.csv", "ss_0C")
+    assert sorted(found) == [1, 2, 3]
+    assert found[1] == pytest.approx(4.25)
+    assert math.isnan(found[2])
+    assert transistor_q(CASES / "model_values.csv", "ff_70C") == {1: 5.5}
+
+
+def test_transistor_q_missing_fails(tmp_path):
+    from model.mc200 import transistor_q
+
+    with pytest.raises(ModelError, match="missing"):
+        transistor_q(tmp_path / "values.csv", "ss_0C")
+    with pytest.raises(ModelError, match="no q_mismatch"):
+        transistor_q(CASES / "model_values.csv", "tt_27C")
+
+
+def test_summary_worst_in_either_order():
+    from model.mc200 import summary
+
+    for values in ([2.0, 9.5, math.nan], [9.5, math.nan, 2.0]):
+        found = summary(np.array(values))
+        assert found["max"] == 9.5 and found["min"] == 2.0
+        assert found["over"] == 1 and found["failed"] == 1
+
+
+def test_draw_keeps_the_samples_spread():
+    from model.mc200 import deviations, draw
+
+    nominal = ideal_channel(0.8)
+    rng = np.random.default_rng(1)
+    samples = {}
+    for number in range(40):
+        sample = copy.deepcopy(nominal)
+        sample["ota"]["gain"]["gm_b"] *= math.exp(0.03 * rng.standard_normal())
+        sample["ota"]["res"]["offset"] += 0.02 * rng.standard_normal()
+        samples[number] = sample
+    sets, table = draw(nominal, samples, count=2000, seed=2)
+    drawn = np.array([deviations(nominal, params) for params in sets])
+    gain = 4 * parameters.OTAS.index("gain")
+    res = 4 * parameters.OTAS.index("res")
+    assert np.std(drawn[:, gain]) == pytest.approx(np.std(table[:, gain], ddof=1), rel=0.1)
+    assert np.std(drawn[:, res + 3]) == pytest.approx(np.std(table[:, res + 3], ddof=1), rel=0.1)
+    assert np.std(drawn[:, gain + 1]) < 1e-6
