@@ -126,18 +126,27 @@ model: setup netlist layout lvs_netlist
 	$(PYTHON) -m model.plots build/model/$(CORNER)/spec/model/$(CORNER) build/model
 
 # Q over 200 model samples drawn from the block decks' mismatch, against the transistors' impulse samples (outside CI)
+# Each corner's runs are kept under build/mc200; delete a folder there to run it again.
 MC_CORNERS := ss_0C ff_70C
 MC_SAMPLES := 40
-mc200: setup netlist layout lvs_netlist
+mc200: setup netlist layout lvs_netlist $(MC_CORNERS:%=build/mc200/model.%/done) $(MC_CORNERS:%=build/mc200/impulse.%/done)
+	$(PYTHON) -m model.mc200 build/mc200 $(MC_CORNERS) | tee build/mc200/summary.log
+
+# signoff sim exits 1 on a missed row, so the log is kept and the result files are checked instead
+build/mc200/model.%/done:
 	@mkdir -p build/mc200
-	@set -e; for corner in $(MC_CORNERS); do \
-	  echo "== model block decks over $(MC_SAMPLES) mismatch samples at $$corner"; \
-	  MODEL_QCODES=7 signoff sim $(CONFIG) model --corner $$corner --samples $(MC_SAMPLES) -j 2 \
-	    --out build/mc200/model.$$corner > build/mc200/model.$$corner.log 2>&1 || true; \
-	  tail -n 3 build/mc200/model.$$corner.log; \
-	  echo "== transistors' impulse over $(MC_SAMPLES) mismatch samples at $$corner"; \
-	  signoff sim $(CONFIG) impulse --corner $$corner --samples $(MC_SAMPLES) -j 2 \
-	    --out build/mc200/impulse.$$corner > build/mc200/impulse.$$corner.log 2>&1 || true; \
-	  tail -n 3 build/mc200/impulse.$$corner.log; \
-	done
-	$(PYTHON) -m model.mc200 build/mc200 $(MC_CORNERS)
+	@echo "== model block decks over $(MC_SAMPLES) mismatch samples at $*"
+	-MODEL_QCODES=7 signoff sim $(CONFIG) model --corner $* --samples $(MC_SAMPLES) -j 2 \
+	  --out build/mc200/model.$* > build/mc200/model.$*.log 2>&1
+	@tail -n 3 build/mc200/model.$*.log
+	@ls build/mc200/model.$*/spec/model/$*_sample_*/parameters_f*_q7.json > /dev/null
+	@touch $@
+
+build/mc200/impulse.%/done:
+	@mkdir -p build/mc200
+	@echo "== transistors' impulse over $(MC_SAMPLES) mismatch samples at $*"
+	-signoff sim $(CONFIG) impulse --corner $* --samples $(MC_SAMPLES) -j 2 \
+	  --out build/mc200/impulse.$* > build/mc200/impulse.$*.log 2>&1
+	@tail -n 4 build/mc200/impulse.$*.log
+	@test -s build/mc200/impulse.$*/spec/values.csv
+	@touch $@

@@ -169,7 +169,7 @@ def ota_parameters(freq, out_drive, bulk, current, out_inject, noise):
     z_out = out_inject
     y_out = 1 / z_out - 1j * w * DECK_LOAD
     gm_in = out_drive / z_out
-    ratio = bulk / 1.0
+    ratio = bulk
     y_div = -current / (1 - ratio)
     y_bulk = y_div / ratio - 2 * y_div
     gm_b = gm_in / ratio
@@ -203,16 +203,29 @@ def capacitance(freq, current, f_at=200):
     return value.imag / (2 * math.pi * f_point)
 
 
+def schematic_divider(mi_ota, unit_c):
+    """The MIM capacitance of each input's divider in the MI-OTA's own netlist (inp1, inp2, inn1, inn2)."""
+    values = []
+    for pin, bulk in (("inp1", "bp"), ("inp2", "bp"), ("inn1", "bn"), ("inn2", "bn")):
+        units = [m for m in mi_ota.instances(MIM) if set(m.nodes[:2]) == {pin, bulk}]
+        if not units:
+            raise ModelError(f"mi_ota: no MIM between {pin} and {bulk}")
+        values.append(sum(unit_c[(netlist.spice_number(m.params["w"]), netlist.spice_number(m.params["l"]))]
+                          for m in units))
+    return values
+
+
 def lead_core(cells, otas, unit_c, wire_c, diode_c):
     """The drawn lead core's capacitors: MIM units and extracted parasitics, on the model's nets.
 
-    The lead OTAs keep the measured gm and output admittance of mi_ota; their divider capacitors become the
-    drawn MIM units, and their bulks lose the schematic's wire load and well junction, which the extraction's
-    own capacitors replace.
+    The lead OTAs keep the measured gm and output admittance of mi_ota; their divider capacitors take the drawn
+    MIM units in place of the schematic's, and their bulks lose the schematic's wire load and well junction,
+    which the extraction's own capacitors replace.
     """
     core = cells["allpass_inv"]
     caps = []
     mims = core.instances(MIM)
+    schematic_mim = schematic_divider(cells["mi_ota"], unit_c)
     for name, (prefix, inputs) in LEAD_OTAS.items():
         ota = dict(otas[name])
         c_div = []
@@ -224,7 +237,8 @@ def lead_core(cells, otas, unit_c, wire_c, diode_c):
                         for m in units)
             if not units:
                 raise ModelError(f"drawn core: no MIM between {net} and {bulk}")
-            c_div.append(total / sharing)
+            # the measured divider keeps the pseudo-resistor's own coupling; only the MIM part changes
+            c_div.append(ota["c_div"][index] - schematic_mim[index] + total / sharing)
         ota["c_div"] = c_div
         ota["c_bulk"] = [value - wire_c - diode_c for value in ota["c_bulk"]]
         if min(ota["c_bulk"]) <= 0:
