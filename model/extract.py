@@ -253,7 +253,7 @@ def lead_core(cells, otas, unit_c, wire_c, diode_c):
     return [entry for entry in caps if entry[0] != entry[1]]
 
 
-def schematic_caps(otas_caps_ap):
+def schematic_caps(c_ap):
     """The wire loads of the undrawn levels: channel_core's and the lag section's, on the model's nets."""
     caps = []
     channel_nets = {"out": "out", "ap1": "ap1", "vo": "vo", "inp": "inp", "vcm": "vcm"}
@@ -265,7 +265,7 @@ def schematic_caps(otas_caps_ap):
     lag_nets = {"x": "x2", "out": "vo", "in": "ap1", "fb": "vo", "vcm": "vcm"}
     for a, b, value in lag.capacitors():
         caps.append([lag_nets.get(a, "0"), lag_nets.get(b, "0"), value])
-    caps.append(["x2", "0", otas_caps_ap])
+    caps.append(["x2", "0", c_ap])
     return [entry for entry in caps if entry[0] != entry[1]]
 
 

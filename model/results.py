@@ -9,7 +9,7 @@ from .errors import ModelError
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters|"
-                   r"Transient op|could not be simulated|failed!?\s*$")
+                   r"Transient op|could not be simulated|measure .*failed!")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 

@@ -289,3 +289,41 @@ def test_draw_keeps_the_samples_spread():
     assert np.std(drawn[:, gain]) == pytest.approx(np.std(table[:, gain], ddof=1), rel=0.1)
     assert np.std(drawn[:, res + 3]) == pytest.approx(np.std(table[:, res + 3], ddof=1), rel=0.1)
     assert np.std(drawn[:, gain + 1]) < 1e-6
+
+
+def test_spice_numbers_with_suffixes():
+    from model.netlist import spice_number
+
+    assert spice_number("30f") == pytest.approx(30e-15)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("2p") == pytest.approx(2e-12)
+    assert spice_number("1.5e-9") == pytest.approx(1.5e-9)
+    with pytest.raises(ModelError):
+        spice_number("{vdd}")
+
+
+def test_subcircuits_read_capacitors_and_devices():
+    from model.netlist import read_subcircuits
+
+    cells = read_subcircuits(CASES / "model_cells.spice")
+    assert sorted(cells) == ["lead", "well"]
+    lead = cells["lead"]
+    assert lead.ports == ["in", "out", "fb", "vss"]
+    assert lead.capacitors() == [("fb", "in", pytest.approx(7.09191e-15)), ("x", "vss", pytest.approx(1.5e-12))]
+    mims = lead.instances("sky130_fd_pr__cap_mim_m3_1")
+    assert [m.nodes for m in mims] == [["bp", "in"], ["x", "vss"]]
+    assert mims[1].params["w"] == "32"
+    assert [e.nodes for e in lead.instances("mi_ota")] == [["in", "vss", "fb", "vss", "out"]]
+    assert cells["well"].ports == ["a", "b"]
+
+
+def test_subcircuits_missing_or_unclosed_fail(tmp_path):
+    from model.netlist import read_subcircuits, subcircuit
+
+    with pytest.raises(ModelError, match="missing"):
+        read_subcircuits(tmp_path / "none.spice")
+    (tmp_path / "open.spice").write_text(".subckt a x y\nc1 x y 1p\n")
+    with pytest.raises(ModelError, match="no .ends"):
+        read_subcircuits(tmp_path / "open.spice")
+    with pytest.raises(ModelError, match="no subcircuit"):
+        subcircuit(CASES / "model_cells.spice", "channel")

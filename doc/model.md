@@ -26,7 +26,7 @@ w0 = gm/C     Q = (1+x) / (2(1-x))     |H(j w0)| = x/(1-x)
 
 The model does not use these closed forms. It solves Y(s) v = i for the whole network, so the finite gain gm/g_out, the OTA pole, the divider loading and vcm's finite admittance all appear in the response.
 vcm is modelled as g/(1 + s/w_v) + g_slow/(1 + s/w_slow) + sC to ground. The first term is the follower of `bias_ref`, the last its decoupling capacitor, and the middle term is the slow string that sets vcm, which shows at tens of hertz at ss_0C.
-vcm matters: holding it ideally in the model moves f0 from 196.6 Hz to 208.2 Hz at tt_27C (model on the parameters of signoff sim model at tt_27C on commit 842af06).
+vcm matters. With vcm held ideally, the model's f0 moves from 196.8 Hz to 208.5 Hz and its Q from 3.26 to 2.81 at tt_27C, and without the OTA pole its Q falls to 2.80 (model on the parameters of signoff sim model at tt_27C on commit 17a691c).
 
 The model's figures are these:
 
