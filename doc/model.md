@@ -60,6 +60,25 @@ The transistors' figure is the channel of `benches/ac.sp`, run by the bench in t
 The bench prints f0_err_pct = |f_model - f_tran| / f_tran * 100, the model's figures, the transistors' f0, Q and gain, and each OTA's gm, divider ratio, offset, bias current, gain and pole.
 With `MODEL_FCODES` and `MODEL_QCODES` set, it also extracts the parameters at those codes, which `make model` plots into `build/model/`.
 
+## Results
+
+The model's figures at the nominal codes against the transistors' (channel of the ac bench, extracted lead core, other blocks schematic) are these.
+The tt_27C row is from `make model` on commit 615b006, and the others from `signoff sim signoff/ostap.toml model --corner CORNER -j 2 --samples 0` on the same commit.
+
+| corner | model f0 (Hz) | transistors' f0 (Hz) | f0_err_pct | model Q | transistors' Q | model gain (dB) | transistors' gain (dB) | model t40 (ms) | model noise (uVrms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C | 196.82 | 196.73 | 0.049 | 3.26 | 3.37 | 6.20 | 6.26 | 25.8 | 72.5 |
+| ss_0C | 149.60 | 150.13 | 0.35 | 2.57 | 2.63 | 4.63 | 4.58 | 28.0 | 75.6 |
+| ff_70C | 228.81 | 228.82 | 0.004 | 3.15 | 3.11 | 6.04 | 6.01 | 20.8 | 86.1 |
+
+The noise bench gives 71.9 uVrms at tt_27C on the same commit (transistors), against the model's 72.5 uVrms.
+The model also draws the channel's second resonance near 3 kHz, as the plot of the response shows.
+
+![Model against transistors at tt_27C](model_response.png)
+
+Over mismatch, the model's Q at the highest Q code is recorded in `doc/mc200.md`.
+In the mismatch samples the model's die and the transistors' die are different draws, so the bench's f0_err_pct there (up to 3.04 % at ff_70C over 40 samples) compares two dies and judges nothing. The row model_f0 is judged without mismatch.
+
 ## What the model leaves out
 
 The model is linear about one operating point.
