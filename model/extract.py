@@ -70,17 +70,30 @@ def code_sources(fcode, qcode):
     return "\n".join(lines)
 
 
-def bias(fcode, qcode):
-    """Supply, the bench reference and the real bank and reference cells."""
+def call(cells, cell, instance, nets):
+    """An instance line of a cell, its ports taken in the netlist's own order; a port not in nets is an error."""
+    ports = cells[cell].ports
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ModelError(f"{cell} has ports the model's decks do not connect: {', '.join(missing)}")
+    return f"{instance} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def bias(cells, fcode, qcode):
+    """Supply, the bench reference and the real bank and reference cells, wired as in channel_core."""
+    known = ["iref", "vdd"] + [f"fcode{bit}" for bit in range(6)] + [f"qcode{bit}" for bit in range(3)]
+    bank = {port: port for port in known + list(BANK_OUTPUT.values()) + ["ib_ref"]}
+    bank["vss"] = "0"
+    ref = {"ib": "ib_ref", "vb": "vb", "vcm": "vcm", "pu": "pu", "vdd": "vdd", "vss": "0", "vb_fb": "vb",
+           "vcm_fb": "vcm"}
     return f"""vsup vdd 0 {{vdd}}
 vrail rail 0 1.8
 iiref rail iref 10n
 diref iref rail dbench
 .model dbench d is=1e-16
 {code_sources(fcode, qcode)}
-xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
-+ ib_int1 ib_fol1 ib_int2 ib_fol2 ib_gain ib_res ib_ref vdd 0 bias_bank
-xref ib_ref vb vcm pu vdd 0 vb vcm bias_ref
+{call(cells, "bias_bank", "xbank", bank)}
+{call(cells, "bias_ref", "xref", ref)}
 """
 
 
@@ -109,16 +122,19 @@ def well_diode(mi_ota):
     return netlist.spice_number(diodes[0].params["area"]), netlist.spice_number(diodes[0].params["perim"])
 
 
-def blocks_deck(fcode, qcode, sizes, diode):
+def blocks_deck(cells, fcode, qcode, sizes, diode):
     """Each OTA as a follower at its own bank current (loop closed at DC only), and the capacitors alone."""
-    lines = ["Model extraction: MI-OTAs at the bank's currents, capacitors", header_lines(), bias(fcode, qcode),
+    lines = ["Model extraction: MI-OTAs at the bank's currents, capacitors", header_lines(), bias(cells, fcode, qcode),
              "* vcm and vb held at ac ground: the OTAs' own admittances are measured",
              "cvcmhold vcm 0 1", "cvbhold vb 0 1"]
     nodesets = []
     for name in OTAS:
         lines += [f"* {name}",
                   f"vib_{name} {BANK_OUTPUT[name]} ibo_{name} 0",
-                  f"xo_{name} in_{name} vcm fb_{name} vcm out_{name} ibo_{name} vb vcm pu vdd 0 mi_ota",
+                  call(cells, "mi_ota", f"xo_{name}",
+                       {"inp1": f"in_{name}", "inp2": "vcm", "inn1": f"fb_{name}", "inn2": "vcm",
+                        "out": f"out_{name}", "ibias": f"ibo_{name}", "vb": "vb", "vcm": "vcm", "pu": "pu",
+                        "vdd": "vdd", "vss": "0"}),
                   f"lfb_{name} out_{name} fb_{name} 1e9",
                   f"cfb_{name} fb_{name} 0 1",
                   f"cl_{name} out_{name} 0 {DECK_LOAD}",
@@ -151,9 +167,9 @@ def blocks_deck(fcode, qcode, sizes, diode):
     return "\n".join(lines + control) + "\n"
 
 
-def vcm_deck(fcode, qcode):
+def vcm_deck(cells, fcode, qcode):
     """bias_ref alone at the bank's current: the admittance of its vcm output."""
-    return "\n".join(["Model extraction: vcm output admittance of bias_ref", header_lines(), bias(fcode, qcode),
+    return "\n".join(["Model extraction: vcm output admittance of bias_ref", header_lines(), bias(cells, fcode, qcode),
                       "ivcm 0 vcm dc 0 ac 1", ".control", "op", "ac dec 10 10 10k", "wrdata vcm.txt v(vcm)",
                       ".endc", ".end"]) + "\n"
 
@@ -324,7 +340,7 @@ def extract(folder, fcode=None, qcode=None):
     tag = f"f{fcode}_q{qcode}"
     sub = folder / tag
     sub.mkdir(exist_ok=True)
-    log = run(sub, "blocks", blocks_deck(fcode, qcode, sizes, diode))
+    log = run(sub, "blocks", blocks_deck(cells, fcode, qcode, sizes, diode))
     names = [f"offset_{n}" for n in OTAS] + [f"ibias_{n}" for n in OTAS]
     op = named_values(log, names)
     freq, drive = complex_table(sub / "drive.txt", 3 * len(OTAS))
@@ -353,7 +369,7 @@ def extract(folder, fcode=None, qcode=None):
         caps += lead_core(cells, otas, unit_c, wire_c, diode_c)
         drawn = True
 
-    log_vcm = run(sub, "vcm", vcm_deck(fcode, qcode))
+    log_vcm = run(sub, "vcm", vcm_deck(cells, fcode, qcode))
     freq_v, (v_vcm,) = complex_table(sub / "vcm.txt", 1)
     r_source, c_load = fixture()
     return {
