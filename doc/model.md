@@ -85,3 +85,9 @@ The model is linear about one operating point.
 It does not move an OTA's gain with the DC level of its output, so a loop node that mismatch pushes off vcm (design notes, "Q collapse under mismatch from the loop nodes' offset") keeps its nominal room in the model.
 In `make mc200` each OTA's output conductance is drawn together with its offset, as the follower deck measured them, which carries the OTA's own offset into its gain but not the larger offset that the loop nodes carry.
 The model has no slewing or distortion, and vb is held at ac ground.
+
+## Failures met while building it
+
+The first vcm admittance, g/(1 + s/w_v) + sC, fitted tt_27C but not ss_0C, where the admittance falls from 10.8 nS at 10 Hz to 9.4 nS at 100 Hz with a negative imaginary part below 40 Hz (vcm.sp in signoff sim model at ss_0C on commit 842af06). The cause is the slow string that sets vcm from nb. The fit now carries the term g_slow/(1 + s/w_slow), and the model's Q at ss_0C moved from 3.02 to 2.56 against the transistors' 2.63 (same bench on commit 17b2e69).
+
+In the first mc200 run at ss_0C, 9 of 40 samples stopped the bench because its log check took ngspice's "gmin stepping failed" warnings for errors, although source stepping then found the operating point (make mc200 on commit 17a691c). The check now reads errors only, and those samples' parameters were complete, so the record keeps all 40.
