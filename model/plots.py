@@ -98,7 +98,7 @@ def main(argv):
     except ModelError as error:
         print(f"model plots: FAILED: {error}", file=sys.stderr)
         return 1
-    for path in sorted(out.glob("model_*.png")):
+    for path in sorted(out.glob(f"model_*_{corner}.png")):
         print(f"model plots: wrote {path}")
     return 0
 
