@@ -113,3 +113,29 @@ test: setup pytest signoff pending
 
 clean:
 	rm -rf build
+
+# datasheet curves at tt_27C, no mismatch, into doc/curve_*.png
+# signoff sim runs only benches that a configuration declares, and every configuration in signoff/
+# is signed off by CI, so the curve decks are declared in benches/curves/curves.toml, which takes
+# the channel's cells, extracted core and [spice] options from signoff/ostap.toml by include.
+# The nominal codes are read from the ac bench, so that the curves follow it.
+CURVES := fcode qcode noise thd startup impulse
+CURVE_CORNER := tt_27C
+NOMINAL_FCODE = $(shell sed -n 's/^\.param fcode=\([0-9]*\) .*/\1/p' benches/ac.sp)
+NOMINAL_QCODE = $(shell sed -n 's/^\.param fcode=[0-9]* qcode=\([0-9]*\) .*/\1/p' benches/ac.sp)
+
+.PHONY: curves
+curves: setup netlist layout lvs_netlist
+	@test -n "$(NOMINAL_FCODE)" -a -n "$(NOMINAL_QCODE)" || { echo "no nominal codes in benches/ac.sp"; exit 1; }
+	@mkdir -p build/curves
+	@set -e; for curve in $(CURVES); do \
+	  codes="--at fcode=$(NOMINAL_FCODE)"; \
+	  case $$curve in impulse|qcode) ;; *) codes="$$codes --at qcode=$(NOMINAL_QCODE)";; esac; \
+	  echo "== curve_$$curve at $(CURVE_CORNER)"; \
+	  log=build/curves/$$curve.log; \
+	  if ! signoff sim benches/curves/curves.toml curve_$$curve --corner $(CURVE_CORNER) --samples 0 -j 1 \
+	      $$codes --out build/curves/$$curve > $$log 2>&1 || grep -q "ngspice:\|not measured" $$log; then \
+	    cat $$log; exit 1; \
+	  fi; \
+	done
+	$(PYTHON) -m ostap.curves build/curves doc --corner $(CURVE_CORNER)

@@ -1,0 +1,28 @@
+OSTAP curves: response at several frequency codes
+.include spice/channel.spice
+.include spice/allpass_inv.spice
+.include spice/allpass_ninv.spice
+
+.param fcode=15 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
+.csparam nominal_fcode={fcode}
+.include benches/fixture.inc
+xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
+Vemf emf vcm dc 0 ac 1
+
+.control
+op
+.include benches/bulk_op.inc
+
+* response from the sensor EMF to out at both ends of the codes, the nominal code and the middle
+let nominal = nominal_fcode
+set nominal = "$&nominal"
+foreach code 0 $nominal 31 63
+  alterparam fcode = $code
+  reset
+  op
+  ac dec 100 20 20k
+  let response = mag(v(out))
+  wrdata fcode_$code response
+end
+.endc
+.end
