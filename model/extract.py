@@ -231,6 +231,21 @@ def schematic_divider(mi_ota, unit_c):
     return values
 
 
+def apply_schematic_divider(ota, schematic_mim):
+    """Give each input the MIM of its own divider in mi_ota's netlist.
+
+    The block deck drives inp1 alone, so it measures inp1's divider admittance (MIM and pseudo-resistor coupling)
+    and the bp bulk's total. Each other input takes inp1's coupling plus its own MIM, and the bulk's own
+    capacitance is the total less the two dividers that it really has, the same on both sides.
+    """
+    delta = [value - schematic_mim[0] for value in schematic_mim]
+    ota = dict(ota)
+    ota["c_div"] = [c + d for c, d in zip(ota["c_div"], delta)]
+    c_bulk = ota["c_bulk"][0] - delta[1]
+    ota["c_bulk"] = [c_bulk, c_bulk]
+    return ota
+
+
 def lead_core(cells, otas, unit_c, wire_c, diode_c):
     """The drawn lead core's capacitors: MIM units and extracted parasitics, on the model's nets.
 
@@ -360,6 +375,8 @@ def extract(folder, fcode=None, qcode=None):
     unit_c = {size: capacitance(freq_c, currents[1 + index]) for index, size in enumerate(sizes)}
     diode_c = capacitance(freq_c, currents[-1]) if diode else 0.0
     wire_c = sum(value for a, b, value in cells["mi_ota"].capacitors() if "bp" in (a, b))
+    schematic_mim = schematic_divider(cells["mi_ota"], unit_c)
+    otas = {name: apply_schematic_divider(ota, schematic_mim) for name, ota in otas.items()}
 
     caps = schematic_caps(c_ap)
     if cells["allpass_inv"].instances("mi_ota"):

@@ -9,7 +9,7 @@ import pytest
 from conftest import CASES
 from model import channel, equations, parameters
 from model.errors import ModelError
-from model.extract import ota_parameters, vcm_parameters
+from model.extract import apply_schematic_divider, ota_parameters, vcm_parameters
 from model.network import GROUND, Network
 from model.results import complex_table, log_errors, named_values
 
@@ -327,3 +327,16 @@ def test_subcircuits_missing_or_unclosed_fail(tmp_path):
         read_subcircuits(tmp_path / "open.spice")
     with pytest.raises(ModelError, match="no subcircuit"):
         subcircuit(CASES / "model_cells.spice", "channel")
+
+
+def test_unequal_divider_takes_each_inputs_own_mim():
+    # the deck drives inp1 (1 pF MIM, 0.05 pF coupling); inp2's MIM is half size; the bulk's own C is 0.2 pF
+    pf = 1e-12
+    measured_total = 1.05 * pf + 0.55 * pf + 0.2 * pf
+    ota = {"c_div": [1.05 * pf] * 4, "c_bulk": [measured_total - 2 * 1.05 * pf] * 2}
+    found = apply_schematic_divider(ota, [1.0 * pf, 0.5 * pf, 1.0 * pf, 1.0 * pf])
+    assert found["c_div"] == pytest.approx([1.05 * pf, 0.55 * pf, 1.05 * pf, 1.05 * pf], rel=1e-9)
+    assert found["c_bulk"] == pytest.approx([0.2 * pf, 0.2 * pf], rel=1e-9)
+    # equal dividers change nothing
+    same = apply_schematic_divider(ota, [1.0 * pf] * 4)
+    assert same["c_div"] == ota["c_div"] and same["c_bulk"] == ota["c_bulk"]
