@@ -1,7 +1,7 @@
 OSTAP lead all-pass core: gain flatness around its 90-degree frequency
 .include spice/allpass_ninv.spice
 
-.param fcode=15 qcode=5
+.param fcode=14 qcode=5
 
 * supply and the bench's own reference rail
 vsup vdd 0 {vdd}

@@ -6,9 +6,9 @@ vbank vdd vdd_bank 0
 vrail rail 0 {vdd}
 iiref rail iref 10n
 
-* code states, 2 ms each: nominal, fcode 0, fcode 63, qcode 0, qcode 7
+* code states, 2 ms each: nominal, fcode 0, fcode 63, qcode 0, qcode 7 (the Q states at fcode 14)
 .param t1=2m t2=4m t3=6m t4=8m te=10u
-vf0 f0s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
+vf0 f0s 0 pwl(0 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} 0)
 vf1 f1s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
 vf2 f2s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
 vf3 f3s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
@@ -63,7 +63,7 @@ cwref ib_ref 0 20f
 .control
 run
 
-* nominal codes: fcode 15, qcode 5
+* nominal codes: fcode 14, qcode 5
 meas tran i_int1 avg i(vmint1) from=1.6m to=2m
 meas tran i_fol1 avg i(vmfol1) from=1.6m to=2m
 meas tran i_int2 avg i(vmint2) from=1.6m to=2m
@@ -142,14 +142,14 @@ let ratio_gain_res_q7 = i_gain_q7 / i_res_q7
 let ratio_res_fol1 = i_res / i_fol1
 let ratio_res_fol1_f63 = i_res_f63 / i_fol1_f63
 let ratio_ref_res = i_ref / i_res
-let ratio_f63_f15 = i_int1_f63 / i_int1
+let ratio_f63_nominal = i_int1_f63 / i_int1
 echo "ratio_gain_res = $&ratio_gain_res"
 echo "ratio_gain_res_q0 = $&ratio_gain_res_q0"
 echo "ratio_gain_res_q7 = $&ratio_gain_res_q7"
 echo "ratio_res_fol1 = $&ratio_res_fol1"
 echo "ratio_res_fol1_f63 = $&ratio_res_fol1_f63"
 echo "ratio_ref_res = $&ratio_ref_res"
-echo "ratio_f63_f15 = $&ratio_f63_f15"
+echo "ratio_f63_nominal = $&ratio_f63_nominal"
 
 * off leakage at fcode 0 against 6 units, the unit taken from fcode 63 at the same drain voltage
 let lsb = i_int1_f63 / 69

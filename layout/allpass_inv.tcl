@@ -20,7 +20,7 @@ set size(ptop)       {20 4 8}     ;# W 160 a unit
 set size(pseudo)     {1.68 4 1}   ;# pseudo_res M1, M2
 set size(cdiv)       {22 22}      ;# C1 to C4
 set size(cap)        {32 32}      ;# ap_cap units
-set cap_units 14
+set cap_units 13
 set cap_columns 7
 
 # Routing pitch: met3 tracks, met2 stubs and trunks

@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=bot}
-T {14 units of 32 x 32 um: about 29 pF at tt; the channel centre near 200 Hz at tt on the nominal fcode 15 with the 4-finger pair} 0 -120 0 0 0.2 0.2 {}
+T {13 units of 32 x 32 um: about 27 pF at tt; the channel centre near 200 Hz at tt on the nominal fcode 14, and 400 Hz within reach of fcode 63 at ss_0C} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l3 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l4 sig_type=std_logic lab=bot}
@@ -46,6 +46,3 @@ C {devices/lab_pin.sym} 300 270 0 0 {name=l26 sig_type=std_logic lab=bot}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=C13 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l27 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 390 0 0 {name=l28 sig_type=std_logic lab=bot}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 360 0 0 {name=C14 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l29 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 100 390 0 0 {name=l30 sig_type=std_logic lab=bot}

@@ -249,7 +249,7 @@ T {output stage sink, I_f/4: its gm puts the vb pole and the Miller zero at twic
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 690 0 0 {name=l53 lab=vb}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l54 lab=o1}
-T {Miller compensation, 2 pF: crossing near 0.9 kHz at fcode 15, 75 deg} 680 660 0 0 0.25 0.25 {}
+T {Miller compensation, 2 pF: crossing near 0.9 kHz at fcode 14, 75 deg} 680 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=MK1
 L=1
 W=4

@@ -69,7 +69,7 @@ The crossings of the specification's ranges are recorded in `doc/crossings.md`, 
 | fcode0-fcode5 | input | frequency code, CMOS levels, static (fcode0 is the LSB) |
 | qcode0-qcode2 | input | Q code, CMOS levels, static (qcode0 is the LSB) |
 
-The nominal codes are fcode 15 and qcode 5.
+The nominal codes are fcode 14 and qcode 5.
 
 ## Blocks
 
