@@ -247,3 +247,53 @@ Three rows that the earlier design met are now just over their limits: thd 1.03 
 The slow-ramp miss has a found cause: vcm is now made from a string that hangs from nb and carries 0.28 pA at ss_0C, so at fcode 63 vcm is still far from its final value when the hold releases. With the 5/7 tap the row reads 0.37 %, but f_high_reach then falls from 394.9 Hz to 324 Hz.
 The extracted core also lowers every centre by about 3 % (the MIM overlap that Magic adds), which took f_high_reach from 407.7 Hz on the schematic to 394.9 Hz.
 The causes of the thd and startup misses are not found yet. All four rows stand in `signoff/pending` with these figures.
+
+## Top frequency code at ss_0C, third attempt
+
+With the drawn core, f_high_reach read 394.9 Hz at ss_0C and 0 C, because Magic's MIM overlap takes about 3 % off every centre (signoff run of f8ebdb0, extracted lead core).
+The all-pass capacitor is now 13 units of 32 x 32 um instead of 14, in both sections, and the drawn core's array is a row of seven and a row of six (zero DRC errors, LVS match, `signoff run signoff/allpass_inv.toml` on e38070a).
+Every centre rises by about 14/13, so the nominal frequency code moves from 15 to 14. At fcode 15 the 13-unit channel reads 209.5 Hz at tt_27C, above 208 Hz; at fcode 14 it reads 200.4 Hz.
+At fcode 63, ss_0C and 0 C the centre rose only by 6.6 %, not 7.7 %, because the output stacks there still compress it, and f_high_reach is now 420.9 Hz.
+At fcode 14 the OTAs run at 20/21 of their former current for the same centre, so their mirror poles sit nearer the centre, and Q rose to 3.49, 2.70 and 3.24 at tt_27C, ss_0C and ff_70C (ac at fcode 14 with the old ladder).
+The gain OTA's fixed part is now 116 of the 132 fingers instead of 118, which puts Q back at 3.37, 2.60 and 3.13.
+The rows at the three corners are below (signoff sim of ac, frange, ftrim, thd, noise, power, startup, impulse and stab on e38070a, no mismatch samples, extracted lead core and schematic blocks).
+
+| row | tt_27C | ss_0C | ff_70C |
+|---|---|---|---|
+| f0_typical, f0_trimmed (Hz) | 200.4, 200.4 | 153.7, 198.1 | 233.4, 201.4 |
+| f_low_reach at 0 and 70 C (Hz) | 67.9, 65.8 | 53.9, 54.8 | 80.4, 75.2 |
+| f_high_reach at 0 and 70 C (Hz) | 613.3, 598.8 | 420.9, 491.0 | 743.6, 710.8 |
+| q_nominal | 3.37 | 2.60 | 3.13 |
+| thd (%) | 0.193 | 1.026 | 0.154 |
+| noise (uVrms) | 74.5 | 77.8 | 88.5 |
+| power (uW) | 0.370 | | |
+| startup (%) | 1.140 | 0.643 | 0.002 |
+| startup_slow_ramp (%) | 0.781 | 1.164 | 0.029 |
+| stability (degrees) | 64.2 | 66.0 | 61.7 |
+| stopband (dB) | 7.03 | 6.62 | 6.10 |
+| q_top_fcode_ends, larger end | 5.51 | 4.62 | 5.17 |
+
+f_high_reach is met. f_low_reach, noise and power keep wide margins, and kT/C did not move noise beyond the 4 % that the lower current adds.
+The lower current costs the rows that the OTAs' poles limit. startup at tt_27C went from 1.027 % to 1.140 %, startup at ss_0C from 0.27 % to 0.64 %, and allpass_flat from 3.96 dB to 4.19 dB at ss_0C (apcore in `signoff run signoff/allpass_inv.toml` on e38070a). Those rows were already missed or stay met, and each is taken up below.
+A smaller unit in a 2 x 7 array (31 x 31 um) was weighed and not taken, because it gives 6.6 % where 13 units give 7.7 %, and the nominal code would have moved the same.
+
+## vcm short at release after a slow ramp: a code-independent hold
+
+At fcode 63 and ss_0C the string that makes vcm carries about 0.28 pA, and after a 10 ms ramp its tap is still far below its final value when the hold releases.
+A transient of the channel at ss_0C, fcode 63, 10 ms ramp on e38070a (startup deck run by hand, extracted lead core) shows vcm 105 mV short at the release (18.1 ms), 27 mV short at 30 ms and within 2.4 mV from 50 ms on. startup_slow_ramp reads 1.16 % there.
+The first attempt made the hold's timer sink independent of the code. The bank got an output ib_hold from its input diode (one nfet_01v8_lvt at L 16), which replaced the timer sink MNC that bias_ref mirrored from nb.
+At W 1.5 (0.26 nA) the wait after a 10 ms ramp at ss_0C was 13.5, 25.1 and 64.1 ms at fcode 63, 14 and 0, and vcm was still 56 mV short at fcode 63 (ref bench on the attempt's netlist). The wait still follows the code, because the ramp-end detector's pull-up MPX is mirrored from ib, so x rises later at low codes.
+At W 0.42 (39 pA) the waits were 58.4, 69.8 and 108.3 ms and vcm was within 0.4 mV at release at every code (same bench). startup_slow_ramp then read 0.26 % at ss_0C, but startup rose from 0.64 % to 1.02 % at ss_0C and from 1.14 % to 1.69 % at tt_27C, and startup_slow_ramp at tt_27C rose from 0.78 % to 1.22 % (startup bench on the attempt's netlist).
+A later release leaves the bulks less of the second to settle, so every wait that covers vcm at ss_0C costs the start-up rows at tt_27C. The attempt is not in the design.
+Two ways of making the string itself faster were tried in copies of the startup deck. String devices of W 1/L 0.35 settled the tap within 15 ms at ss_0C and gave 0.19 %, but at ff_70C the short lvt pfets carried 74 nA instead of 5.8 nA and lifted nb by 80 mV. A 1 pF capacitor across each element (a compensated divider) left the tap 38 mV short at the end of the ramp, because the nodes' capacitance to vss is not small against it, and slowed the final settling.
+A hold-time divider was tried next: a second string of seven pfet_01v8_lvt diodes of W 40/L 1 (ten times the current) from nb to vdd, switched on through a pfet at its top while n1 is low, with its tap joined to k3 by a pfet pass device until the release.
+The tap is then right when the hold releases, and startup_slow_ramp read 0.36 % at ss_0C and 0.85 % at tt_27C. But startup at the nominal codes rose from 0.64 % to 1.11 % at ss_0C and from 1.14 % to 1.28 % at tt_27C (startup bench on the attempt's netlist, extracted lead core), so a met row would have been lost, and the divider is not in the design.
+Both attempts show the same thing. out's error 1 s after the ramp comes from the bulks, which the hold leaves on vcm although their operating point lies 7 to 54 mV below it (the junction load in `bulk_junction_load`). At 1 s every bulk is still 3 to 14 mV above its operating point at tt_27C, and the two sides of the gain OTA and of the loop-resistor OTA differ by 4.0 and 4.9 mV (startup bench on e38070a), which is what moves out.
+A vcm that is still short at release happens to start the bulks nearer their operating point, so every cure that makes vcm right at release costs the nominal start-up. The lever for both rows is the value at which the hold releases the bulks, or a smaller junction load on them, and neither is built yet.
+
+## THD at ss_0C and the room of the pfet tops
+
+At ss_0C and the nominal codes the pfet self-cascode tops kept only 85 to 103 mV (thd bench on e38070a), about 4 UT at 0 C, so they were the suspect for the 1.026 % THD there.
+With the tops at half their W/L (W 160/L 4 instead of W 320, one drawn unit each), the tops kept 99 to 122 mV and the bottoms 60 mV, and THD fell only to 1.012 %, while f_high_reach rose to 425.4 Hz (thd and frange at ss_0C on the attempt's drawn core).
+The MI-OTA's gain fell with it, and ac q dropped to 2.28 at ss_0C (3.04 at the highest corner), below the specification's 2.4. stopband rose only from 6.10 to 6.41 dB and allpass_flat fell from 4.19 to 4.04 dB (ac and apcore at the three corners on the same netlist).
+The room of the pfet tops is therefore not the main cause of the THD miss, and the change is not in the design. The remaining suspects are the pair's bulk drive at the loop-resistor OTA and the nfet bottoms, which keep 53 mV at ss_0C.
