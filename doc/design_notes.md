@@ -276,6 +276,8 @@ The rows at the three corners are below (signoff sim of ac, frange, ftrim, thd, 
 f_high_reach is met. f_low_reach, noise and power keep wide margins, and kT/C did not move noise beyond the 4 % that the lower current adds.
 The lower current costs the rows that the OTAs' poles limit. startup at tt_27C went from 1.027 % to 1.140 %, startup at ss_0C from 0.27 % to 0.64 %, and allpass_flat from 3.96 dB to 4.19 dB at ss_0C (apcore in `signoff run signoff/allpass_inv.toml` on e38070a). Those rows were already missed or stay met, and each is taken up below.
 A smaller unit in a 2 x 7 array (31 x 31 um) was weighed and not taken, because it gives 6.6 % where 13 units give 7.7 %, and the nominal code would have moved the same.
+With 40 mismatch samples at the top Q code, every sample rings and is measured: Q 2.47 to 4.61 and t40 at most 44.1 ms at ss_0C, Q 4.00 to 5.95 and t40 at most 36.6 ms at ff_70C (impulse bench on e38070a, extracted lead core).
+At the nominal codes ac q spans 2.91 to 3.91 over 40 samples at tt_27C, with 7 samples above 3.6 and none below 2.4 (ac bench on e38070a), so q_nominal_mismatch is still missed.
 
 ## vcm short at release after a slow ramp: a code-independent hold
 
