@@ -273,7 +273,7 @@ The rows at the three corners are below (signoff sim of ac, frange, ftrim, thd, 
 | stopband (dB) | 7.03 | 6.62 | 6.10 |
 | q_top_fcode_ends, larger end | 5.51 | 4.62 | 5.17 |
 
-f_high_reach is met. f_low_reach, noise and power keep wide margins, and kT/C did not move noise beyond the 4 % that the lower current adds.
+f_high_reach is met. f_low_reach, noise and power keep wide margins. Noise rose by 3.6 % at ff_70C (85.4 to 88.5 uVrms), about the square root of 14/13 that kT/C gives.
 The lower current costs the rows that the OTAs' poles limit. startup at tt_27C went from 1.027 % to 1.140 %, startup at ss_0C from 0.27 % to 0.64 %, and allpass_flat from 3.96 dB to 4.19 dB at ss_0C (apcore in `signoff run signoff/allpass_inv.toml` on e38070a). Those rows were already missed or stay met, and each is taken up below.
 A smaller unit in a 2 x 7 array (31 x 31 um) was weighed and not taken, because it gives 6.6 % where 13 units give 7.7 %, and the nominal code would have moved the same.
 With 40 mismatch samples at the top Q code, every sample rings and is measured: Q 2.47 to 4.61 and t40 at most 44.1 ms at ss_0C, Q 4.00 to 5.95 and t40 at most 36.6 ms at ff_70C (impulse bench on e38070a, extracted lead core).
@@ -296,13 +296,13 @@ A vcm that is still short at release happens to start the bulks nearer their ope
 ## THD at ss_0C and the room of the pfet tops
 
 At ss_0C and the nominal codes the pfet self-cascode tops kept only 85 to 103 mV (thd bench on e38070a), about 4 UT at 0 C, so they were the suspect for the 1.026 % THD there.
-With the tops at half their W/L (W 160/L 4 instead of W 320, one drawn unit each), the tops kept 99 to 122 mV and the bottoms 60 mV, and THD fell only to 1.012 %, while f_high_reach rose to 425.4 Hz (thd and frange at ss_0C on the attempt's drawn core).
-The MI-OTA's gain fell with it, and ac q dropped to 2.28 at ss_0C (3.04 at the highest corner), below the specification's 2.4. stopband rose only from 6.10 to 6.41 dB and allpass_flat fell from 4.19 to 4.04 dB (ac and apcore at the three corners on the same netlist).
+With the tops at half their W/L (W 160/L 4 instead of W 320, one drawn unit each), the tops kept 99 to 122 mV and the bottoms 60 mV, and THD fell only to 1.012 %, while f_high_reach rose to 425.4 Hz (thd and frange at ss_0C on the attempt's drawn core, not committed).
+The MI-OTA's gain fell with it, and ac q dropped to 2.28 at ss_0C (2.28 to 3.04 over the three corners), below the specification's 2.4. stopband rose only from 6.10 to 6.41 dB and allpass_flat fell from 4.19 to 4.04 dB (ac and apcore at the three corners on the same netlist).
 The room of the pfet tops is therefore not the main cause of the THD miss, and the change is not in the design. The remaining suspects are the pair's bulk drive at the loop-resistor OTA and the nfet bottoms, which keep 53 mV at ss_0C.
 
 ## Start-up and the pseudo-resistors' resistance
 
 Because out's error at 1 s follows the bulks' slow return from vcm to their operating point, a lower pseudo-resistance was tried, which shortens that return and shrinks the junction drop that the bulks must cover.
-With the pseudo-resistor devices at W 3.36/L 4 (half the resistance), startup read 0.97 % at tt_27C but 1.41 % at ss_0C, and startup_slow_ramp 0.81 % and 0.67 %. With W 3.36/L 2 (a quarter) startup read 0.54 % at tt_27C and 1.70 % at ss_0C, and startup_slow_ramp 0.53 % and 0.50 % (startup bench on each attempt's drawn core).
+With the pseudo-resistor devices at W 3.36/L 4 (half the resistance), startup read 0.97 % at tt_27C but 1.41 % at ss_0C, and startup_slow_ramp 0.81 % and 0.67 %. With W 3.36/L 2 (a quarter) startup read 0.54 % at tt_27C and 1.70 % at ss_0C, and startup_slow_ramp 0.53 % and 0.50 % (startup bench on each attempt's drawn core, not committed).
 Noise at ff_70C moved only from 88.5 to 89.1 uVrms, q at ff_70C stayed at 3.12 to 3.14, and the wider devices' capacitance lowered every centre by about 1 % (f_high_reach 416.6 Hz at ss_0C with W 3.36/L 4).
 A lower resistance trades the start-up at tt_27C against the one at ss_0C, where the nominal start-up was met (0.64 %), so neither size is in the design. The release value of the bulks remains the lever.
