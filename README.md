@@ -4,10 +4,11 @@ OSTAP is a tunable second-order band-pass channel for a wearable chest patch tha
 It is centred at 200 Hz with a Q of 3, draws under 0.6 uW from a 0.63-0.77 V supply, works from 0 to 70 C, and is built on SKY130.
 Two first-order all-pass sections made of multiple-input bulk-driven OTAs (MI-OTAs), one with phase lead and one with phase lag, form a loop that a gain OTA closes.
 An OTA connected as a resistor loads the loop node, and the ratio of the gain OTA's transconductance to the loop resistor's sets Q.
-OSTAP has no logic: the frequency and Q codes switch mirror branches directly.
+OSTAP has no logic: the frequency and Q codes switch mirror branches directly. So it has no logic bench, no logic fault and no OpenROAD flow.
+The datasheet, written as a user guide, is `doc/datasheet.md`.
 
 ```
- sensor EMF ──1 MΩ──► inp ──┐                        vcm (made inside, 5/7 of vdd)
+ sensor EMF ──1 MΩ──► inp ──┐                        vcm (made inside, near mid-rail)
  (return on vcm)            │                          │
                       ┌─────▼──────┐   out   ┌─────────┴──┐
                  ┌───►│ gain OTA   ├───┬────►│ loop R OTA │  (out on both minus inputs)
@@ -106,6 +107,11 @@ Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplo
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
 `make layout` draws the core with Magic into `build/layout/`, `make lvs` matches it against the schematic, and `make crossings` runs the block benches and the channel's ac and stab benches at the four crossings of the specification's ranges (outside CI).
 `make typ` and `make corners` leave the mismatch samples out; they fail only when a bench gives no value, and print the rows that miss.
+`make model` runs the Python model (`model/`, described in `doc/model.md`) at one corner (`CORNER=tt_27C` by default) and writes its plots into `build/model/`; the sign-off bench `model` runs the same model at every corner and holds its centre frequency to the transistors'.
+`make mc200` gives Q over 200 model samples at the highest Q code at ss_0C and ff_70C, from the block decks' own 40 mismatch samples, against the transistors' 40 (outside CI, about half an hour; recorded in `doc/mc200.md`).
+`make curves` re-makes the datasheet's curves (`doc/curve_*.png`) from the decks in `benches/curves/` at tt_27C (outside CI, about ten minutes).
+
+The planted faults are the `[[fault]]` entries of `signoff/ostap.toml` and `signoff/allpass_inv.toml`, each a patch in `tests/faults/` that `signoff run` applies to a copy: an MI-OTA divider capacitor at half its area (caught by q_nominal; it also moves the model's Q), a bank DAC bit at half its weight (caught by f0_typical), and a pair unit of the drawn core with its well on the other bulk (caught by LVS).
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 The design review, with the status of each finding and the run that shows it, is in `doc/design_review.rst`, and the design failures met on the way in `doc/design_notes.md`.
