@@ -25,7 +25,7 @@ xpair2 0 vb pm1 vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd
 xpair3 pm2 vb ps vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpair4 0 vb pm2 vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.tran 20u 250m uic
+.tran 20u 120m uic
 
 .control
 * ib at the nominal fcode 14, fcode 0 and fcode 63, each after a 1 ms and a 10 ms supply ramp
@@ -59,15 +59,15 @@ foreach case 1 2 3 4 5 6
   reset
   run
 
-  * settled state over the last 10 ms of 250 ms: the string timer waits up to 120 ms at ss_0C
-  meas tran vcm_v avg v(vcm) from=240m to=250m
-  meas tran vb_v avg v(vb) from=240m to=250m
-  meas tran vb_pp pp v(vb) from=240m to=250m
-  meas tran vdd_v avg v(vdd) from=240m to=250m
-  meas tran isup avg i(vsup) from=240m to=250m
-  meas tran vs_pair avg v(ps) from=240m to=250m
-  meas tran vsrc avg v(xdut.src) from=240m to=250m
-  meas tran pu_final max v(pu) from=240m to=250m
+  * settled state over the last 10 ms
+  meas tran vcm_v avg v(vcm) from=110m to=120m
+  meas tran vb_v avg v(vb) from=110m to=120m
+  meas tran vb_pp pp v(vb) from=110m to=120m
+  meas tran vdd_v avg v(vdd) from=110m to=120m
+  meas tran isup avg i(vsup) from=110m to=120m
+  meas tran vs_pair avg v(ps) from=110m to=120m
+  meas tran vsrc avg v(xdut.src) from=110m to=120m
+  meas tran pu_final max v(pu) from=110m to=120m
 
   * hold: pu against the supply from 0.3 V to the end of the ramp, then its last fall
   meas tran t_on when v(vdd)=0.3 rise=1

@@ -478,9 +478,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 1210 0 0 {name=l105 lab=ns}
 C {devices/lab_pin.sym} 1440 1240 0 1 {name=l106 lab=nb}
-C {devices/lab_pin.sym} 1480 1270 0 0 {name=l107 lab=nc}
+C {devices/lab_pin.sym} 1480 1270 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1480 1240 0 0 {name=l108 lab=vss}
-T {timer sink, W/L 0.125 against MNB's 0.5: I_f/32, on por only through MNS and in series with MNR} 1520 1180 0 0 0.25 0.25 {}
+T {timer sink, W/L 0.125 against MNB's 0.5: I_f/32, on por only through MNS} 1520 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=CP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1210 0 0 {name=l109 lab=por}
 C {devices/lab_pin.sym} 1880 1270 0 0 {name=l110 lab=vdd}
@@ -710,11 +710,11 @@ C {devices/lab_pin.sym} 200 2830 0 0 {name=l222 lab=vss}
 C {devices/capa.sym} 620 2800 0 0 {name=Cw_ns m=1 value=10f}
 C {devices/lab_pin.sym} 620 2770 0 0 {name=l223 lab=ns}
 C {devices/lab_pin.sym} 620 2830 0 0 {name=l224 lab=vss}
-T {string timer: MQ1-MQ7 copy the vcm string MK1-MK7, so their current settles as slowly as the tap k3 does; MNR, in series with the code timer MNC, keeps por up until the string has settled} 200 3000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3100 0 0 {name=MQ1
+T {hold-time divider: while n1 is low a string ten times stronger than MK1-MK7 sets the tap k3, so vcm is right when the hold releases} 200 3000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3100 0 0 {name=MH1
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -724,15 +724,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 3070 0 0 {name=l400 lab=r1}
-C {devices/lab_pin.sym} 180 3100 0 1 {name=l401 lab=nr}
-C {devices/lab_pin.sym} 220 3130 0 0 {name=l402 lab=nr}
-C {devices/lab_pin.sym} 220 3100 0 0 {name=l403 lab=r1}
-T {string replica, as MK1: its current is the vcm string's, 0.3 pA at ss_0C} 260 3040 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3100 0 0 {name=MQ2
+C {devices/lab_pin.sym} 220 3070 0 0 {name=l400 lab=h1}
+C {devices/lab_pin.sym} 180 3100 0 1 {name=l401 lab=nb}
+C {devices/lab_pin.sym} 220 3130 0 0 {name=l402 lab=nb}
+C {devices/lab_pin.sym} 220 3100 0 0 {name=l403 lab=h1}
+T {hold divider element, W 40/L 1: ten times MK1's current, own well, same ratio} 260 3040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3100 0 0 {name=MH2
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -742,14 +742,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 3070 0 0 {name=l404 lab=r2}
-C {devices/lab_pin.sym} 600 3100 0 1 {name=l405 lab=r1}
-C {devices/lab_pin.sym} 640 3130 0 0 {name=l406 lab=r1}
-C {devices/lab_pin.sym} 640 3100 0 0 {name=l407 lab=r2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3100 0 0 {name=MQ3
+C {devices/lab_pin.sym} 640 3070 0 0 {name=l404 lab=h2}
+C {devices/lab_pin.sym} 600 3100 0 1 {name=l405 lab=h1}
+C {devices/lab_pin.sym} 640 3130 0 0 {name=l406 lab=h1}
+C {devices/lab_pin.sym} 640 3100 0 0 {name=l407 lab=h2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3100 0 0 {name=MH3
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -759,14 +759,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 3070 0 0 {name=l408 lab=r3}
-C {devices/lab_pin.sym} 1020 3100 0 1 {name=l409 lab=r2}
-C {devices/lab_pin.sym} 1060 3130 0 0 {name=l410 lab=r2}
-C {devices/lab_pin.sym} 1060 3100 0 0 {name=l411 lab=r3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3100 0 0 {name=MQ4
+C {devices/lab_pin.sym} 1060 3070 0 0 {name=l408 lab=h3}
+C {devices/lab_pin.sym} 1020 3100 0 1 {name=l409 lab=h2}
+C {devices/lab_pin.sym} 1060 3130 0 0 {name=l410 lab=h2}
+C {devices/lab_pin.sym} 1060 3100 0 0 {name=l411 lab=h3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3100 0 0 {name=MH4
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -776,14 +776,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 3070 0 0 {name=l412 lab=r4}
-C {devices/lab_pin.sym} 1440 3100 0 1 {name=l413 lab=r3}
-C {devices/lab_pin.sym} 1480 3130 0 0 {name=l414 lab=r3}
-C {devices/lab_pin.sym} 1480 3100 0 0 {name=l415 lab=r4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3100 0 0 {name=MQ5
+C {devices/lab_pin.sym} 1480 3070 0 0 {name=l412 lab=h4}
+C {devices/lab_pin.sym} 1440 3100 0 1 {name=l413 lab=h3}
+C {devices/lab_pin.sym} 1480 3130 0 0 {name=l414 lab=h3}
+C {devices/lab_pin.sym} 1480 3100 0 0 {name=l415 lab=h4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3100 0 0 {name=MH5
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -793,14 +793,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 3070 0 0 {name=l416 lab=r5}
-C {devices/lab_pin.sym} 1860 3100 0 1 {name=l417 lab=r4}
-C {devices/lab_pin.sym} 1900 3130 0 0 {name=l418 lab=r4}
-C {devices/lab_pin.sym} 1900 3100 0 0 {name=l419 lab=r5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 3100 0 0 {name=MQ6
+C {devices/lab_pin.sym} 1900 3070 0 0 {name=l416 lab=h5}
+C {devices/lab_pin.sym} 1860 3100 0 1 {name=l417 lab=h4}
+C {devices/lab_pin.sym} 1900 3130 0 0 {name=l418 lab=h4}
+C {devices/lab_pin.sym} 1900 3100 0 0 {name=l419 lab=h5}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 3100 0 0 {name=MH6
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -810,14 +810,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 3070 0 0 {name=l420 lab=r6}
-C {devices/lab_pin.sym} 2280 3100 0 1 {name=l421 lab=r5}
-C {devices/lab_pin.sym} 2320 3130 0 0 {name=l422 lab=r5}
-C {devices/lab_pin.sym} 2320 3100 0 0 {name=l423 lab=r6}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3360 0 0 {name=MQ7
+C {devices/lab_pin.sym} 2320 3070 0 0 {name=l420 lab=h6}
+C {devices/lab_pin.sym} 2280 3100 0 1 {name=l421 lab=h5}
+C {devices/lab_pin.sym} 2320 3130 0 0 {name=l422 lab=h5}
+C {devices/lab_pin.sym} 2320 3100 0 0 {name=l423 lab=h6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3360 0 0 {name=MH7
 L=1
-W=4
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -827,12 +827,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 3330 0 0 {name=l424 lab=vdd}
-C {devices/lab_pin.sym} 180 3360 0 1 {name=l425 lab=r6}
-C {devices/lab_pin.sym} 220 3390 0 0 {name=l426 lab=r6}
-C {devices/lab_pin.sym} 220 3360 0 0 {name=l427 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 3360 0 0 {name=MNRD
-L=8
+C {devices/lab_pin.sym} 220 3330 0 0 {name=l424 lab=htop}
+C {devices/lab_pin.sym} 180 3360 0 1 {name=l425 lab=h6}
+C {devices/lab_pin.sym} 220 3390 0 0 {name=l426 lab=h6}
+C {devices/lab_pin.sym} 220 3360 0 0 {name=l427 lab=htop}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3360 0 0 {name=MHT
+L=4
 W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -841,17 +841,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 3330 0 0 {name=l428 lab=nr}
-C {devices/lab_pin.sym} 600 3360 0 1 {name=l429 lab=nr}
-C {devices/lab_pin.sym} 640 3390 0 0 {name=l430 lab=vss}
-C {devices/lab_pin.sym} 640 3360 0 0 {name=l431 lab=vss}
-T {replica diode, W/L 1/19} 680 3300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 3360 0 0 {name=MNR
+C {devices/lab_pin.sym} 640 3330 0 0 {name=l428 lab=vdd}
+C {devices/lab_pin.sym} 600 3360 0 1 {name=l429 lab=n1}
+C {devices/lab_pin.sym} 640 3390 0 0 {name=l430 lab=htop}
+C {devices/lab_pin.sym} 640 3360 0 0 {name=l431 lab=vdd}
+T {switches the hold divider on while n1 is low; W/L 0.1, so that off it leaks little at ff_70C} 680 3300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3360 0 0 {name=MHP
 L=1
-W=6
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -859,35 +859,32 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 3330 0 0 {name=l432 lab=nc}
-C {devices/lab_pin.sym} 1020 3360 0 1 {name=l433 lab=nr}
-C {devices/lab_pin.sym} 1060 3390 0 0 {name=l434 lab=vss}
-C {devices/lab_pin.sym} 1060 3360 0 0 {name=l435 lab=vss}
-T {string timer sink, 114 times the replica: the release waits 55-65 ms at ss_0C, where the string is slowest, and MNC sets the wait at tt and ff} 1100 3300 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1460 3360 0 0 {name=Cw_nr m=1 value=10f}
-C {devices/lab_pin.sym} 1460 3330 0 0 {name=l436 lab=nr}
+C {devices/lab_pin.sym} 1060 3330 0 0 {name=l432 lab=h3}
+C {devices/lab_pin.sym} 1020 3360 0 1 {name=l433 lab=n1}
+C {devices/lab_pin.sym} 1060 3390 0 0 {name=l434 lab=k3}
+C {devices/lab_pin.sym} 1060 3360 0 0 {name=l435 lab=vdd}
+T {joins the hold divider's tap to k3 until the release; small, for little leakage on k3} 1100 3300 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1460 3360 0 0 {name=Cw_h1 m=1 value=10f}
+C {devices/lab_pin.sym} 1460 3330 0 0 {name=l436 lab=h1}
 C {devices/lab_pin.sym} 1460 3390 0 0 {name=l437 lab=vss}
-C {devices/capa.sym} 1880 3360 0 0 {name=Cw_r1 m=1 value=10f}
-C {devices/lab_pin.sym} 1880 3330 0 0 {name=l438 lab=r1}
+C {devices/capa.sym} 1880 3360 0 0 {name=Cw_h2 m=1 value=10f}
+C {devices/lab_pin.sym} 1880 3330 0 0 {name=l438 lab=h2}
 C {devices/lab_pin.sym} 1880 3390 0 0 {name=l439 lab=vss}
-C {devices/capa.sym} 2300 3360 0 0 {name=Cw_r2 m=1 value=10f}
-C {devices/lab_pin.sym} 2300 3330 0 0 {name=l440 lab=r2}
+C {devices/capa.sym} 2300 3360 0 0 {name=Cw_h3 m=1 value=10f}
+C {devices/lab_pin.sym} 2300 3330 0 0 {name=l440 lab=h3}
 C {devices/lab_pin.sym} 2300 3390 0 0 {name=l441 lab=vss}
-C {devices/capa.sym} 200 3620 0 0 {name=Cw_r3 m=1 value=10f}
-C {devices/lab_pin.sym} 200 3590 0 0 {name=l442 lab=r3}
+C {devices/capa.sym} 200 3620 0 0 {name=Cw_h4 m=1 value=10f}
+C {devices/lab_pin.sym} 200 3590 0 0 {name=l442 lab=h4}
 C {devices/lab_pin.sym} 200 3650 0 0 {name=l443 lab=vss}
-C {devices/capa.sym} 620 3620 0 0 {name=Cw_r4 m=1 value=10f}
-C {devices/lab_pin.sym} 620 3590 0 0 {name=l444 lab=r4}
+C {devices/capa.sym} 620 3620 0 0 {name=Cw_h5 m=1 value=10f}
+C {devices/lab_pin.sym} 620 3590 0 0 {name=l444 lab=h5}
 C {devices/lab_pin.sym} 620 3650 0 0 {name=l445 lab=vss}
-C {devices/capa.sym} 1040 3620 0 0 {name=Cw_r5 m=1 value=10f}
-C {devices/lab_pin.sym} 1040 3590 0 0 {name=l446 lab=r5}
+C {devices/capa.sym} 1040 3620 0 0 {name=Cw_h6 m=1 value=10f}
+C {devices/lab_pin.sym} 1040 3590 0 0 {name=l446 lab=h6}
 C {devices/lab_pin.sym} 1040 3650 0 0 {name=l447 lab=vss}
-C {devices/capa.sym} 1460 3620 0 0 {name=Cw_r6 m=1 value=10f}
-C {devices/lab_pin.sym} 1460 3590 0 0 {name=l448 lab=r6}
+C {devices/capa.sym} 1460 3620 0 0 {name=Cw_htop m=1 value=10f}
+C {devices/lab_pin.sym} 1460 3590 0 0 {name=l448 lab=htop}
 C {devices/lab_pin.sym} 1460 3650 0 0 {name=l449 lab=vss}
-C {devices/capa.sym} 1880 3620 0 0 {name=Cw_nc m=1 value=10f}
-C {devices/lab_pin.sym} 1880 3590 0 0 {name=l450 lab=nc}
-C {devices/lab_pin.sym} 1880 3650 0 0 {name=l451 lab=vss}
