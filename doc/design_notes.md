@@ -291,9 +291,27 @@ The tap is then right when the hold releases, and startup_slow_ramp read 0.36 % 
 Both attempts show the same thing. out's error 1 s after the ramp comes from the bulks, which the hold leaves on vcm although their operating point lies 7 to 54 mV below it (the junction load in `bulk_junction_load`). At 1 s every bulk is still 3 to 14 mV above its operating point at tt_27C, and the two sides of the gain OTA and of the loop-resistor OTA differ by 4.0 and 4.9 mV (startup bench on e38070a), which is what moves out.
 A vcm that is still short at release happens to start the bulks nearer their operating point, so every cure that makes vcm right at release costs the nominal start-up. The lever for both rows is the value at which the hold releases the bulks, or a smaller junction load on them, and neither is built yet.
 
+Every start-up figure in this entry, and the conclusion above, was taken on the start-up bench before it was mended, when the loop nodes and bulks began at the fixture's nodeset values instead of 0 (see "The start-up bench started from the nodesets" below). On the mended bench the two attempts read as follows.
+The hold-time divider, rebuilt in bias_ref (seven pfet_01v8_lvt W 40/L 1 diodes from nb, MHT at the top, MHP from its tap to k3), meets every start-up row: startup 0.305, 0.075 and 0.002 %, startup_slow_ramp 0.418, 0.159 and 0.028 %, startup_tone 0.002, 0.486 and 0.030 dB at tt_27C, ss_0C and ff_70C (signoff sim startup on 4d1b30b, extracted lead core, schematic blocks). It is now in the design.
+Its top switch was first W 1/L 0.5. Off, at Vsg 0, that switch leaked 46 nA into the string at ff_70C and fcode 63 and lifted vcm by 15 mV (ref deck run by hand on the attempt's netlist). MHT is now W 0.42/L 4. At ff_70C and fcode 63 the reference then draws 97.0 nA against 96.6 nA without the divider, and vcm sits 0.16 mV higher (ref bench on 4d1b30b against a run by hand of the same deck on 9864052).
+The rest of the channel did not move beyond this: f0 200.4, 153.7 and 233.5 Hz, q 3.365, 2.578 and 3.129 (q at ss_0C was 2.605; that 1 % fall is not traced yet), power 0.370 uW at tt_27C, and the vb and vcm loops' phase margins within 0.05 degrees of their former 64.2, 66.0, 61.7 and 81.8, 78.9, 84.3 degrees at tt_27C, ss_0C and ff_70C (signoff sim ac, power and stab on 4d1b30b against stab on 9864052 and ac on 07ff4e2, whose string timer leaves the signal path as it was; extracted lead core, schematic blocks).
+The code-independent timer sink was re-measured on the ref bench only, with an ideal 10 nA reference feeding its input diode inside bias_ref. vcm is within 0.42 mV of its final value at release at every code, ramp and corner, but the waits grow to 39-73 ms at tt_27C and 26-44 ms at ff_70C (ref deck run by hand on 9864052 with the attempt's sink). It changes the ports of bias_bank and bias_ref and is not in the design.
+A third attempt, a string timer, put a copy of the vcm string (MQ1-MQ7 into an nfet diode) in bias_ref and mirrored its current 114 times into a sink in series with MNC, so that the release waits for the string's own settling. vcm was within 0.65 mV at release at every code, ramp and corner, and the waits at ss_0C grew to 56-119 ms (ref bench on 07ff4e2). startup_slow_ramp fell to 0.46 % at ss_0C, but startup at ss_0C rose from 0.37 % to 1.115 % (signoff sim startup on 07ff4e2, extracted lead core, schematic blocks). After the longer hold every bulk sat 32 to 47 mV above its operating point at 1 s, and the two sides of the gain and loop-resistor OTAs differed by 4.1 and 5.0 mV. The string timer is not in the design.
+The hold-time divider does not make vcm right at release everywhere. At ss_0C and fcode 63 vcm is still 47 mV short after a 1 ms ramp and 33 mV short after a 10 ms ramp. At ff_70C, where the divider's current (ten times the string's 6 nA) lifts nb during the hold, vcm is 23 to 33 mV above its final value at release, and at tt_27C and fcode 0 it is 7.8 mV above (ref bench on 4d1b30b). In the channel, at fcode 14 after a 1 ms ramp and at fcode 63 after a 10 ms ramp, out is still within 2.1 mV of its operating point at 1 s at every corner (startup on 4d1b30b); the other codes and ramps are not run in the channel. The wait after the ramp still follows the code (see `hold_wait_follows_code`).
+
 ## THD at ss_0C and the room of the pfet tops
 
 At ss_0C and the nominal codes the pfet self-cascode tops kept only 85 to 103 mV (thd bench on e38070a), about 4 UT at 0 C, so they were the suspect for the 1.026 % THD there.
 With the tops at half their W/L (W 160/L 4 instead of W 320, one drawn unit each), the tops kept 99 to 122 mV and the bottoms 60 mV, and THD fell only to 1.012 %, while f_high_reach rose to 425.4 Hz (thd and frange at ss_0C on the attempt's drawn core).
 The MI-OTA's gain fell with it, and ac q dropped to 2.28 at ss_0C (3.04 at the highest corner), below the specification's 2.4. stopband rose only from 6.10 to 6.41 dB and allpass_flat fell from 4.19 to 4.04 dB (ac and apcore at the three corners on the same netlist).
 The room of the pfet tops is therefore not the main cause of the THD miss, and the change is not in the design. The remaining suspects are the pair's bulk drive at the loop-resistor OTA and the nfet bottoms, which keep 53 mV at ss_0C.
+
+## The start-up bench started from the nodesets
+
+The start-up bench ran its transient with `uic`, and the fixture's `.nodeset` lines (0.714 of the supply on out, ap1, vo, both x nodes and every bulk) then acted as initial values. The transient began with those nodes near 0.5 V while the supply was at 0.
+A plain RC deck shows the effect: with `.nodeset v(b)=0.5` and `uic`, v(b) is 0.49995 V at the first step, and an `.ic v(b)=0` overrides it while leaving `op` untouched.
+The bench now sets every loop node and every bulk to 0 with `.ic` lines (9864052), so the bulks start with the supply, as in a real power-up.
+Before the fix, startup read 1.140, 0.643 and 0.002 % and startup_slow_ramp 0.781, 1.164 and 0.029 % at tt_27C, ss_0C and ff_70C (signoff sim startup on e38070a, extracted lead core, schematic blocks).
+On the mended bench the same circuit reads startup 0.269, 0.367 and 0.005 %, startup_tone 0.006, 0.334 and 0.030 dB, and startup_slow_ramp 0.370, 4.64 and 0.002 % (signoff sim startup on 9864052, extracted lead core, schematic blocks).
+The slow-ramp miss at ss_0C then had one cause: the hold released at 18.1 ms with vcm far short, and at 1 s out sat 21.5 mV below its operating point and every bulk 11 to 20 mV below its own. The hold-time divider cures it (see the entry above).
+
