@@ -298,6 +298,7 @@ The rest of the channel did not move beyond this: f0 200.4, 153.7 and 233.5 Hz, 
 The code-independent timer sink was re-measured on the ref bench only, with an ideal 10 nA reference feeding its input diode inside bias_ref. vcm is within 0.42 mV of its final value at release at every code, ramp and corner, but the waits grow to 39-73 ms at tt_27C and 26-44 ms at ff_70C (ref deck run by hand on 9864052 with the attempt's sink). It changes the ports of bias_bank and bias_ref and is not in the design.
 A third attempt, a string timer, put a copy of the vcm string (MQ1-MQ7 into an nfet diode) in bias_ref and mirrored its current 114 times into a sink in series with MNC, so that the release waits for the string's own settling. vcm was within 0.65 mV at release at every code, ramp and corner, and the waits at ss_0C grew to 56-119 ms (ref bench on 07ff4e2). startup_slow_ramp fell to 0.46 % at ss_0C, but startup at ss_0C rose from 0.37 % to 1.115 % (signoff sim startup on 07ff4e2, extracted lead core, schematic blocks). After the longer hold every bulk sat 32 to 47 mV above its operating point at 1 s, and the two sides of the gain and loop-resistor OTAs differed by 4.1 and 5.0 mV. The string timer is not in the design.
 The hold-time divider does not make vcm right at release everywhere. At ss_0C and fcode 63 vcm is still 47 mV short after a 1 ms ramp and 33 mV short after a 10 ms ramp. At ff_70C, where the divider's current (ten times the string's 6 nA) lifts nb during the hold, vcm is 23 to 33 mV above its final value at release, and at tt_27C and fcode 0 it is 7.8 mV above (ref bench on 4d1b30b). In the channel, at fcode 14 after a 1 ms ramp and at fcode 63 after a 10 ms ramp, out is still within 2.1 mV of its operating point at 1 s at every corner (startup on 4d1b30b); the other codes and ramps are not run in the channel. The wait after the ramp still follows the code (see `hold_wait_follows_code`).
+Divider elements of W 10/L 0.5 bring vcm at ss_0C and fcode 63 to within 0.4 mV at release after a 1 ms ramp, but they leave it 21.7 mV high at tt_27C and fcode 0 (ref deck at fcode 63 and 0, 1 ms ramp, run by hand on the netlist of 4d1b30b with the elements changed), so they were not taken. What still limits the divider is that its current flows into nb; a divider whose bottom does not load nb is not built yet.
 
 ## THD at ss_0C and the room of the pfet tops
 
