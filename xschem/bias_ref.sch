@@ -710,3 +710,181 @@ C {devices/lab_pin.sym} 200 2830 0 0 {name=l222 lab=vss}
 C {devices/capa.sym} 620 2800 0 0 {name=Cw_ns m=1 value=10f}
 C {devices/lab_pin.sym} 620 2770 0 0 {name=l223 lab=ns}
 C {devices/lab_pin.sym} 620 2830 0 0 {name=l224 lab=vss}
+T {hold-time divider: while n1 is low a string ten times stronger than MK1-MK7 sets the tap k3, so vcm is right when the hold releases} 200 3000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3100 0 0 {name=MH1
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3070 0 0 {name=l400 lab=h1}
+C {devices/lab_pin.sym} 180 3100 0 1 {name=l401 lab=nb}
+C {devices/lab_pin.sym} 220 3130 0 0 {name=l402 lab=nb}
+C {devices/lab_pin.sym} 220 3100 0 0 {name=l403 lab=h1}
+T {hold divider element, W 40/L 1: ten times MK1's current, own well, same ratio} 260 3040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3100 0 0 {name=MH2
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 3070 0 0 {name=l404 lab=h2}
+C {devices/lab_pin.sym} 600 3100 0 1 {name=l405 lab=h1}
+C {devices/lab_pin.sym} 640 3130 0 0 {name=l406 lab=h1}
+C {devices/lab_pin.sym} 640 3100 0 0 {name=l407 lab=h2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3100 0 0 {name=MH3
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 3070 0 0 {name=l408 lab=h3}
+C {devices/lab_pin.sym} 1020 3100 0 1 {name=l409 lab=h2}
+C {devices/lab_pin.sym} 1060 3130 0 0 {name=l410 lab=h2}
+C {devices/lab_pin.sym} 1060 3100 0 0 {name=l411 lab=h3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3100 0 0 {name=MH4
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 3070 0 0 {name=l412 lab=h4}
+C {devices/lab_pin.sym} 1440 3100 0 1 {name=l413 lab=h3}
+C {devices/lab_pin.sym} 1480 3130 0 0 {name=l414 lab=h3}
+C {devices/lab_pin.sym} 1480 3100 0 0 {name=l415 lab=h4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3100 0 0 {name=MH5
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 3070 0 0 {name=l416 lab=h5}
+C {devices/lab_pin.sym} 1860 3100 0 1 {name=l417 lab=h4}
+C {devices/lab_pin.sym} 1900 3130 0 0 {name=l418 lab=h4}
+C {devices/lab_pin.sym} 1900 3100 0 0 {name=l419 lab=h5}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 3100 0 0 {name=MH6
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 3070 0 0 {name=l420 lab=h6}
+C {devices/lab_pin.sym} 2280 3100 0 1 {name=l421 lab=h5}
+C {devices/lab_pin.sym} 2320 3130 0 0 {name=l422 lab=h5}
+C {devices/lab_pin.sym} 2320 3100 0 0 {name=l423 lab=h6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3360 0 0 {name=MH7
+L=1
+W=40
+nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3330 0 0 {name=l424 lab=htop}
+C {devices/lab_pin.sym} 180 3360 0 1 {name=l425 lab=h6}
+C {devices/lab_pin.sym} 220 3390 0 0 {name=l426 lab=h6}
+C {devices/lab_pin.sym} 220 3360 0 0 {name=l427 lab=htop}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3360 0 0 {name=MHT
+L=4
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 3330 0 0 {name=l428 lab=vdd}
+C {devices/lab_pin.sym} 600 3360 0 1 {name=l429 lab=n1}
+C {devices/lab_pin.sym} 640 3390 0 0 {name=l430 lab=htop}
+C {devices/lab_pin.sym} 640 3360 0 0 {name=l431 lab=vdd}
+T {switches the hold divider on while n1 is low; W/L 0.1, so that off it leaks little at ff_70C} 680 3300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3360 0 0 {name=MHP
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 3330 0 0 {name=l432 lab=h3}
+C {devices/lab_pin.sym} 1020 3360 0 1 {name=l433 lab=n1}
+C {devices/lab_pin.sym} 1060 3390 0 0 {name=l434 lab=k3}
+C {devices/lab_pin.sym} 1060 3360 0 0 {name=l435 lab=vdd}
+T {joins the hold divider's tap to k3 until the release; small, for little leakage on k3} 1100 3300 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1460 3360 0 0 {name=Cw_h1 m=1 value=10f}
+C {devices/lab_pin.sym} 1460 3330 0 0 {name=l436 lab=h1}
+C {devices/lab_pin.sym} 1460 3390 0 0 {name=l437 lab=vss}
+C {devices/capa.sym} 1880 3360 0 0 {name=Cw_h2 m=1 value=10f}
+C {devices/lab_pin.sym} 1880 3330 0 0 {name=l438 lab=h2}
+C {devices/lab_pin.sym} 1880 3390 0 0 {name=l439 lab=vss}
+C {devices/capa.sym} 2300 3360 0 0 {name=Cw_h3 m=1 value=10f}
+C {devices/lab_pin.sym} 2300 3330 0 0 {name=l440 lab=h3}
+C {devices/lab_pin.sym} 2300 3390 0 0 {name=l441 lab=vss}
+C {devices/capa.sym} 200 3620 0 0 {name=Cw_h4 m=1 value=10f}
+C {devices/lab_pin.sym} 200 3590 0 0 {name=l442 lab=h4}
+C {devices/lab_pin.sym} 200 3650 0 0 {name=l443 lab=vss}
+C {devices/capa.sym} 620 3620 0 0 {name=Cw_h5 m=1 value=10f}
+C {devices/lab_pin.sym} 620 3590 0 0 {name=l444 lab=h5}
+C {devices/lab_pin.sym} 620 3650 0 0 {name=l445 lab=vss}
+C {devices/capa.sym} 1040 3620 0 0 {name=Cw_h6 m=1 value=10f}
+C {devices/lab_pin.sym} 1040 3590 0 0 {name=l446 lab=h6}
+C {devices/lab_pin.sym} 1040 3650 0 0 {name=l447 lab=vss}
+C {devices/capa.sym} 1460 3620 0 0 {name=Cw_htop m=1 value=10f}
+C {devices/lab_pin.sym} 1460 3590 0 0 {name=l448 lab=htop}
+C {devices/lab_pin.sym} 1460 3650 0 0 {name=l449 lab=vss}
