@@ -61,7 +61,7 @@ The hold never releases during a ramp at a crossing: pu stays above 0.99 of the 
 With a 1 ms ramp at ss_0C_hv and ss_0C_mimlow the lowest pu, counted from 0.3 V of supply, is 0.57 and 0.63 of the supply, because the hold's inverters lag the supply there. pu is above 0.9 of the supply from 0.33 V at ss_0C_hv (a transient of the ref bench's deck at that crossing, 1 ms ramp, fcode 15).
 The allpass bench gives no value at any crossing, nor at the sign-off corners: its instances of allpass_inv and allpass_ninv lack the feedback port those sections now have, and ngspice stops with "Too few parameters".
 
-## Results on the final design
+## Results on the design of acb6965
 
 The crossings were run again with `make crossings` on commit acb6965, after the MI-OTA was re-sized, vcm moved onto the nfet mirrors and the drawn lead core went into every channel bench.
 The lead section is the extracted core here; every other block is the schematic (signoff labels the rows "schematic" because those blocks have no layout).
@@ -81,9 +81,34 @@ The lead section is the extracted core here; every other block is the schematic 
 | ref replica_minus_vcm_mv | | 0.03 | -0.10 | 0.04 | -0.09 |
 
 Every bench gave its values at every crossing. Q at ff_70C_lv, which read 1.91 on the first run, is now 2.62.
+
+## Results on the design of 58af68e
+
+The crossings were run a third time with `make crossings` on commit 58af68e, with the all-pass capacitor at 13 units, the nominal code at fcode 14, and the hold-time divider that sets vcm's tap during the power-up hold.
+The lead section is the extracted core, every other block the schematic.
+
+| figure | row | ss_0C_hv | ff_70C_lv | ss_0C_mimlow | ff_70C_mimhigh |
+|---|---|---|---|---|---|
+| ac f0_hz (nominal codes, untrimmed) | f0_typical, typical only | 182.2 | 218.2 | 184.4 | 195.2 |
+| ac q | q_nominal, 2.4 to 3.6 | 3.24 | 2.63 | 2.65 | 2.99 |
+| ac stopband_db | stopband, at least 12 | **7.21** | **5.59** | **6.78** | **5.98** |
+| stab pm_deg (weakest loop) | stability, at least 60 | 65.5 | 62.5 | 63.2 | 64.9 |
+| ota a_db (DC gain) | | 37.7 | 32.7 | 31.2 | 39.1 |
+| ota offset_mv | | -1.72 | 8.92 | -3.23 | 8.66 |
+| ota op_out_top_p_vsd_mv | | 172.8 | 106.3 | 98.9 | 176.3 |
+| allpass lead_flatness_db | | 2.32 | 1.80 | 2.96 | 1.69 |
+| allpass lag_flatness_db | | 1.18 | 1.66 | 1.72 | 1.65 |
+| ref vcm_ratio | | 0.677 | 0.671 | 0.729 | 0.639 |
+| ref replica_minus_vcm_mv | | 0.03 | -0.10 | 0.04 | -0.09 |
+| ref pu_release_ms, 1 ms ramp, fcode 0 / 14 / 63 | | 68.8 / 21.9 / 7.8 | 16.5 / 6.3 / 2.9 | 56.0 / 18.0 / 6.6 | 19.9 / 7.5 / 3.3 |
+| ref vcm_error_at_release_mv, 1 ms ramp, fcode 0 / 14 / 63 | | 0.11 / 0.03 / 15.1 | 30.5 / 26.7 / 17.9 | 0.06 / 2.32 / **64.5** | 33.2 / 30.1 / 22.8 |
+
+Every bench gave its values at every crossing. Against the run on acb6965, Q, the stop band, the phase margin and the MI-OTA's gain and room moved by less than 2 %, the centre moved by 2 to 2.5 % (the smaller capacitor and the lower code move it together), the OTA offsets by up to 1.2 mV, and the lead section's flatness grew by 0.12 to 0.23 dB at the lower current.
+At the two fast crossings vcm is 18 to 33 mV off its final value when the hold releases, because the hold-time divider's current into nb lifts nb while it runs. The pseudo-resistors there are near 19 GOhm, so the bulks follow within milliseconds.
+At the slow crossings vcm is within 0.03 to 2.3 mV at fcode 0 and 14, but at fcode 63 after a 1 ms ramp it is 15.1 mV off at ss_0C_hv and 64.5 mV off at ss_0C_mimlow, where the bulks cannot follow in a second. No row runs that case (the start-up rows take the nominal code after a 1 ms ramp and fcode 63 after a 10 ms ramp), and it stands in `signoff/pending` under `hold_wait_follows_code`.
 The stop band misses at every crossing, as it does at the sign-off corners, for the reason given in `signoff/pending` (row `ostap:spec:stopband`). f0_typical is a row of the typical corner only, so its figures here are for reference.
-The allpass bench now takes its bias from bias_bank and bias_ref and carries the feedback port; its flatness is the all-pass fault that `allpass_inv:spec:allpass_flat` lists.
+The allpass bench takes its bias from bias_bank and bias_ref and carries the feedback port; its flatness is the all-pass fault that `allpass_inv:spec:allpass_flat` lists.
 
 ## What is still open
 
-The crossings are recorded for the final design, and the only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`.
+The crossings are recorded for the design of 58af68e. The only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`; vcm's error at release at fcode 63 after a 1 ms ramp at the slow crossings is open with the hold's wait.
