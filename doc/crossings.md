@@ -103,7 +103,7 @@ The lead section is the extracted core, every other block the schematic.
 | ref pu_release_ms, 1 ms ramp, fcode 0 / 14 / 63 | | 68.8 / 21.9 / 7.8 | 16.5 / 6.3 / 2.9 | 56.0 / 18.0 / 6.6 | 19.9 / 7.5 / 3.3 |
 | ref vcm_error_at_release_mv, 1 ms ramp, fcode 0 / 14 / 63 | | 0.11 / 0.03 / 15.1 | 30.5 / 26.7 / 17.9 | 0.06 / 2.32 / **64.5** | 33.2 / 30.1 / 22.8 |
 
-Every bench gave its values at every crossing. Against the run on acb6965, Q, the stop band, the phase margin and the MI-OTA's gain and room moved by less than 2 %, the centre moved by 2 to 2.5 % (the smaller capacitor and the lower code move it together), the OTA offsets by up to 1.2 mV, and the flatness of the lead and lag sections grew by 0.18 to 0.23 dB and 0.06 to 0.14 dB at the lower current.
+Every bench gave its values at every crossing. Against the run on acb6965, Q, the stop band, the phase margin and the MI-OTA's gain and room moved by less than 2 %, the centre moved by 2 to 2.5 % (the smaller capacitor and the lower code move it together), the OTA offsets by up to 1.2 mV, and the flatness of the lead and lag sections grew by 0.18 to 0.23 dB and 0.08 to 0.14 dB at the lower current.
 At the two fast crossings vcm is 18 to 33 mV off its final value when the hold releases, because the hold-time divider's current into nb lifts nb while it runs. The pseudo-resistors there are near 19 GOhm, so the bulks follow within milliseconds.
 At the slow crossings vcm is within 0.03 to 2.3 mV at fcode 0 and 14, but at fcode 63 after a 1 ms ramp it is 15.1 mV off at ss_0C_hv and 64.5 mV off at ss_0C_mimlow, where the bulks cannot follow in a second. No row runs that case (the start-up rows take the nominal code after a 1 ms ramp and fcode 63 after a 10 ms ramp), and it stands in `signoff/pending` under `hold_wait_follows_code`.
 The stop band misses at every crossing, as it does at the sign-off corners, for the reason given in `signoff/pending` (row `ostap:spec:stopband`). f0_typical is a row of the typical corner only, so its figures here are for reference.
