@@ -9,13 +9,7 @@ OSTAP channel: settling 1 s after the supply ramp, then a centre tone
 .param vin_pp=0.02 ftone=200
 .csparam tsettle={supplyedge+1} rampend={supplyedge}
 .include benches/fixture.inc
-* every node starts from 0 with the supply: the fixture's nodesets would act as initial values under uic
-.ic v(out)=0 v(xdut.ap1)=0 v(xdut.vo)=0
-.ic v(xdut.xcore.xap1.x)=0 v(xdut.xcore.xap2.x)=0 v(xdut.xcore.xap1.xint_bp)=0
-.ic v(xdut.xcore.xap1.xint_bn)=0 v(xdut.xcore.xap1.xfol_bp)=0 v(xdut.xcore.xap1.xfol_bn)=0
-.ic v(xdut.xcore.xap2.xint.bp)=0 v(xdut.xcore.xap2.xint.bn)=0 v(xdut.xcore.xap2.xfol.bp)=0
-.ic v(xdut.xcore.xap2.xfol.bn)=0 v(xdut.xcore.xgain.bp)=0 v(xdut.xcore.xgain.bn)=0
-.ic v(xdut.xcore.xres.bp)=0 v(xdut.xcore.xres.bn)=0
+.include benches/from_zero.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
 Vemf emf vcm dc 0 ac 1 sin(0 {vin_pp/2} {ftone} {supplyedge+1})
 

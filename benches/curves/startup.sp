@@ -3,10 +3,11 @@ OSTAP curves: start-up from the supply ramp
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-.param fcode=15 qcode=5 codestart=0 supplystart=0 supplyedge=1m
+.param fcode=14 qcode=5 codestart=0 supplystart=0 supplyedge=1m
 * the codes rise with the supply, as in the startup bench
 .param codeedge={supplyedge}
 .include benches/fixture.inc
+.include benches/from_zero.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
 Vemf emf vcm dc 0 ac 1
 
