@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from model import channel, equations, parameters
+from model import channel, equations, parameters, stretch
 from model.errors import ModelError
 from model.extract import apply_schematic_divider, ota_parameters, vcm_parameters
 from model.network import GROUND, Network
@@ -340,3 +340,43 @@ def test_unequal_divider_takes_each_inputs_own_mim():
     # equal dividers change nothing
     same = apply_schematic_divider(ota, [1.0 * pf] * 4)
     assert same["c_div"] == ota["c_div"] and same["c_bulk"] == ota["c_bulk"]
+
+
+def test_stretch_scales_only_the_allpass_capacitors():
+    params = ideal_channel(0.714)
+    params["caps"].append(["out", "0", 1e-12])
+    scaled = stretch.scale_allpass(params, 2.0)
+    assert scaled["caps"] == [["x1", "0", 2 * C_AP], ["x2", "0", 2 * C_AP], ["out", "0", 1e-12]]
+    f0 = channel.figures(params)["f0_hz"]
+    assert channel.figures(scaled)["f0_hz"] == pytest.approx(f0 / 2, rel=0.01)
+    with pytest.raises(ModelError):
+        stretch.scale_allpass(params, 0.0)
+
+
+def test_stretch_finds_the_capacitor_for_a_centre():
+    params = ideal_channel(0.714)
+    f0 = channel.figures(params)["f0_hz"]
+    found, factor = stretch.at_centre(params, f0 / 3)
+    assert factor == pytest.approx(3.0, rel=0.01)
+    assert channel.figures(found)["f0_hz"] == pytest.approx(f0 / 3, rel=0.005)
+
+
+def test_stretch_shares_add_up_to_the_total_noise():
+    params = ideal_channel(0.714)
+    params["ota"]["gain"]["noise_v"] = [3e-6, 3e-6]
+    shares = stretch.noise_by_ota(params)
+    total = channel.figures(params)["vn_uvrms"]
+    assert math.sqrt(sum(value ** 2 for value in shares.values())) == pytest.approx(total, rel=0.01)
+    # the gain OTA sits at the input: at three times the density it gives the largest share
+    assert max(shares, key=shares.get) == "gain"
+
+
+def test_stretch_restores_q_through_the_gain_ota():
+    # ideal OTAs: Q = (1 + x)/(2(1 - x)) with x proportional to the gain OTA's gm
+    params = ideal_channel(0.6)
+    target = channel.figures(ideal_channel(0.714))["q"]
+    found, factor = stretch.at_q(params, target)
+    assert factor == pytest.approx(0.714 / 0.6, rel=0.01)
+    assert channel.figures(found)["q"] == pytest.approx(target, rel=0.005)
+    assert found["ota"]["gain"]["noise_v"][0] == pytest.approx(params["ota"]["gain"]["noise_v"][0] / math.sqrt(factor))
+    assert params["ota"]["gain"]["gm_b"] == GM_B * 2 * 0.6
