@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
 
-.PHONY: setup netlist layout lvs lvs_netlist typ corners blocks crossings test pytest signoff pending clean model mc200
+.PHONY: setup netlist layout lvs lvs_netlist typ corners blocks crossings test pytest signoff pending clean model mc200 stretch
 
 # pinned Python packages, and the folder xschem needs in HOME
 setup:
@@ -124,6 +124,12 @@ model: setup netlist layout lvs_netlist
 	  | tee build/model/$(CORNER).log
 	@grep -q "f0_err_pct" build/model/$(CORNER).log
 	$(PYTHON) -m model.plots build/model/$(CORNER)/spec/model/$(CORNER) build/model
+
+# the noise stretch on the model at ff_70C: each OTA's share, and the OTAs at fcode 24 with larger all-pass capacitors
+stretch:
+	$(MAKE) model CORNER=ff_70C MODEL_FCODES=24 MODEL_QCODES=
+	$(PYTHON) -m model.stretch build/model/ff_70C/spec/model/ff_70C/parameters_f$(NOMINAL_FCODE)_q$(NOMINAL_QCODE).json \
+	  build/model/ff_70C/spec/model/ff_70C/parameters_f24_q$(NOMINAL_QCODE).json | tee build/model/stretch_ff_70C.log
 
 # Q over 200 model samples drawn from the block decks' mismatch, against the transistors' impulse samples (outside CI)
 # Each corner's runs are kept under build/mc200; delete a folder there to run it again.

@@ -109,6 +109,7 @@ Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplo
 `make typ` and `make corners` leave the mismatch samples out; they fail only when a bench gives no value, and print the rows that miss.
 `make model` runs the Python model (`model/`, described in `doc/model.md`) at one corner (`CORNER=tt_27C` by default) and writes its plots into `build/model/`; the sign-off bench `model` runs the same model at every corner and holds its centre frequency to the transistors'.
 `make mc200` gives Q over 200 model samples at the highest Q code at ss_0C and ff_70C, from the block decks' own 40 mismatch samples, against the transistors' 40 (outside CI, about half an hour; recorded in `doc/mc200.md`).
+`make stretch` runs the model at ff_70C at the nominal code and at fcode 24, and prints each OTA's share of the noise and what a higher current with larger all-pass capacitors would give (the datasheet's section on the stretch rows).
 `make curves` re-makes the datasheet's curves (`doc/curve_*.png`) from the decks in `benches/curves/` at tt_27C (outside CI, about ten minutes).
 
 The planted faults are the `[[fault]]` entries of `signoff/ostap.toml` and `signoff/allpass_inv.toml`, each a patch in `tests/faults/` that `signoff run` applies to a copy: an MI-OTA divider capacitor at half its area (caught by q_nominal; it also moves the model's Q), a bank DAC bit at half its weight (caught by f0_typical), and a pair unit of the drawn core with its well on the other bulk (caught by LVS).
