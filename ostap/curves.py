@@ -100,6 +100,16 @@ def _save(figure, path):
     print(f"wrote {path}")
 
 
+def code_summary(curves, name, top=2e3):
+    """One line a code: centre, Q (peak over the -3 dB band) and centre gain, measured below top as the ac bench does."""
+    lines = []
+    for code, (freq, magnitude) in curves.items():
+        keep = np.asarray(freq) <= top * (1 + 1e-9)
+        f0, q, gain = measure.band_q(np.asarray(freq)[keep], np.asarray(magnitude)[keep])
+        lines.append(f"{name} {code}: f0 {f0:.1f} Hz, q {q:.2f}, gain {gain:.2f} dB")
+    return lines
+
+
 def plot_codes(curves, name, title, label, path):
     figure, axes = _figure(title, label)
     for code, (freq, magnitude) in curves.items():
@@ -165,11 +175,13 @@ def make_curves(runs, doc, corner, label):
     doc = Path(doc)
     doc.mkdir(parents=True, exist_ok=True)
     folder = run_folder(runs, "fcode", corner)
-    plot_codes(read_codes(folder, "fcode"), "fcode", "Response at several frequency codes, nominal Q code",
-               label, doc / "curve_fcode.png")
+    sweep = read_codes(folder, "fcode")
+    print("\n".join(code_summary(sweep, "fcode")))
+    plot_codes(sweep, "fcode", "Response at several frequency codes, nominal Q code", label, doc / "curve_fcode.png")
     folder = run_folder(runs, "qcode", corner)
-    plot_codes(read_codes(folder, "qcode"), "qcode", "Response at every Q code, nominal frequency code",
-               label, doc / "curve_qcode.png")
+    sweep = read_codes(folder, "qcode")
+    print("\n".join(code_summary(sweep, "qcode")))
+    plot_codes(sweep, "qcode", "Response at every Q code, nominal frequency code", label, doc / "curve_qcode.png")
     folder = run_folder(runs, "noise", corner)
     freq, (density,) = read_wrdata(folder / "noise_spectrum", 1)
     plot_noise(freq, density, read_band(folder), label, doc / "curve_noise.png")

@@ -95,3 +95,19 @@ def test_run_folder_with_parameters_in_its_name(tmp_path):
     (base / "tt_27C").mkdir()
     with pytest.raises(MeasurementError):
         curves.run_folder(tmp_path, "qcode", "tt_27C")
+
+
+def test_code_summary_of_known_band_passes():
+    freq = 20 * 10 ** (np.arange(0, 3.0, 0.001))
+    def band_pass(f0, q):
+        s = 1j * freq / f0
+        return np.abs((s / q) / (s * s + s / q + 1))
+    lines = curves.code_summary({1: (freq, band_pass(200, 3)), 2: (freq, 2 * band_pass(400, 2))}, "qcode")
+    assert lines[0].startswith("qcode 1: f0 200.0 Hz, q 3.00, gain 0.00 dB")
+    assert lines[1].startswith("qcode 2: f0 400.0 Hz, q 2.00, gain 6.02 dB")
+
+
+def test_code_summary_without_a_band_fails():
+    freq = np.array([20.0, 100.0, 1000.0])
+    with pytest.raises(MeasurementError):
+        curves.code_summary({0: (freq, np.array([1.0, 1.0, 1.0]))}, "fcode")
