@@ -1,7 +1,7 @@
 # Q over 200 mismatch samples on the model
 
-`make mc200` gives the pole Q at the highest Q code (qcode 7, nominal fcode 15) over 200 model samples at ss_0C and ff_70C, and compares it with the transistors' own 40 mismatch samples.
-It takes about 50 minutes and runs outside CI. The figures below are its record.
+`make mc200` gives the pole Q at the highest Q code (qcode 7, nominal fcode 14) over 200 model samples at ss_0C and ff_70C, and compares it with the transistors' own 40 mismatch samples.
+It takes about 50 minutes on two cores and runs outside CI. The figures below are its record.
 
 ## How the samples are made
 
@@ -19,26 +19,27 @@ Each OTA's g_out is drawn with its offset, as the follower deck measured both, b
 
 | corner | source | samples | mean Q | sigma | least | greatest | at or over 9 |
 |---|---|---|---|---|---|---|---|
-| ss_0C | model | 200 of 200 | 3.57 | 0.36 | 2.71 | 4.79 | 0 |
-| ss_0C | transistors | 40 of 40 | 3.61 | 0.71 | 1.03 | 4.63 | 0 |
-| ff_70C | model | 200 of 200 | 4.66 | 0.45 | 3.74 | 6.39 | 0 |
-| ff_70C | transistors | 40 of 40 | 4.66 | 0.46 | 3.85 | 5.67 | 0 |
+| ss_0C | model | 200 of 200 | 3.55 | 0.34 | 2.80 | 4.42 | 0 |
+| ss_0C | transistors | 40 of 40 | 3.61 | 0.50 | 2.47 | 4.61 | 0 |
+| ff_70C | model | 200 of 200 | 4.71 | 0.45 | 3.70 | 6.27 | 0 |
+| ff_70C | transistors | 40 of 40 | 4.77 | 0.44 | 4.00 | 5.95 | 0 |
 
 ![Q histograms](mc200.png)
 
-The model figures are from `make mc200`, whose block-deck runs were made on commit 17a691c (the ff_70C samples ended on 615b006, which changed only how a deck's log is read) and whose analysis ran on 615b006.
-The transistor figures are from `signoff sim signoff/ostap.toml impulse --corner ss_0C --samples 40 -j 2` and the same at ff_70C, on the circuit of a1edece, with the lead section extracted and every other block as schematic.
+Every figure above is from one `make mc200` on commit 1581df1 (the 13-unit all-pass capacitor at the nominal fcode 14), which ran the model's block decks and the transistors' impulse bench (`signoff sim signoff/ostap.toml impulse --corner CORNER --samples 40 -j 2`) at both corners, with the lead section extracted and every other block as schematic.
+The hold-time divider in bias_ref came after that commit. It acts only during the power-up hold; in running it loads vcm's tap through an off switch and moves Q at the nominal codes by 0.03 at ss_0C (ac bench), so the record stands for the design with it, but it was not run again.
 No sample failed in either source, and none reaches the specification's Q of 9.
 
-At ff_70C the model's spread matches the transistors' (sigma 0.45 against 0.46).
-At ss_0C the model's sigma is half the transistors'. The transistors have a low tail (1.03, 2.28 and 2.58 in the three lowest samples) that the model does not show, because the model leaves out the loop nodes' offset. At 0.63 V the output stacks have the least room, so the offset there costs gain and Q.
+At ff_70C the model's spread matches the transistors' (sigma 0.45 against 0.44, means 4.71 and 4.77).
+At ss_0C the model's sigma is two thirds of the transistors'. The transistors' lowest sample (2.47; the next are 2.89 and 2.91) lies below the model's least (2.80), because the model leaves out the loop nodes' offset: at 0.63 V the output stacks have the least room, so the offset there costs gain and Q.
 The model's spread therefore bounds Q from above, where the row's limit of 9 lies, but not from below at ss_0C.
+An earlier record at fcode 15 on the circuit of a1edece (model decks on 17a691c) gave a transistors' sigma of 0.71 at ss_0C with a sample at Q 1.03; at the 13-unit capacitor and fcode 14 the transistors' low tail is gone.
 
-The spreads that the block decks measured over their 40 samples are these:
+The spreads that the block decks measured over their 40 samples (same run) are these:
 
 | corner | gm sigma, all-pass OTAs | gm sigma, gain and loop-resistor OTAs | offset sigma |
 |---|---|---|---|
-| ss_0C | 4.7 to 5.1 % | 8.6 to 8.8 % | 15.5 to 21.0 mV |
-| ff_70C | 2.4 to 2.8 % | 7.5 to 7.8 % | 17.2 to 21.8 mV |
+| ss_0C | 4.7 to 5.1 % | 8.7 to 8.9 % | 15.6 to 20.9 mV |
+| ff_70C | 2.4 to 2.8 % | 7.6 to 7.9 % | 17.1 to 21.7 mV |
 
 Each gm sigma includes the bank's current mismatch, because each OTA is measured at its own bank output.
