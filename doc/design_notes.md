@@ -306,3 +306,49 @@ Because out's error at 1 s follows the bulks' slow return from vcm to their oper
 With the pseudo-resistor devices at W 3.36/L 4 (half the resistance), startup read 0.97 % at tt_27C but 1.41 % at ss_0C, and startup_slow_ramp 0.81 % and 0.67 %. With W 3.36/L 2 (a quarter) startup read 0.54 % at tt_27C and 1.70 % at ss_0C, and startup_slow_ramp 0.53 % and 0.50 % (startup bench on each attempt's drawn core, not committed).
 Noise at ff_70C moved only from 88.5 to 89.1 uVrms, q at ff_70C stayed at 3.12 to 3.14, and the wider devices' capacitance lowered every centre by about 1 % (f_high_reach 416.6 Hz at ss_0C with W 3.36/L 4).
 A lower resistance trades the start-up at tt_27C against the one at ss_0C, where the nominal start-up was met (0.64 %), so neither size is in the design. The release value of the bulks remains the lever.
+
+## THD at ss_0C, the cause
+
+At ss_0C the row thd reads 1.026 % at 20 mVpp and thd_stretch 2.18 % at 40 mVpp, against 0.193 % and 0.461 % at tt_27C and 0.154 % and 0.201 % at ff_70C (signoff sim thd at each corner on 1581df1, extracted lead core, other blocks schematic).
+The distortion is almost all second harmonic, because it doubles with the amplitude. In a copy of the thd deck with the lead section as schematic, the second harmonic at out is 1.067 % of the fundamental and the third 0.063 % (thd deck copy at ss_0C on 1581df1, schematic).
+
+The source was found in copies of that deck, each started from the recorded operating point (`uic` with every node's operating-point value).
+In each copy one MI-OTA was replaced by a stand-in that keeps only the odd part of its output current: the OTA itself, with its output held at out's voltage, minus a second copy driven mirror-wise about the operating point (every input and the output at twice the operating-point value less the live value), halved.
+The stand-in keeps the OTA's linear and third-order behaviour exactly, and the fundamental at out moved by less than 0.1 % in every copy.
+Two further stand-ins remove only the even part that the inputs make (pair, degeneration and mirrors, with the output held at its operating point) or only the part that the output voltage makes (inputs held).
+The change of out's second harmonic in each copy is that OTA's share. The shares below are their components along the total (in % of the fundamental), and they add up to 1.054 % of the 1.067 %.
+
+| MI-OTA | whole even part | input side | output side |
+|---|---|---|---|
+| lag integrator | 0.473 | 0.248 | 0.227 |
+| lead integrator | 0.210 | 0.045 | 0.173 |
+| loop resistor | 0.295 | 0.233 | 0.068 |
+| lag follower | 0.111 | 0.018 | 0.093 |
+| lead follower | 0.092 | 0.017 | 0.077 |
+| gain OTA | -0.127 | -0.215 | 0.082 |
+
+The plot `thd_ss_0C_sources.png` shows the same split.
+About two thirds of the harmonic comes from the output stacks of all six OTAs, most from the two integrators, whose nodes swing 29 mV peak (1.4 times the loop nodes).
+The pfet self-cascode from vdd to the output has only vdd minus the output's level, 163 to 181 mV, at ss_0C and 0.63 V, which is 7 UT at 0 C. In weak inversion such a composite's current depends on its whole source-drain voltage V through 1 - exp(-V/UT), whatever the split between bottom and top, so halving the tops' W/L (previous entry) moved THD only from 1.026 % to 1.012 %.
+With the four pfet mirror devices of every OTA fed from 25 mV above vdd (an ideal source in a copy), THD fell to 0.777 % at an unchanged centre, although the centre gain rose 7.7 % (see the table below).
+The nfet bottoms are not a cause: the nfet composite holds the output 0.45 V above vss.
+The other third comes from the bulk drive. The loop resistor's even part (0.62 % in size) and the gain OTA's (0.68 %) are both large, but they lie 160 degrees apart and mostly cancel. The lag integrator, whose two bulks are both driven, is left as the largest input-side share.
+A linear stand-in for the loop resistor (its measured 64.1 nS with its 6.8 kHz pole) gave 0.950 %, which agrees with its share.
+
+Changes toward a fix were tried in copies of the signoff thd deck at ss_0C with the extracted lead core, each with its own centre tone (thd post on each copy). The copies carry a 0 V source in vcm's feedback, and their own baseline reads 1.011 %, against which the changes are compared. None of the changes is in the design.
+
+| change (copy of the thd deck, ss_0C) | thd_pct | tone gain | centre (Hz) | cost |
+|---|---|---|---|---|
+| none | 1.011 % | 1.672 | 153.7 | |
+| pfet mirrors of every OTA fed from 25 mV above vdd (ideal source) | 0.777 % | 1.801 | 153.7 | not buildable: it only shows the mechanism |
+| vcm 19 mV lower (offset in the vcm follower's feedback) | 1.011 % | 1.733 | 143.0 | the pair keeps 96 mV instead of 114 mV; at 15 mV lower, f_high_reach falls from 420.9 Hz to 384.4 Hz (frange copy at ss_0C, 0 C) |
+| every nfet mirror device twice as wide | 1.074 % | 1.744 | 154.6 | |
+| both of the above | 1.033 % | 1.807 | 144.6 | at 15 mV, f_high_reach 401.3 Hz against 431.9 Hz on the schematic lead section |
+| loop resistor as two MI-OTAs, each with one minus input on out and one on vcm | 1.005 % | 1.559 | 149.0 | Q falls, one more OTA, and the model's wiring of the loop resistor no longer fits |
+
+Every change that gives the output stacks room also raises the OTAs' gain, and with it Q and the centre gain, which raises the swing at every node. Per unit of centre gain the best buildable change (vcm lower with wider nfet loads) is only 5 % better than the baseline.
+Swapping the two sections (lag section first) changed the tone gain by a third at the old tone and was not pursued, because it moves Q.
+
+At ss_0C and 0.63 V the supply holds the pfet output stacks above vcm and the tail, pair and nfet loads below it. The pair needs vcm high (its room falls from 114.7 mV at fcode 14 to 97.9 mV at fcode 63, where vcm rises 19.1 mV and the pair's drain 38.2 mV; operating point of the deck copy at each code, schematic), and the output stacks need it low.
+No change in the MI-OTA, the bank, the pseudo-resistors or the channel's wiring was found that meets the row without losing f_high_reach or moving Q, so the row stays open. The levers left are a lower pair drain that costs neither Q nor the mirror poles (the nfet load diode sets it at 0.307 V at ss_0C), together with a vcm moved down by the same amount in bias_ref, and the Q ladder set again with them.
+The thd figures of this entry come from copies of the thd deck run by hand on 1581df1, not from signoff runs, except where a signoff run is named.
