@@ -310,10 +310,10 @@ A lower resistance trades the start-up at tt_27C against the one at ss_0C, where
 ## THD at ss_0C, the cause
 
 At ss_0C the row thd reads 1.026 % at 20 mVpp and thd_stretch 2.18 % at 40 mVpp, against 0.193 % and 0.461 % at tt_27C and 0.154 % and 0.201 % at ff_70C (signoff sim thd at each corner on 1581df1, extracted lead core, other blocks schematic).
-The distortion is almost all second harmonic, because it doubles with the amplitude. In a copy of the thd deck with the lead section as schematic, the second harmonic at out is 1.067 % of the fundamental and the third 0.063 % (thd deck copy at ss_0C on 1581df1, schematic).
+The distortion is almost all second harmonic: it doubles when the amplitude doubles. In a copy of the thd deck with the lead section as schematic, the second harmonic at out is 1.067 % of the fundamental and the third 0.063 % (thd deck copy at ss_0C on 1581df1, schematic).
 
 The source was found in copies of that deck, each started from the recorded operating point (`uic` with every node's operating-point value).
-In each copy one MI-OTA was replaced by a stand-in that keeps only the odd part of its output current: the OTA itself, with its output held at out's voltage, minus a second copy driven mirror-wise about the operating point (every input and the output at twice the operating-point value less the live value), halved.
+In each copy one MI-OTA was replaced by a stand-in that keeps only the odd part of its output current: the OTA itself, with its output held at its output node's voltage, minus a second copy driven mirror-wise about the operating point (every input and the output at twice the operating-point value less the live value), halved.
 The stand-in keeps the OTA's linear and third-order behaviour exactly, and the fundamental at out moved by less than 0.1 % in every copy.
 Two further stand-ins remove only the even part that the inputs make (pair, degeneration and mirrors, with the output held at its operating point) or only the part that the output voltage makes (inputs held).
 The change of out's second harmonic in each copy is that OTA's share. The shares below are their components along the total (in % of the fundamental), and they add up to 1.054 % of the 1.067 %.
@@ -351,4 +351,4 @@ Swapping the two sections (lag section first) changed the tone gain by a third a
 
 At ss_0C and 0.63 V the supply holds the pfet output stacks above vcm and the tail, pair and nfet loads below it. The pair needs vcm high (its room falls from 114.7 mV at fcode 14 to 97.9 mV at fcode 63, where vcm rises 19.1 mV and the pair's drain 38.2 mV; operating point of the deck copy at each code, schematic), and the output stacks need it low.
 No change in the MI-OTA, the bank, the pseudo-resistors or the channel's wiring was found that meets the row without losing f_high_reach or moving Q, so the row stays open. The levers left are a lower pair drain that costs neither Q nor the mirror poles (the nfet load diode sets it at 0.307 V at ss_0C), together with a vcm moved down by the same amount in bias_ref, and the Q ladder set again with them.
-The thd figures of this entry come from copies of the thd deck run by hand on 1581df1, not from signoff runs, except where a signoff run is named.
+The thd figures of this entry come from copies of the thd and frange decks on 1581df1, run outside signoff, except where a signoff run is named.
