@@ -345,10 +345,12 @@ Changes toward a fix were tried in copies of the signoff thd deck at ss_0C with 
 | every nfet mirror device twice as wide | 1.074 % | 1.744 | 154.6 | |
 | both of the above | 1.033 % | 1.807 | 144.6 | at 15 mV, f_high_reach 401.3 Hz against 431.9 Hz on the schematic lead section |
 | loop resistor as two MI-OTAs, each with one minus input on out and one on vcm | 1.005 % | 1.559 | 149.0 | Q falls, one more OTA, and the model's wiring of the loop resistor no longer fits |
+| nfet mirror bottoms at L 4 instead of L 8 (W/L 10), so the pair's drain sits 12 mV lower | 0.885 % | 1.516 | 155.4 | the OTAs' gain falls with the nfet self-cascodes' and ac q reads 2.32 at ss_0C, below 2.4 (ac copy); f_high_reach 429.8 Hz (frange copy at ss_0C, 0 C) |
+| the same with vcm 19 mV lower | 0.851 % | 1.580 | 145.2 | as above, and vcm is bias_ref's |
 
-Every change that gives the output stacks room also raises the OTAs' gain, and with it Q and the centre gain, which raises the swing at every node. Per unit of centre gain the best buildable change (vcm lower with wider nfet loads) is only 5 % better than the baseline.
+Every change that gives the output stacks room also raises the OTAs' gain, and with it Q and the centre gain, which raises the swing at every node. Per unit of centre gain, wider nfet loads with vcm lower are 5 % better than the baseline, and the shorter nfet bottoms 3 % better alone and 11 % better with vcm lower. The shorter bottoms meet the row only because Q falls, and with the Q ladder raised to put ac q back at 2.60 at ss_0C their THD would be near 0.97 % by that ratio, which has not been simulated.
 Swapping the two sections (lag section first) changed the tone gain by a third at the old tone and was not pursued, because it moves Q.
 
 At ss_0C and 0.63 V the supply holds the pfet output stacks above vcm and the tail, pair and nfet loads below it. The pair needs vcm high (its room falls from 114.7 mV at fcode 14 to 97.9 mV at fcode 63, where vcm rises 19.1 mV and the pair's drain 38.2 mV; operating point of the deck copy at each code, schematic), and the output stacks need it low.
-No change in the MI-OTA, the bank, the pseudo-resistors or the channel's wiring was found that meets the row without losing f_high_reach or moving Q, so the row stays open. The levers left are a lower pair drain that costs neither Q nor the mirror poles (the nfet load diode sets it at 0.307 V at ss_0C), together with a vcm moved down by the same amount in bias_ref, and the Q ladder set again with them.
+No change in the MI-OTA, the bank, the pseudo-resistors or the channel's wiring was found that meets the row without losing f_high_reach or moving Q, so the row stays open. The lever left is a lower pair drain (the nfet load diode sets it at 0.307 V at ss_0C), as the shorter nfet bottoms give, together with a vcm moved down by the same amount in bias_ref and the Q ladder set again at all three corners. That needs the drawn core, bias_ref and the bank changed together, and it is not built yet.
 The thd figures of this entry come from copies of the thd and frange decks on 1581df1, run outside signoff, except where a signoff run is named.
