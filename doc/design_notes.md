@@ -375,3 +375,9 @@ Swapping the two sections (lag section first) changed the tone gain by a third a
 At ss_0C and 0.63 V the supply holds the pfet output stacks above vcm and the tail, pair and nfet loads below it. The pair needs vcm high (its room falls from 114.7 mV at fcode 14 to 97.9 mV at fcode 63, where vcm rises 19.1 mV and the pair's drain 38.2 mV; operating point of the deck copy at each code, schematic), and the output stacks need it low.
 No change in the MI-OTA, the bank, the pseudo-resistors or the channel's wiring was found that meets the row without losing f_high_reach or moving Q, so the row stays open. The lever left is a lower pair drain (the nfet load diode sets it at 0.307 V at ss_0C), as the shorter nfet bottoms give, together with a vcm moved down by the same amount in bias_ref and the Q ladder set again at all three corners. That needs the drawn core, bias_ref and the bank changed together, and it is not built yet.
 The thd figures of this entry come from copies of the thd and frange decks on 1581df1, run outside signoff, except where a signoff run is named.
+
+## MI-OTA DC gain below the plan's 45 dB
+
+The plan asks for an MI-OTA gain of at least 45 dB so that its drift moves the loop gain by at most 2 %. The gain is 31 to 39 dB (ota bench with bias_ref and the bank at the crossings on 58af68e: 31.2 dB at ss_0C_mimlow, 39.1 dB at ff_70C_mimhigh), and the Q ladder is set on the transistors' loop gain instead.
+Three changes that bear on the gain are recorded in the entries above. The first cut's self-cascode mirrors gave 37.7 to 40.6 dB (design review, R3). Longer nfet self-cascode tops (W 320/L 4) kept the gain after the re-size but lowered the pair-drain pole, and the second resonance rose to 3 dB below the centre ("Top frequency code at ss_0C, second attempt"). pfet tops at half their W/L gave the pfet stack more room but less gain, and Q at ss_0C fell to 2.28 ("THD at ss_0C and the room of the pfet tops").
+At 0.63 V the pfet self-cascode has 160 to 250 mV above vcm, about 7 to 10 UT for two devices, which bounds the gain of this output stage; a folded or gain-boosted stage does not fit in that room. The row stays open as `ota_gain`.
