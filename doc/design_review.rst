@@ -28,7 +28,7 @@ or by recomputing the budget on the first-cut netlist.
      - R is sized for noise and phase error. A power-up hold (pu) ties each
        bulk to vcm with the tails off until vb and vcm are in range.
      - startup bench at every corner, with every bulk's deviation at 1 s
-     - handled: out is within 0.004 to 0.74 % of its operating point 1 s after the ramp (signoff run of 556fe6f)
+     - handled: out is within 0.002 to 0.31 % of its operating point 1 s after the ramp (signoff run of 9e0c013; the start-up bench starts from 0 since 9864052, see S1)
 
    * - R2
      - Fixed follower and loop-resistor currents add about 15 degrees of lag
@@ -37,7 +37,7 @@ or by recomputing the budget on the first-cut netlist.
      - high
      - Every OTA current is proportional to (6 + fcode).
      - frange at 0 and 70 C
-     - handled in the bank; f_high_reach still misses at ss_0C, 0 C (303 Hz, signoff run of 556fe6f), where the MI-OTA's output mirror runs out of room, and is listed
+     - handled: f_high_reach is at least 420.9 Hz (ss_0C, 0 C, signoff run of 9e0c013) with the 13-unit all-pass capacitor at the nominal fcode 14
 
    * - R3
      - Loop loss is about 3/A. With A near 31 dB the corner drift and
@@ -46,7 +46,7 @@ or by recomputing the budget on the first-cut netlist.
      - Self-cascode outputs for A of at least 45 dB, the Q ladder set on the
        transistors' loop gain, matching area in the bias path.
      - impulse bench (40 samples), stab bench prints each OTA's A
-     - open: A is 40.6, 37.7 and 39.7 dB at tt_27C, ss_0C and ff_70C (ota bench), below 45 dB; listed as ota_gain
+     - open: A is 31 to 39 dB (ota bench; crossings on 58af68e), below 45 dB; listed as ota_gain. q_mismatch holds (at most 6.53, signoff run of 9e0c013)
 
    * - R4
      - The noise budget was summed in amplitude and left out flicker and
@@ -54,7 +54,7 @@ or by recomputing the budget on the first-cut netlist.
      - high
      - Budget in power, R at ff_70C well above 10 GOhm, C_B near 1 pF.
      - noise bench at every corner, with its largest contributors
-     - handled: 76.5 to 90.6 uVrms (signoff run of 556fe6f)
+     - handled: 74.5 to 88.5 uVrms (signoff run of 9e0c013)
 
    * - R5
      - On GOhm bulk nodes a failed operating point silently becomes a short
@@ -81,7 +81,7 @@ or by recomputing the budget on the first-cut netlist.
      - An estimated well capacitance and junction on every bulk, the nominal
        code chosen on the simulated netlist.
      - ac bench
-     - handled on the schematic; the extracted core is not built yet
+     - handled: the lead section is drawn and extracted in every channel bench, and the nominal code (fcode 14) is chosen on that netlist
 
    * - R8
      - t40 measured from the peak times only 27 dB of ringing because the
@@ -104,7 +104,7 @@ or by recomputing the budget on the first-cut netlist.
      - medium
      - Gain OTA at about 1.5 times the loop-resistor OTA.
      - ac bench (q_nominal)
-     - handled: q_nominal 2.63 to 3.00 (signoff run of 556fe6f)
+     - handled: q_nominal 2.58 to 3.37 (signoff run of 9e0c013)
 
    * - R11
      - Pair-drain clearance at ss_0C is 55 to 105 mV.
@@ -144,7 +144,7 @@ or by recomputing the budget on the first-cut netlist.
        Q stays between 2.3 and 4.8 and falls, rather than rises, at fcode 0
        at ff_70C.
      - impulse at the top Q code with fcode 0 and 63 (row q_top_fcode_ends)
-     - handled: Q at the top Q code is 2.61 to 4.68 at fcode 0 and 63 (signoff run of 556fe6f); at ff_70C Q falls rather than rises at fcode 0
+     - handled: Q at the top Q code is 2.56 to 5.50 at fcode 0 and 63 (q_top_fcode_ends, signoff run of 9e0c013)
 
    * - D3
      - During the hold the bulks are clamped but the loop nodes float near
@@ -157,7 +157,7 @@ or by recomputing the budget on the first-cut netlist.
        of gate drive at ss_0C.
      - ota bench hold lines; startup bench with a centre tone 1 s after the
        ramp held to the .ac gain (row startup_tone)
-     - handled: the tone comes out within 0.032 to 0.116 dB of the .ac gain (signoff run of 556fe6f)
+     - handled: the tone comes out within 0.020 to 0.117 dB of the .ac gain (signoff run of 9e0c013)
 
    * - D4
      - Forward-biased source junctions at 70 C give each bulk a conductance
@@ -172,7 +172,7 @@ or by recomputing the budget on the first-cut netlist.
        deep n-well one.
      - q_nominal at ff_70C, forward bias and junction current in the ota
        bench
-     - handled: q_nominal at ff_70C is 2.63 (signoff run of 556fe6f)
+     - handled: q_nominal at ff_70C is 3.13 (signoff run of 9e0c013)
 
 Review of the first transistor cut
 ----------------------------------
@@ -204,9 +204,9 @@ another run is named.
      - Pair four times wider (same unit), wider and shorter mirrors, vcm on
        the nfet mirrors.
      - crossings; q_nominal; f_high_reach
-     - partly handled: Q at ff_70C_lv is 2.62 (doc/crossings.md, final run);
-       f_high_reach is 394.9 Hz at ss_0C, 0 C and stays pending; A is 31 to
-       39 dB (row ota_gain)
+     - partly handled: Q at ff_70C_lv is 2.63 (crossings on 58af68e);
+       f_high_reach is met at 420.9 Hz with the 13-unit capacitor (signoff
+       run of 9e0c013); A is 31 to 39 dB (row ota_gain)
    * - C2
      - Q at the top Q code collapsed downward under mismatch, and 9 of 80
        samples could not be measured.
@@ -215,9 +215,9 @@ another run is named.
        the replica's density); the decay fit measures a short ringing with a
        damped sine and still fails a stalled or growing one.
      - q_mismatch, decay_40db; own row q_nominal_mismatch; decay-fit tests
-     - handled for q_mismatch (1.03 to 5.67) and decay_40db (at most
-       46.7 ms), all 80 samples measured; q_nominal_mismatch misses (2.17 to
-       4.11) and is pending
+     - handled for q_mismatch (2.35 to 6.53) and decay_40db (at most
+       57.4 ms), all 80 samples measured (signoff run of 9e0c013);
+       q_nominal_mismatch misses (2.84 to 3.88) and is pending
    * - C3
      - Bulks 10 to 30 mV below their divider values, growing with
        temperature.
@@ -236,15 +236,17 @@ another run is named.
        and were set aside (design notes, "vcm as a signal ground, and the
        followers' bandwidth").
      - apcore (allpass_flat); stopband
-     - open: allpass_flat 3.96 dB at ss_0C, stopband 6.1 to 7.0 dB; both
-       pending
+     - open: allpass_flat 3.65 to 4.19 dB, stopband 6.10 to 7.03 dB
+       (signoff runs of 9e0c013); both pending
    * - C5
      - Noise from the gain OTA's nfet mirror bottoms keeps the stretch row at
        90.6 uVrms.
      - low
      - The mirror bottoms are four times wider (W 40/L 8) after the re-size.
      - noise bench contributors
-     - improved: 71.9 to 85.4 uVrms; the stretch row still misses at ff_70C
+     - improved: 74.5 to 88.5 uVrms (signoff run of 9e0c013); the stretch
+       row misses at ff_70C, and the model shows a way to 72.5 uVrms there
+       (datasheet, "The stretch rows")
    * - C6
      - Two schematic writers, two documents folders, ideal vb servos in two
        block benches.
@@ -288,7 +290,8 @@ another run is named.
      - high
      - None yet.
      - startup_slow_ramp; ref bench
-     - open: startup_slow_ramp 1.28 % at ss_0C; pending
+     - handled by the hold-time divider: startup_slow_ramp 0.03 to 0.42 %
+       (signoff run of 9e0c013); its own faults are H1 to H4
    * - V2
      - The room probes of the lead section named schematic nets that the
        extracted core calls by flattened names, so frange and startup gave no
@@ -301,10 +304,11 @@ another run is named.
      - At ss_0C nb is above vdd/2, so the new tap gives less room above vcm
        than 5/7 would, while the nfet tops keep 330 to 400 mV spare.
      - medium
-     - None yet; f_high_reach is 394.9 Hz with the new tap against 324 Hz
-       with the old one.
-     - f_high_reach
-     - open; pending
+     - None in the split; f_high_reach is met through the smaller all-pass
+       capacitor instead (420.9 Hz).
+     - f_high_reach; thd
+     - open: the pfet stacks' room is the larger part of the thd miss at
+       ss_0C (design notes, "THD at ss_0C, the cause"); pending as thd
    * - V4
      - At ff_70C the string pushes 6.2 nA into nb, so the bias_ref mirrors
        carry 3.5 to 9.7 times their current at fcode 0 and vcm hardly follows

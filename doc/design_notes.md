@@ -380,4 +380,4 @@ The thd figures of this entry come from copies of the thd and frange decks on 15
 
 The plan asks for an MI-OTA gain of at least 45 dB so that its drift moves the loop gain by at most 2 %. The gain is 31 to 39 dB (ota bench with bias_ref and the bank at the crossings on 58af68e: 31.2 dB at ss_0C_mimlow, 39.1 dB at ff_70C_mimhigh), and the Q ladder is set on the transistors' loop gain instead.
 Three changes that bear on the gain are recorded in the entries above. The first cut's self-cascode mirrors gave 37.7 to 40.6 dB (design review, R3). Longer nfet self-cascode tops (W 320/L 4) kept the gain after the re-size but lowered the pair-drain pole, and the second resonance rose to 3 dB below the centre ("Top frequency code at ss_0C, second attempt"). pfet tops at half their W/L gave the pfet stack more room but less gain, and Q at ss_0C fell to 2.28 ("THD at ss_0C and the room of the pfet tops").
-At 0.63 V the pfet self-cascode has 160 to 250 mV above vcm, about 7 to 10 UT for two devices, which bounds the gain of this output stage; a folded or gain-boosted stage does not fit in that room. The row stays open as `ota_gain`.
+At 0.63 V the pfet self-cascode has 160 to 250 mV above vcm, about 7 to 10 UT for two devices, which bounds the gain of this output stage; a stacked cascode would need more room than that, and no other stage was tried. The row stays open as `ota_gain`.
