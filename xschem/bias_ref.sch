@@ -710,11 +710,11 @@ C {devices/lab_pin.sym} 200 2830 0 0 {name=l222 lab=vss}
 C {devices/capa.sym} 620 2800 0 0 {name=Cw_ns m=1 value=10f}
 C {devices/lab_pin.sym} 620 2770 0 0 {name=l223 lab=ns}
 C {devices/lab_pin.sym} 620 2830 0 0 {name=l224 lab=vss}
-T {hold-time divider: while n1 is low a string ten times stronger than MK1-MK7 sets the tap k3, so vcm is right when the hold releases} 200 3000 0 0 0.3 0.3 {}
+T {hold-time divider: while n1 is low a short-element string sets the tap k3, so vcm is right when the hold releases} 200 3000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3100 0 0 {name=MH1
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -725,14 +725,14 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 3070 0 0 {name=l400 lab=h1}
-C {devices/lab_pin.sym} 180 3100 0 1 {name=l401 lab=nb}
-C {devices/lab_pin.sym} 220 3130 0 0 {name=l402 lab=nb}
+C {devices/lab_pin.sym} 180 3100 0 1 {name=l401 lab=hb}
+C {devices/lab_pin.sym} 220 3130 0 0 {name=l402 lab=hb}
 C {devices/lab_pin.sym} 220 3100 0 0 {name=l403 lab=h1}
-T {hold divider element, W 40/L 1: ten times MK1's current, own well, same ratio} 260 3040 0 0 0.25 0.25 {}
+T {hold divider element, W 6/L 0.45: settling goes as L squared, so L is short; W small, so the short device's current at ff_70C stays near MP4H's; own well} 260 3040 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3100 0 0 {name=MH2
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -747,9 +747,9 @@ C {devices/lab_pin.sym} 600 3100 0 1 {name=l405 lab=h1}
 C {devices/lab_pin.sym} 640 3130 0 0 {name=l406 lab=h1}
 C {devices/lab_pin.sym} 640 3100 0 0 {name=l407 lab=h2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3100 0 0 {name=MH3
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -764,9 +764,9 @@ C {devices/lab_pin.sym} 1020 3100 0 1 {name=l409 lab=h2}
 C {devices/lab_pin.sym} 1060 3130 0 0 {name=l410 lab=h2}
 C {devices/lab_pin.sym} 1060 3100 0 0 {name=l411 lab=h3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3100 0 0 {name=MH4
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -781,9 +781,9 @@ C {devices/lab_pin.sym} 1440 3100 0 1 {name=l413 lab=h3}
 C {devices/lab_pin.sym} 1480 3130 0 0 {name=l414 lab=h3}
 C {devices/lab_pin.sym} 1480 3100 0 0 {name=l415 lab=h4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3100 0 0 {name=MH5
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -798,9 +798,9 @@ C {devices/lab_pin.sym} 1860 3100 0 1 {name=l417 lab=h4}
 C {devices/lab_pin.sym} 1900 3130 0 0 {name=l418 lab=h4}
 C {devices/lab_pin.sym} 1900 3100 0 0 {name=l419 lab=h5}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 3100 0 0 {name=MH6
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -815,9 +815,9 @@ C {devices/lab_pin.sym} 2280 3100 0 1 {name=l421 lab=h5}
 C {devices/lab_pin.sym} 2320 3130 0 0 {name=l422 lab=h5}
 C {devices/lab_pin.sym} 2320 3100 0 0 {name=l423 lab=h6}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3360 0 0 {name=MH7
-L=1
-W=40
-nf=4 mult=1
+L=0.45
+W=6
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -832,8 +832,8 @@ C {devices/lab_pin.sym} 180 3360 0 1 {name=l425 lab=h6}
 C {devices/lab_pin.sym} 220 3390 0 0 {name=l426 lab=h6}
 C {devices/lab_pin.sym} 220 3360 0 0 {name=l427 lab=htop}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3360 0 0 {name=MHT
-L=4
-W=0.42
+L=1
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -848,7 +848,7 @@ C {devices/lab_pin.sym} 640 3330 0 0 {name=l428 lab=vdd}
 C {devices/lab_pin.sym} 600 3360 0 1 {name=l429 lab=n1}
 C {devices/lab_pin.sym} 640 3390 0 0 {name=l430 lab=htop}
 C {devices/lab_pin.sym} 640 3360 0 0 {name=l431 lab=vdd}
-T {switches the hold divider on while n1 is low; W/L 0.1, so that off it leaks little at ff_70C} 680 3300 0 0 0.25 0.25 {}
+T {switches the hold divider on while n1 is low; W/L 2, so htop stays within a few mV of vdd at ff_70C; off, its leak ends in MHB, not in nb} 680 3300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3360 0 0 {name=MHP
 L=1
 W=0.42
@@ -888,3 +888,64 @@ C {devices/lab_pin.sym} 1040 3650 0 0 {name=l447 lab=vss}
 C {devices/capa.sym} 1460 3620 0 0 {name=Cw_htop m=1 value=10f}
 C {devices/lab_pin.sym} 1460 3590 0 0 {name=l448 lab=htop}
 C {devices/lab_pin.sym} 1460 3650 0 0 {name=l449 lab=vss}
+T {bottom of the hold divider on a copy of nb: MHS, MP4H and MHB are MP4, MNB and their supply scaled by 10, so the divider loads nb not at all} 200 3760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3880 0 0 {name=MHS
+L=0.5
+W=4
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3850 0 0 {name=l501 lab=vdd}
+C {devices/lab_pin.sym} 180 3880 0 1 {name=l502 lab=n1}
+C {devices/lab_pin.sym} 220 3910 0 0 {name=l503 lab=hs}
+C {devices/lab_pin.sym} 220 3880 0 0 {name=l504 lab=vdd}
+T {switches the copy on while n1 is low; at its source, so that off MP4H starves} 260 3800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3880 0 0 {name=MP4H
+L=8
+W=40
+nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 3850 0 0 {name=l505 lab=hs}
+C {devices/lab_pin.sym} 600 3880 0 1 {name=l506 lab=ib}
+C {devices/lab_pin.sym} 640 3910 0 0 {name=l507 lab=hb}
+C {devices/lab_pin.sym} 640 3880 0 0 {name=l508 lab=vdd}
+T {10 copies of MP4} 680 3800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 3880 0 0 {name=MHB
+L=4
+W=20
+nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 3850 0 0 {name=l509 lab=hb}
+C {devices/lab_pin.sym} 1020 3880 0 1 {name=l510 lab=hb}
+C {devices/lab_pin.sym} 1060 3910 0 0 {name=l511 lab=vss}
+C {devices/lab_pin.sym} 1060 3880 0 0 {name=l512 lab=vss}
+T {10 copies of MNB: takes MP4H and the divider, as MNB takes MP4 and MK1-MK7} 1100 3800 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1460 3880 0 0 {name=Cw_hb m=1 value=10f}
+C {devices/lab_pin.sym} 1460 3850 0 0 {name=l513 lab=hb}
+C {devices/lab_pin.sym} 1460 3910 0 0 {name=l514 lab=vss}
+C {devices/capa.sym} 1880 3880 0 0 {name=Cw_hs m=1 value=10f}
+C {devices/lab_pin.sym} 1880 3850 0 0 {name=l515 lab=hs}
+C {devices/lab_pin.sym} 1880 3910 0 0 {name=l516 lab=vss}
