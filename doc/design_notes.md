@@ -375,3 +375,13 @@ Swapping the two sections (lag section first) changed the tone gain by a third a
 At ss_0C and 0.63 V the supply holds the pfet output stacks above vcm and the tail, pair and nfet loads below it. The pair needs vcm high (its room falls from 114.7 mV at fcode 14 to 97.9 mV at fcode 63, where vcm rises 19.1 mV and the pair's drain 38.2 mV; operating point of the deck copy at each code, schematic), and the output stacks need it low.
 No change in the MI-OTA, the bank, the pseudo-resistors or the channel's wiring was found that meets the row without losing f_high_reach or moving Q, so the row stays open. The lever left is a lower pair drain (the nfet load diode sets it at 0.307 V at ss_0C), as the shorter nfet bottoms give, together with a vcm moved down by the same amount in bias_ref and the Q ladder set again at all three corners. That needs the drawn core, bias_ref and the bank changed together, and it is not built yet.
 The thd figures of this entry come from copies of the thd and frange decks on 1581df1, run outside signoff, except where a signoff run is named.
+
+## The hold-time divider at the top code after a fast ramp
+
+At ss_0C, fcode 63, after a 1 ms ramp, startup_fast_ramp_top read 2.10 % with the hold-time divider and 0.261 % without it (copies of the startup deck, extracted lead core, schematic blocks). The divider's W 40/L 1 elements carried ten times the string's current but also ten times its capacitance, so h3 reached only about 0.44 V at the 8.0 ms release against 0.484 V; the settling time goes as L squared. At ff_70C and fcode 0 its 32 nA lifted nb from 0.273 to 0.344 V during the hold, so vb was 47 to 65 mV off at release (ref bench on 9e0c013, schematic).
+The divider now has elements of W 6/L 0.45, and its bottom hb is a copy of nb: MP4H (ten MP4s, switched at its source by MHS while n1 is low) feeds MHB (ten MNBs), which also takes the divider's current, as MNB takes MP4's and the string's. nb carries no hold current. MHT is now W 2/L 1, because at W 0.42/L 4 htop sat 50 mV below vdd at ff_70C; off, its leak ends in MHB.
+You get these release errors of vcm (ref bench on 2da9b2f, schematic): at ss_0C 0.27 to 1.71 mV, at tt_27C 0.11 to 2.69 mV, at ff_70C 4.2 to 7.9 mV, with vb within 9.5 mV at every code and ramp.
+L 0.35 settled as fast at ss_0C but lifted hb by 30 to 43 mV at ff_70C, and W 20/L 0.5 left vcm 4.4 mV short at ss_0C (ref bench on the attempts' netlists).
+startup_fast_ramp_top now reads 0.616, 0.268 and 0.027 %, startup 0.056, 0.274 and 0.004 %, startup_slow_ramp 0.670, 0.413 and 0.026 %, and startup_tone 0.445, 0.007 and 0.030 dB at ss_0C, tt_27C and ff_70C (signoff sim startup on 2da9b2f, extracted lead core, schematic blocks). startup_slow_ramp at ss_0C rose from 0.159 % to 0.670 %; it is met, and the cause is not traced yet.
+The reference draws 59.4 nA at ff_70C and fcode 14 against 50.5 nA before (the off leak of MHS and MHT), and 20.94 nA against 20.80 nA at tt_27C (ref bench on 2da9b2f and 9e0c013).
+The channel's q at ss_0C reads 2.605 against 2.578 before (signoff sim ac at ss_0C on 2da9b2f, extracted lead core, schematic blocks).
