@@ -37,8 +37,8 @@ def named_values(text, required=()):
     return values
 
 
-def complex_table(path, vectors):
-    """An ngspice wrdata file of complex vectors: the frequency, then each vector as a complex array."""
+def _wrdata_rows(path, width):
+    """The numbers of an ngspice wrdata file, width columns a line, as a finite array."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: missing")
@@ -47,8 +47,8 @@ def complex_table(path, vectors):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 3 * vectors:
-            raise ModelError(f"{path}:{number}: {len(words)} columns, expected {3 * vectors}")
+        if len(words) != width:
+            raise ModelError(f"{path}:{number}: {len(words)} columns, expected {width}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
@@ -58,6 +58,12 @@ def complex_table(path, vectors):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ModelError(f"{path}: a value is not finite")
+    return table
+
+
+def complex_table(path, vectors):
+    """An ngspice wrdata file of complex vectors: the frequency, then each vector as a complex array."""
+    table = _wrdata_rows(path, 3 * vectors)
     freq = table[:, 0]
     for column in range(3, 3 * vectors, 3):
         if not np.array_equal(table[:, column], freq):
@@ -69,23 +75,5 @@ def complex_table(path, vectors):
 
 def real_table(path, vectors):
     """An ngspice wrdata file of real vectors: the scale, then each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2 * vectors:
-            raise ModelError(f"{path}:{number}: {len(words)} columns, expected {2 * vectors}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if not rows:
-        raise ModelError(f"{path}: empty")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: a value is not finite")
+    table = _wrdata_rows(path, 2 * vectors)
     return table[:, 0], [table[:, column + 1] for column in range(0, 2 * vectors, 2)]
