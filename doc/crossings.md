@@ -82,33 +82,34 @@ The lead section is the extracted core here; every other block is the schematic 
 
 Every bench gave its values at every crossing. Q at ff_70C_lv, which read 1.91 on the first run, is now 2.62.
 
-## Results on the design of 58af68e
+## Results on the design of 08178f2
 
-The crossings were run a third time with `make crossings` on commit 58af68e, with the all-pass capacitor at 13 units, the nominal code at fcode 14, and the hold-time divider that sets vcm's tap during the power-up hold.
+The crossings were run a third time with `make crossings` on commit 08178f2, with the all-pass capacitor at 13 units, the nominal code at fcode 14, and the hold-time divider (short elements on a copy of nb) that sets vcm's tap during the power-up hold.
 The lead section is the extracted core, every other block the schematic.
 
 | figure | row | ss_0C_hv | ff_70C_lv | ss_0C_mimlow | ff_70C_mimhigh |
 |---|---|---|---|---|---|
-| ac f0_hz (nominal codes, untrimmed) | f0_typical, typical only | 182.2 | 218.2 | 184.4 | 195.2 |
-| ac q | q_nominal, 2.4 to 3.6 | 3.24 | 2.63 | 2.65 | 2.99 |
-| ac stopband_db | stopband, at least 12 | **7.21** | **5.59** | **6.78** | **5.98** |
+| ac f0_hz (nominal codes, untrimmed) | f0_typical, typical only | 182.2 | 218.1 | 184.4 | 195.2 |
+| ac q | q_nominal, 2.4 to 3.6 | 3.24 | 2.64 | 2.68 | 2.99 |
+| ac stopband_db | stopband, at least 12 | **7.22** | **5.60** | **6.85** | **5.99** |
 | stab pm_deg (weakest loop) | stability, at least 60 | 65.5 | 62.5 | 63.2 | 64.9 |
-| ota a_db (DC gain) | | 37.7 | 32.7 | 31.2 | 39.1 |
-| ota offset_mv | | -1.72 | 8.92 | -3.23 | 8.66 |
-| ota op_out_top_p_vsd_mv | | 172.8 | 106.3 | 98.9 | 176.3 |
-| allpass lead_flatness_db | | 2.32 | 1.80 | 2.96 | 1.69 |
-| allpass lag_flatness_db | | 1.18 | 1.66 | 1.72 | 1.65 |
-| ref vcm_ratio | | 0.677 | 0.671 | 0.729 | 0.639 |
+| ota a_db (DC gain) | | 37.7 | 32.8 | 31.4 | 39.1 |
+| ota offset_mv | | -1.32 | 8.92 | -4.21 | 8.66 |
+| ota op_out_top_p_vsd_mv | | 172.4 | 106.7 | 99.8 | 176.5 |
+| allpass lead_flatness_db | | 2.32 | 1.80 | 2.97 | 1.70 |
+| allpass lag_flatness_db | | 1.18 | 1.65 | 1.72 | 1.65 |
+| ref vcm_ratio | | 0.677 | 0.671 | 0.729 | 0.638 |
 | ref replica_minus_vcm_mv | | 0.03 | -0.10 | 0.04 | -0.09 |
-| ref pu_release_ms, 1 ms ramp, fcode 0 / 14 / 63 | | 68.8 / 21.9 / 7.8 | 16.5 / 6.3 / 2.9 | 56.0 / 18.0 / 6.6 | 19.9 / 7.5 / 3.3 |
-| ref vcm_error_at_release_mv, 1 ms ramp, fcode 0 / 14 / 63 | | 0.11 / 0.03 / 15.1 | 30.5 / 26.7 / 17.9 | 0.06 / 2.32 / **64.5** | 33.2 / 30.1 / 22.8 |
+| ref pu_release_ms, 1 ms ramp, fcode 0 / 14 / 63 | | 68.9 / 21.9 / 7.8 | 16.9 / 6.8 / 3.2 | 56.0 / 18.0 / 6.6 | 20.3 / 8.0 / 3.7 |
+| ref vcm_error_at_release_mv, 1 ms ramp, fcode 0 / 14 / 63 | | 0.13 / 0.27 / 0.61 | 7.39 / 5.76 / 3.16 | 0.27 / 0.58 / 1.92 | 7.93 / 6.67 / 4.30 |
+| ref vcm_error_at_release_mv, 10 ms ramp, fcode 63 | | 0.58 | 3.17 | 1.72 | 4.30 |
 
-Every bench gave its values at every crossing. Against the run on acb6965, Q, the stop band, the phase margin and the MI-OTA's gain and room moved by less than 2 %, the centre moved by 2 to 2.5 % (the smaller capacitor and the lower code move it together), the OTA offsets by up to 1.2 mV, and the flatness of the lead and lag sections grew by 0.18 to 0.23 dB and 0.08 to 0.14 dB at the lower current.
-At the two fast crossings vcm is 18 to 33 mV off its final value when the hold releases, because the hold-time divider's current into nb lifts nb while it runs. The pseudo-resistors there are near 19 GOhm, so the bulks follow within milliseconds.
-At the slow crossings vcm is within 0.03 to 2.3 mV at fcode 0 and 14, but at fcode 63 after a 1 ms ramp it is 15.1 mV off at ss_0C_hv and 64.5 mV off at ss_0C_mimlow, where the bulks cannot follow in a second. No row runs that case (the start-up rows take the nominal code after a 1 ms ramp and fcode 63 after a 10 ms ramp), and it stands in `signoff/pending` under `hold_wait_follows_code`.
+Every bench gave its values at every crossing. Against the run on acb6965, Q, the stop band, the phase margin and the MI-OTA's gain and room moved by less than 2 %, the centre moved by 2 to 2.5 % (the smaller capacitor and the lower code move it together), the OTA offsets by up to 1.1 mV, and the flatness of the lead and lag sections grew by 0.19 to 0.24 dB and 0.07 to 0.14 dB at the lower current.
+vcm is within 2 mV of its final value when the hold releases at the slow crossings, and within 8 mV at the fast ones, where the pseudo-resistors (near 19 GOhm) let the bulks follow within milliseconds.
+A run on 58af68e, with the first hold-time divider (W 40/L 1 elements on nb), had left vcm 64.5 mV off at release at ss_0C_mimlow, fcode 63, after a 1 ms ramp, and 18 to 33 mV off at the fast crossings; the shorter elements on a copy of nb mended both (design review, H1 to H3).
 The stop band misses at every crossing, as it does at the sign-off corners, for the reason given in `signoff/pending` (row `ostap:spec:stopband`). f0_typical is a row of the typical corner only, so its figures here are for reference.
 The allpass bench takes its bias from bias_bank and bias_ref and carries the feedback port; its flatness is the all-pass fault that `allpass_inv:spec:allpass_flat` lists.
 
 ## What is still open
 
-The crossings are recorded for the design of 58af68e. The only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`; vcm's error at release at fcode 63 after a 1 ms ramp at the slow crossings is open with the hold's wait.
+The crossings are recorded for the design of 08178f2. The only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`.
