@@ -28,7 +28,7 @@ or by recomputing the budget on the first-cut netlist.
      - R is sized for noise and phase error. A power-up hold (pu) ties each
        bulk to vcm with the tails off until vb and vcm are in range.
      - startup bench at every corner, with every bulk's deviation at 1 s
-     - handled: out is within 0.002 to 0.31 % of its operating point 1 s after the ramp (signoff run of 9e0c013; the start-up bench starts from 0 since 9864052, see S1)
+     - handled: out is within 0.004 to 0.27 % of its operating point 1 s after the ramp (signoff run of 08178f2; the start-up bench starts from 0 since 9864052, see S1)
 
    * - R2
      - Fixed follower and loop-resistor currents add about 15 degrees of lag
@@ -37,7 +37,7 @@ or by recomputing the budget on the first-cut netlist.
      - high
      - Every OTA current is proportional to (6 + fcode).
      - frange at 0 and 70 C
-     - handled: f_high_reach is at least 420.9 Hz (ss_0C, 0 C, signoff run of 9e0c013) with the 13-unit all-pass capacitor at the nominal fcode 14
+     - handled: f_high_reach is at least 421.1 Hz (ss_0C, 0 C, signoff run of 08178f2) with the 13-unit all-pass capacitor at the nominal fcode 14
 
    * - R3
      - Loop loss is about 3/A. With A near 31 dB the corner drift and
@@ -46,7 +46,7 @@ or by recomputing the budget on the first-cut netlist.
      - Self-cascode outputs for A of at least 45 dB, the Q ladder set on the
        transistors' loop gain, matching area in the bias path.
      - impulse bench (40 samples), stab bench prints each OTA's A
-     - open: A is 31 to 39 dB (ota bench; crossings on 58af68e), below 45 dB; listed as ota_gain. q_mismatch holds (at most 6.53, signoff run of 9e0c013)
+     - open: A is 31 to 39 dB (ota bench; crossings on 58af68e), below 45 dB; listed as ota_gain. q_mismatch holds (at most 5.88, signoff run of 08178f2)
 
    * - R4
      - The noise budget was summed in amplitude and left out flicker and
@@ -54,7 +54,7 @@ or by recomputing the budget on the first-cut netlist.
      - high
      - Budget in power, R at ff_70C well above 10 GOhm, C_B near 1 pF.
      - noise bench at every corner, with its largest contributors
-     - handled: 74.5 to 88.5 uVrms (signoff run of 9e0c013)
+     - handled: 74.5 to 88.5 uVrms (signoff run of 08178f2)
 
    * - R5
      - On GOhm bulk nodes a failed operating point silently becomes a short
@@ -104,7 +104,7 @@ or by recomputing the budget on the first-cut netlist.
      - medium
      - Gain OTA at about 1.5 times the loop-resistor OTA.
      - ac bench (q_nominal)
-     - handled: q_nominal 2.58 to 3.37 (signoff run of 9e0c013)
+     - handled: q_nominal 2.61 to 3.37 (signoff run of 08178f2)
 
    * - R11
      - Pair-drain clearance at ss_0C is 55 to 105 mV.
@@ -144,7 +144,7 @@ or by recomputing the budget on the first-cut netlist.
        Q stays between 2.3 and 4.8 and falls, rather than rises, at fcode 0
        at ff_70C.
      - impulse at the top Q code with fcode 0 and 63 (row q_top_fcode_ends)
-     - handled: Q at the top Q code is 2.56 to 5.50 at fcode 0 and 63 (q_top_fcode_ends, signoff run of 9e0c013)
+     - handled: Q at the top Q code is 2.47 to 5.51 at fcode 0 and 63 (q_top_fcode_ends, signoff run of 08178f2)
 
    * - D3
      - During the hold the bulks are clamped but the loop nodes float near
@@ -157,7 +157,7 @@ or by recomputing the budget on the first-cut netlist.
        of gate drive at ss_0C.
      - ota bench hold lines; startup bench with a centre tone 1 s after the
        ramp held to the .ac gain (row startup_tone)
-     - handled: the tone comes out within 0.020 to 0.117 dB of the .ac gain (signoff run of 9e0c013)
+     - handled: the tone comes out within 0.020 to 0.112 dB of the .ac gain (signoff run of 08178f2)
 
    * - D4
      - Forward-biased source junctions at 70 C give each bulk a conductance
@@ -172,7 +172,7 @@ or by recomputing the budget on the first-cut netlist.
        deep n-well one.
      - q_nominal at ff_70C, forward bias and junction current in the ota
        bench
-     - handled: q_nominal at ff_70C is 3.13 (signoff run of 9e0c013)
+     - handled: q_nominal at ff_70C is 3.13 (signoff run of 08178f2)
 
 Review of the first transistor cut
 ----------------------------------
@@ -205,8 +205,8 @@ another run is named.
        the nfet mirrors.
      - crossings; q_nominal; f_high_reach
      - partly handled: Q at ff_70C_lv is 2.63 (crossings on 58af68e);
-       f_high_reach is met at 420.9 Hz with the 13-unit capacitor (signoff
-       run of 9e0c013); A is 31 to 39 dB (row ota_gain)
+       f_high_reach is met at 421.1 Hz with the 13-unit capacitor (signoff
+       run of 08178f2); A is 31 to 39 dB (row ota_gain)
    * - C2
      - Q at the top Q code collapsed downward under mismatch, and 9 of 80
        samples could not be measured.
@@ -215,9 +215,9 @@ another run is named.
        the replica's density); the decay fit measures a short ringing with a
        damped sine and still fails a stalled or growing one.
      - q_mismatch, decay_40db; own row q_nominal_mismatch; decay-fit tests
-     - handled for q_mismatch (2.35 to 6.53) and decay_40db (at most
-       57.4 ms), all 80 samples measured (signoff run of 9e0c013);
-       q_nominal_mismatch misses (2.84 to 3.88) and is pending
+     - handled for q_mismatch (2.07 to 5.88) and decay_40db (at most
+       44.1 ms), all 80 samples measured (signoff run of 08178f2);
+       q_nominal_mismatch misses (2.82 to 3.94) and is pending
    * - C3
      - Bulks 10 to 30 mV below their divider values, growing with
        temperature.
@@ -237,14 +237,14 @@ another run is named.
        followers' bandwidth").
      - apcore (allpass_flat); stopband
      - open: allpass_flat 3.65 to 4.19 dB, stopband 6.10 to 7.03 dB
-       (signoff runs of 9e0c013); both pending
+       (signoff runs of 08178f2); both pending
    * - C5
      - Noise from the gain OTA's nfet mirror bottoms keeps the stretch row at
        90.6 uVrms.
      - low
      - The mirror bottoms are four times wider (W 40/L 8) after the re-size.
      - noise bench contributors
-     - improved: 74.5 to 88.5 uVrms (signoff run of 9e0c013); the stretch
+     - improved: 74.5 to 88.5 uVrms (signoff run of 08178f2); the stretch
        row misses at ff_70C, and the model shows a way to 72.5 uVrms there
        (datasheet, "The stretch rows")
    * - C6
@@ -263,9 +263,8 @@ another run is named.
      - A ramp-end detector holds pu until the supply stops rising.
      - ref bench; own row startup_slow_ramp
      - partly handled: no release during any ramp at any code, corner or
-       crossing; the wait after the ramp still follows the code
-       (hold_wait_follows_code), and startup_slow_ramp misses at ss_0C
-       (1.28 %, see V1)
+       crossing, and every start-up row is met (see H1); the wait after the
+       ramp still follows the code (hold_wait_follows_code)
    * - C8
      - stab.sp carried its own copy of the channel, and bias_ref's loops were
        not shown.
@@ -290,8 +289,8 @@ another run is named.
      - high
      - None yet.
      - startup_slow_ramp; ref bench
-     - handled by the hold-time divider: startup_slow_ramp 0.03 to 0.42 %
-       (signoff run of 9e0c013); its own faults are H1 to H4
+     - handled by the hold-time divider: startup_slow_ramp 0.026 to 0.670 %
+       (signoff run of 08178f2); its own faults are H1 to H4
    * - V2
      - The room probes of the lead section named schematic nets that the
        extracted core calls by flattened names, so frange and startup gave no
@@ -305,7 +304,7 @@ another run is named.
        than 5/7 would, while the nfet tops keep 330 to 400 mV spare.
      - medium
      - None in the split; f_high_reach is met through the smaller all-pass
-       capacitor instead (420.9 Hz).
+       capacitor instead (421.1 Hz).
      - f_high_reach; thd
      - open: the pfet stacks' room is the larger part of the thd miss at
        ss_0C (design notes, "THD at ss_0C, the cause"); pending as thd
@@ -324,3 +323,87 @@ another run is named.
      - None needed yet.
      - ref bench
      - noted
+
+Later findings
+--------------
+
+S1 and M1 were found while the model, the planted faults and the datasheet's
+curves were built. H1 to H4 come from a review of the hold-time divider (the
+second string that sets vcm's tap during the power-up hold), by a reader who
+had no part in it and worked each case in simulation on 58af68e. Statuses name
+their runs; the start-up figures are from ``signoff sim signoff/ostap.toml
+startup`` on 2da9b2f (extracted lead core, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 24 14 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - The start-up bench ran its transient with uic, and the fixture's
+       nodesets then acted as initial values: out, the loop nodes and every
+       bulk started near 0.5 V with the supply at 0. startup read 1.14 % at
+       tt_27C on a state that no die starts from, and startup_slow_ramp
+       1.16 % at ss_0C where the real figure was 4.64 %.
+     - high
+     - ``benches/from_zero.inc`` sets every loop node and bulk to 0 with
+       ``.ic``, which takes precedence under uic and leaves ``op`` as it is;
+       the start-up curve deck includes it too.
+     - startup bench; design notes, "The start-up bench started from the
+       nodesets"
+     - handled
+   * - M1
+     - The model took one measured divider capacitor for all four inputs of
+       an MI-OTA, so a divider drawn unequal (the planted fault
+       ota_divider_cap) stopped the model bench instead of moving it.
+     - medium
+     - Each input takes the MIM of its own divider from the netlist, beside
+       the measured coupling.
+     - tests/test_model.py (unequal divider); the fault moves the model's Q
+       from 3.26 to 1.64 with the transistors' (datasheet, "The model")
+     - handled
+   * - H1
+     - At ss_0C, fcode 63, after a 1 ms ramp the divider left vcm's tap
+       short at release: start-up error 2.10 % and tone error 1.47 dB, where
+       the circuit without the divider gave 0.26 %. No row ran that case.
+     - high
+     - Own row startup_fast_ramp_top; the divider's elements are W 6/L 0.45,
+       whose settling time, which goes as L squared, is about five times shorter.
+     - startup_fast_ramp_top
+     - handled: 0.027 to 0.616 %, and startup_slow_ramp 0.026 to 0.670 %
+   * - H2
+     - Ten times wider elements carry ten times the current but also ten
+       times the capacitance, so the divider settled no faster than the
+       string it should set.
+     - medium
+     - Short elements, as H1.
+     - ref bench (vcm at release)
+     - handled: vcm within 1.7, 2.7 and 7.9 mV at release at ss_0C, tt_27C
+       and ff_70C over fcode 0, 14 and 63 and both ramps (ref bench on
+       2da9b2f)
+   * - H3
+     - At ff_70C and fcode 0 the divider put 32 nA into nb during the hold,
+       lifting it by 71 mV: vcm was 33 mV high and vb 47 to 65 mV off at
+       release.
+     - medium
+     - The divider's bottom is hb, a copy of nb from its own switched
+       mirror, so nb carries no hold current.
+     - ref bench at ff_70C
+     - handled: vb within 9.5 mV at release at every code, ramp and corner
+       (ref bench on 2da9b2f)
+   * - H4
+     - A supply dip to 0.1 V re-arms the hold, and the pass device joins
+       vcm's tap to a divider node that has decayed towards nb: vcm dips to
+       0.413 V against 0.431 V without the divider, and recovers in the same
+       150 ms.
+     - low
+     - None: recovery is the same with and without the divider. Switching
+       the divider's top on before its pass device would avoid the dip.
+     - not run after the change
+     - open
+

@@ -25,7 +25,7 @@ The datasheet, written as a user guide, is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit 9e0c013 (RUN_NOTE).
+The figures below are from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit 08178f2 (the run of `.ci/run` on a clean clone of 08178f2, 735 s).
 The lead all-pass section `allpass_inv` is the extracted layout in every channel bench; every other block is the schematic (xschem leaf cells with estimated wire loads and well junctions), so signoff labels the channel's rows "schematic".
 The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff_70C.
 
@@ -34,26 +34,26 @@ The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff
 | f0_typical | 192-208 Hz, nominal codes, tt only | 200.4 Hz | tt_27C | | transistors | met |
 | f0_trimmed | 192-208 Hz at the nearest code | 198.1 Hz | ss_0C | 198.1 to 201.4 | transistors | met |
 | f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 80.4 Hz | ff_70C, 0 C | 53.9 to 80.4 | transistors | met |
-| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 420.9 Hz | ss_0C, 0 C | 420.9 to 743.7 | transistors | met |
-| q_nominal | 2.4-3.6 | 2.58 | ss_0C | 2.58 to 3.37 | transistors | met |
-| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 6.53 | ff_70C | 2.35 to 6.53, all 80 measured | transistors | met |
-| decay_40db | at most 150 ms, as above | 57.4 ms | ss_0C | 22.5 to 57.4 | transistors | met |
-| thd | at most 1 % at 20 mVpp | 1.048 % | ss_0C | 0.153 to 1.048 | transistors | missed |
+| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 421.1 Hz | ss_0C, 0 C | 421.1 to 743.7 | transistors | met |
+| q_nominal | 2.4-3.6 | 2.61 | ss_0C | 2.61 to 3.37 | transistors | met |
+| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 5.88 | ff_70C | 2.07 to 5.88, all 80 measured | transistors | met |
+| decay_40db | at most 150 ms, as above | 44.1 ms | ss_0C | 19.6 to 44.1 | transistors | met |
+| thd | at most 1 % at 20 mVpp | 1.019 % | ss_0C | 0.154 to 1.019 | transistors | missed |
 | noise | at most 120 uVrms | 88.5 uVrms | ff_70C | 74.5 to 88.5 | transistors | met |
 | power | at most 0.6 uW, tt only | 0.370 uW | tt_27C | | transistors | met |
-| startup | at most 1 % at 1 s | STARTUP_WORST | | STARTUP_RANGE | transistors | met |
-| tone_gain | at most 1 dB | 0.117 dB | ss_0C | 0.020 to 0.117 | transistors | met |
-| stability | at least 60 degrees | 61.6 degrees | ff_70C | 61.6 to 66.0 | transistors | met |
-| model_f0 | at most 3 % | 0.26 % | ss_0C | 0.006 to 0.26 | model against transistors | met |
-| allpass_flat | at most 0.5 dB, the drawn lead section alone | 4.19 dB | ss_0C | 3.65 to 4.19 (APCORE_NOTE) | extracted lead core, schematic bias | missed |
+| startup | at most 1 % at 1 s | 0.274 % | tt_27C | 0.004 to 0.274 | transistors | met |
+| tone_gain | at most 1 dB | 0.112 dB | ss_0C | 0.020 to 0.112 | transistors | met |
+| stability | at least 60 degrees | 61.7 degrees | ff_70C | 61.7 to 66.0 | transistors | met |
+| model_f0 | at most 3 % | 0.25 % | ss_0C | 0.006 to 0.25 | model against transistors | met |
+| allpass_flat | at most 0.5 dB, the drawn lead section alone | 4.19 dB | ss_0C | 3.65 to 4.19 | extracted lead core, schematic bias cells | missed |
 | noise_stretch | at most 80 uVrms (stretch) | 88.5 uVrms | ff_70C | 74.5 to 88.5 | transistors | missed |
-| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 2.23 % | ss_0C | 0.20 to 2.23 | transistors | missed |
-| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 5.50 | tt_27C, fcode 0 | 2.56 to 5.50 | transistors | met |
-| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | STTONE_WORST | | STTONE_RANGE | transistors | met |
-| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | SLOW_WORST | | SLOW_RANGE | transistors | met |
-| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | FAST_WORST | | FAST_RANGE | transistors | FAST_STATUS |
+| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 2.17 % | ss_0C | 0.20 to 2.17 | transistors | missed |
+| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 5.51 | tt_27C, fcode 0 | 2.47 to 5.51 | transistors | met |
+| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.445 dB | ss_0C | 0.007 to 0.445 | transistors | met |
+| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.670 % | ss_0C | 0.026 to 0.670 | transistors | met |
+| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.616 % | ss_0C | 0.027 to 0.616 | transistors | met |
 | stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 6.10 dB | ff_70C | 6.10 to 7.03 | transistors | missed |
-| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.88 | tt_27C | 2.84 to 3.88, 6 above 3.6 | transistors | missed |
+| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.94 | tt_27C | 2.82 to 3.94, 6 above 3.6 | transistors | missed |
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 87 914 um2.
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed or open is listed with its reason in `signoff/pending`.

@@ -63,15 +63,15 @@ With `MODEL_FCODES` and `MODEL_QCODES` set, it also extracts the parameters at t
 ## Results
 
 The model's figures at the nominal codes against the transistors' (channel of the ac bench, extracted lead core, other blocks schematic) are these.
-The tt_27C row is from `make model` on commit 615b006, and the others from `signoff sim signoff/ostap.toml model --corner CORNER -j 2 --samples 0` on the same commit.
+Every row is from the model bench in the run of `.ci/run` on a clean clone of commit 08178f2 (13-unit all-pass capacitor, nominal fcode 14).
 
 | corner | model f0 (Hz) | transistors' f0 (Hz) | f0_err_pct | model Q | transistors' Q | model gain (dB) | transistors' gain (dB) | model t40 (ms) | model noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C | 196.82 | 196.73 | 0.049 | 3.26 | 3.37 | 6.20 | 6.26 | 25.8 | 72.5 |
-| ss_0C | 149.60 | 150.13 | 0.35 | 2.57 | 2.63 | 4.63 | 4.58 | 28.0 | 75.6 |
-| ff_70C | 228.81 | 228.82 | 0.004 | 3.15 | 3.11 | 6.04 | 6.01 | 20.8 | 86.1 |
+| tt_27C | 200.62 | 200.44 | 0.087 | 3.25 | 3.37 | 6.06 | 6.13 | 25.3 | 75.3 |
+| ss_0C | 153.33 | 153.71 | 0.25 | 2.55 | 2.61 | 4.52 | 4.45 | 27.2 | 78.6 |
+| ff_70C | 233.43 | 233.44 | 0.006 | 3.17 | 3.13 | 5.92 | 5.88 | 20.5 | 89.2 |
 
-The noise bench gives 71.9 uVrms at tt_27C on the same commit (transistors), against the model's 72.5 uVrms.
+The noise bench gives 74.5, 77.8 and 88.5 uVrms at tt_27C, ss_0C and ff_70C in the same run (transistors), against the model's 75.3, 78.6 and 89.2 uVrms.
 The model also draws the channel's second resonance near 3 kHz, as the plot of the response shows.
 
 ![Model against transistors at tt_27C](model_response.png)
