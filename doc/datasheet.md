@@ -152,10 +152,10 @@ The paper's circuit runs at 0.5 V in a 0.18 um process, with 50 pF capacitors, 1
 | the loop resistor is an OTA with both minus inputs on out (R1 = 1/(2 gm)) | a 10 MOhm resistor is far too large to draw, and the gain-to-resistor ratio that sets Q must track over corners, which two matched OTAs do and a resistor does not |
 | every OTA current scaled by (6 + fcode) from one bank | the centre is tuned by one 6-bit code, and all poles (followers, loop resistor) scale with it, so Q stays put across the codes |
 | a Q code on the gain OTA's current | Q is set by the ratio of two currents from one bank, in eight steps, so it can be trimmed after the die is made |
-| the power-up hold (pu) with a ramp-end detector | the bulks hang on pseudo-resistors of 10 GOhm to 7 TOhm, whose time constants range from milliseconds to hours; the hold parks each bulk on vcm until the supply has settled, so the channel starts at its operating point instead of waiting for them |
-| a replica loop for the pairs' gate bias vb, and vcm made inside | the bulk-driven pair needs its gates and common source set relative to vcm at every corner; the paper takes them from ideal sources |
+| the power-up hold (pu) with a ramp-end detector | the bulks hang on pseudo-resistors of 19 GOhm (ff_70C) to 6.7 TOhm (ss_0C), whose time constants range from milliseconds to hours; the hold parks each bulk on vcm until the supply has settled, so the channel starts at its operating point instead of waiting for them |
+| a replica loop for the pairs' gate bias vb, and vcm made inside | the bulk-driven pair needs its gates and common source set relative to vcm at every corner, from the IP's own supply and iref |
 | capacitive bulk dividers with pseudo-resistors, triode degeneration and self-cascode mirrors | the dividers set each input's weight and the linear range; the degeneration widens the input range for the 20 mVpp row; the self-cascodes raise the OTA gain without stacking devices at 0.63 V |
-| the fixes of the corners-and-core work | a pair four times wider at a quarter of the replica's density (offset sigma halved), longer mirror bottoms for room at fcode 63, vcm placed on the nfet mirrors' Vgs, the ramp-end hold, the vb loop's compensation, and the drawn lead section with its MIM overlap taken into the nominal code |
+| the fixes made for the corners, mismatch and the drawn core | a pair four times wider at a quarter of the replica's density (offset sigma halved), longer mirror bottoms for room at fcode 63, vcm placed on the nfet mirrors' Vgs, the vb loop's compensation, the ramp-end hold and the hold-time divider that sets vcm before the release, and the all-pass capacitor at 13 units with the nominal code at fcode 14, which takes the drawn section's extracted MIM overlap into the top code's reach |
 
 ## What is not done
 
