@@ -1,9 +1,10 @@
 """ngspice output that the model's decks write."""
 import math
 import re
-from pathlib import Path
 
 import numpy as np
+
+from ostap.tables import MeasurementError, read_table
 
 from .errors import ModelError
 
@@ -39,26 +40,10 @@ def named_values(text, required=()):
 
 def _wrdata_rows(path, width):
     """The numbers of an ngspice wrdata file, width columns a line, as a finite array."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != width:
-            raise ModelError(f"{path}:{number}: {len(words)} columns, expected {width}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if not rows:
-        raise ModelError(f"{path}: empty")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: a value is not finite")
-    return table
+    try:
+        return read_table(path, width)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
 
 
 def complex_table(path, vectors):
