@@ -129,17 +129,28 @@ def ota_noise_current(ota, freq):
     return gm_input(ota) * density
 
 
-def noise_density(params, freq, otas=None):
-    """Input-referred noise density (V/rtHz) at the EMF: every OTA's noise current and the source resistor."""
+def ota_noise_densities(params, freq, otas=None):
+    """Each OTA's input-referred noise density (V/rtHz) at the EMF, by name."""
     otas = otas or params["ota"]
     net = build(params, otas)
     gain = np.abs(net.solve(freq)["out"])
+    # OTAs sharing an output node are independent sources
+    return {name: output_noise(net, freq, {out: ota_noise_current(otas[name], freq)}, "out") / gain
+            for name, (_, out) in WIRING.items()}
+
+
+def noise_density(params, freq, otas=None):
+    """Input-referred noise density (V/rtHz) at the EMF: every OTA's noise current and the source resistor."""
     resistor = 4 * BOLTZMANN * (params["temp"] + 273.15) * params["r_source"]
-    total = np.zeros(len(freq))
-    for name, (_, out) in WIRING.items():
-        # OTAs sharing an output node are independent sources
-        total = total + output_noise(net, freq, {out: ota_noise_current(otas[name], freq)}, "out") ** 2
-    return np.sqrt(total / gain ** 2 + resistor)
+    total = sum(density ** 2 for density in ota_noise_densities(params, freq, otas).values())
+    return np.sqrt(total + resistor)
+
+
+def noise_band(freq, magnitude):
+    """The -3 dB band's edges over the ac bench's band, and 400 points across it for the noise integral."""
+    band = freq <= BAND_TOP_HZ * (1 + 1e-9)
+    _, _, f_lo, f_hi = measure.peak_and_band(freq[band], magnitude[band])
+    return np.linspace(f_lo, f_hi, 400)
 
 
 def figures(params, otas=None):
@@ -150,9 +161,7 @@ def figures(params, otas=None):
     f0, q_ac, gain_db = centre(freq, magnitude)
     pole = ringing_pole(net, f0)
     sigma = -pole.real
-    band_freq = freq[freq <= BAND_TOP_HZ * (1 + 1e-9)]
-    peak, gain, f_lo, f_hi = measure.peak_and_band(band_freq, magnitude[:len(band_freq)])
-    noise_freq = np.linspace(f_lo, f_hi, 400)
+    noise_freq = noise_band(freq, magnitude)
     density = noise_density(params, noise_freq, otas)
     noise = math.sqrt(np.trapezoid(density ** 2, noise_freq))
     return {

@@ -10,8 +10,6 @@ import sys
 
 import numpy as np
 
-from ostap import measure
-
 from . import channel, parameters
 from .errors import ModelError
 
@@ -67,18 +65,9 @@ def at_q(params, q_target, steps=30):
 def noise_by_ota(params):
     """Input-referred noise (uVrms) over the model's -3 dB band that each OTA gives alone."""
     freq = channel.sweep()
-    net = channel.build(params)
-    magnitude = np.abs(net.solve(freq)["out"])
-    band = freq <= channel.BAND_TOP_HZ * (1 + 1e-9)
-    _, _, f_lo, f_hi = measure.peak_and_band(freq[band], magnitude[band])
-    noise_freq = np.linspace(f_lo, f_hi, 400)
-    gain = np.abs(net.solve(noise_freq)["out"])
-    shares = {}
-    for name, (_, out) in channel.WIRING.items():
-        density = channel.output_noise(net, noise_freq, {out: channel.ota_noise_current(params["ota"][name], noise_freq)},
-                                       "out") / gain
-        shares[name] = 1e6 * math.sqrt(np.trapezoid(density ** 2, noise_freq))
-    return shares
+    noise_freq = channel.noise_band(freq, np.abs(channel.response(params, freq)))
+    return {name: 1e6 * math.sqrt(np.trapezoid(density ** 2, noise_freq))
+            for name, density in channel.ota_noise_densities(params, noise_freq).items()}
 
 
 def main(argv):
