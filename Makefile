@@ -1,6 +1,6 @@
 # OSTAP build and verification
 
-CELLS := mi_ota pseudo_res ap_cap bias_bank bias_ref
+CELLS := mi_ota mi_ota_fol pseudo_res ap_cap bias_bank bias_ref
 BENCHES := ac frange ftrim thd noise power startup impulse stab
 BLOCK_BENCHES := ota allpass bank ref
 CONFIG := signoff/ostap.toml
@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # LVS netlists: the leaves without the wire loads and well junctions that extraction replaces
-LVS_CELLS := mi_ota pseudo_res ap_cap
+LVS_CELLS := mi_ota mi_ota_fol pseudo_res ap_cap
 lvs_netlist: build/lvs/allpass_inv.spice
 
 build/lvs/%.spice: xschem/%.sch

@@ -10,7 +10,7 @@ vspare2 vdd ib_int2 0
 vspare3 vdd ib_fol2 0
 vspare4 vdd ib_gain 0
 vspare5 vdd ib_res 0
-xref ib_ref vb vcm puref vdd 0 vb vcm bias_ref
+xref ib_ref vb vcm puref vdd 0 vb vcm vlo vhi bias_ref
 cpuref puref 0 0.1p
 
 * the follower's own hold, driven by the bench for the hold test
@@ -20,7 +20,7 @@ rpu pus pu 1k
 * follower, loop opened for ac by a large L and C
 vidd vdd vddota 0
 vin in vcm dc 0 ac 1
-xdut in vcm fb vcm out ibias vb vcm pu vddota 0 mi_ota
+xdut in 0 fb 0 in vcm fb vcm out ibias vb vcm pu vddota 0 mi_ota
 lfb out fb 1e9
 cfb fb 0 1
 cload out 0 1.3p

@@ -8,6 +8,10 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp1}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inp2}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=inn1}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=inn2}
+C {devices/ipin.sym} -500 0 0 0 {name=p12 lab=rp1}
+C {devices/ipin.sym} -500 40 0 0 {name=p13 lab=rp2}
+C {devices/ipin.sym} -500 80 0 0 {name=p14 lab=rn1}
+C {devices/ipin.sym} -500 120 0 0 {name=p15 lab=rn2}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=vb}
@@ -626,7 +630,7 @@ T {clamp of out: 38 pF from 0 V to vcm in 2.6 ms at ss_0C; L 1 keeps its off lea
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2700 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2670 0 0 {name=l140 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 0 2730 0 0 {name=l141 sig_type=std_logic lab=inp1}
-T {C_B 1 pF} 30 2640 0 0 0.2 0.2 {}
+T {C_B 1 pF; each pseudo-resistor has its own pin, so an input held at DC can return its capacitor to vss} 30 2640 0 0 0.2 0.2 {}
 C {pseudo_res.sym} 150 2700 0 0 {name=XR1 embed=true}
 [
 v {xschem version=3.4.5 file_version=1.2}
@@ -650,28 +654,28 @@ B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
 B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
 T {@name} -20 -30 0 0 0.2 0.2 {}
 ]
-C {devices/lab_pin.sym} 110 2700 0 0 {name=l142 sig_type=std_logic lab=inp1}
+C {devices/lab_pin.sym} 110 2700 0 0 {name=l142 sig_type=std_logic lab=rp1}
 C {devices/lab_pin.sym} 190 2700 0 1 {name=l143 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 150 2740 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2700 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2670 0 0 {name=l145 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 300 2730 0 0 {name=l146 sig_type=std_logic lab=inp2}
 C {pseudo_res.sym} 450 2700 0 0 {name=XR2}
-C {devices/lab_pin.sym} 410 2700 0 0 {name=l147 sig_type=std_logic lab=inp2}
+C {devices/lab_pin.sym} 410 2700 0 0 {name=l147 sig_type=std_logic lab=rp2}
 C {devices/lab_pin.sym} 490 2700 0 1 {name=l148 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 450 2740 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2700 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 2670 0 0 {name=l150 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 600 2730 0 0 {name=l151 sig_type=std_logic lab=inn1}
 C {pseudo_res.sym} 750 2700 0 0 {name=XR3}
-C {devices/lab_pin.sym} 710 2700 0 0 {name=l152 sig_type=std_logic lab=inn1}
+C {devices/lab_pin.sym} 710 2700 0 0 {name=l152 sig_type=std_logic lab=rn1}
 C {devices/lab_pin.sym} 790 2700 0 1 {name=l153 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 750 2740 0 0 {name=l154 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2700 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2670 0 0 {name=l155 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 900 2730 0 0 {name=l156 sig_type=std_logic lab=inn2}
 C {pseudo_res.sym} 1050 2700 0 0 {name=XR4}
-C {devices/lab_pin.sym} 1010 2700 0 0 {name=l157 sig_type=std_logic lab=inn2}
+C {devices/lab_pin.sym} 1010 2700 0 0 {name=l157 sig_type=std_logic lab=rn2}
 C {devices/lab_pin.sym} 1090 2700 0 1 {name=l158 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1050 2740 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/diode.sym} 0 3000 0 0 {name=D1 model=model__parasitic__diode_ps2nw lvs_ignore=open area=350 perim=80 spiceprefix=X}
