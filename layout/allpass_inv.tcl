@@ -1,6 +1,6 @@
 # allpass_inv core layout
 
-# Sizes follow xschem/mi_ota.sch, pseudo_res.sch and ap_cap.sch: {W L fingers}, W per finger.
+# Sizes follow xschem/mi_ota.sch, mi_ota_fol.sch, pseudo_res.sch and ap_cap.sch: {W L fingers}, W per finger.
 # A device of more fingers is one generator cell; netgen merges its fingers.
 set size(pair)       {10 0.5 4}   ;# MP1_x, MP2_x units: W 40
 set size(degen)      {10 0.5 2}   ;# MD1, MD2: W 20
@@ -11,17 +11,22 @@ set size(hold_inv_p) {1 0.35 1}   ;# MIP
 set size(hold_inv_n) {1 0.35 1}   ;# MIN
 set size(hold_sw)    {4 0.5 1}    ;# MSI
 set size(hold_pull)  {1 0.5 1}    ;# MHB
-set size(nbot)       {20 8 2}     ;# MNA1, MNO1, MNB1, MNC1: W 40
-set size(ntop)       {20 2 8}     ;# MNA2, MNO2, MNB2, MNC2: W 160
-set size(pbot)       {16 8 4}     ;# MPA1, MPO1: W 64
-# MPA2, MPO2: W 320 as two units each, because a 40 um finger puts p-diffusion
-# more than 15 um from its taps (LU.3)
-set size(ptop)       {20 4 8}     ;# W 160 a unit
 set size(pseudo)     {1.68 4 1}   ;# pseudo_res M1, M2
 set size(cdiv)       {22 22}      ;# C1 to C4
 set size(cap)        {32 32}      ;# ap_cap units
 set cap_units 13
 set cap_columns 7
+
+# Mirrors, the only difference between the OTAs: {mi_ota mi_ota_fol}.
+# An output device repeats its input device's finger; the gain is a finger count.
+set mirror(nbot_in)  {{20 8 2} {20 4 1}}   ;# MNA1, MNB1: W 40; W 20
+set mirror(nbot_out) {{20 8 2} {20 4 3}}   ;# MNO1, MNC1: W 40; W 60
+set mirror(ntop_in)  {{20 2 8} {20 1 4}}   ;# MNA2, MNB2: W 160; W 80
+set mirror(ntop_out) {{20 2 8} {20 1 12}}  ;# MNO2, MNC2: W 160; W 240
+set mirror(pbot)     {{16 8 4} {16 4 6}}   ;# MPA1, MPO1: W 64; W 96
+# MPA2, MPO2 as two units each, because a 40 um finger puts p-diffusion
+# more than 15 um from its taps (LU.3)
+set mirror(ptop)     {{20 4 8} {20 2 12}}  ;# W 160; W 240 a unit
 
 # Routing pitch: met3 tracks, met2 stubs and trunks
 set pitch 0.7
@@ -309,15 +314,11 @@ mos_cell hold_inv_p   sky130_fd_pr__pfet_01v8_lvt $size(hold_inv_p)
 mos_cell hold_inv_n   sky130_fd_pr__nfet_01v8_lvt $size(hold_inv_n)
 mos_cell hold_sw      sky130_fd_pr__nfet_01v8_lvt $size(hold_sw)
 mos_cell hold_pull    sky130_fd_pr__pfet_01v8     $size(hold_pull)
-mos_cell nbot         sky130_fd_pr__nfet_01v8_lvt $size(nbot)
-mos_cell ntop         sky130_fd_pr__nfet_01v8_lvt $size(ntop)
-mos_cell pbot         sky130_fd_pr__pfet_01v8_lvt $size(pbot)
-mos_cell ptop         sky130_fd_pr__pfet_01v8_lvt $size(ptop)
 mos_cell pseudo       sky130_fd_pr__nfet_01v8_lvt $size(pseudo)
 cap_cell cdiv $size(cdiv)
 cap_cell cap_unit $size(cap)
 
-# ---- mi_ota ----
+# ---- mi_ota and mi_ota_fol ----
 
 proc mos {inst cell d g s b} {return [list $inst $cell [dict create d $d g $g s $s b $b]]}
 proc cap {inst cell top bot} {return [list $inst $cell [dict create top $top bot $bot]]}
@@ -343,36 +344,45 @@ set row_pair [list \
 
 # Pseudo-resistors beside the pair, each two devices in anti-parallel
 set row_pseudo [list \
-    [mos mr1a pseudo inp1 bp bp vss] [mos mr1b pseudo bp inp1 inp1 vss] \
-    [mos mr2a pseudo inp2 bp bp vss] [mos mr2b pseudo bp inp2 inp2 vss] \
-    [mos mr3a pseudo inn1 bn bn vss] [mos mr3b pseudo bn inn1 inn1 vss] \
-    [mos mr4a pseudo inn2 bn bn vss] [mos mr4b pseudo bn inn2 inn2 vss] \
+    [mos mr1a pseudo rp1 bp bp vss] [mos mr1b pseudo bp rp1 rp1 vss] \
+    [mos mr2a pseudo rp2 bp bp vss] [mos mr2b pseudo bp rp2 rp2 vss] \
+    [mos mr3a pseudo rn1 bn bn vss] [mos mr3b pseudo bn rn1 rn1 vss] \
+    [mos mr4a pseudo rn2 bn bn vss] [mos mr4b pseudo bn rn2 rn2 vss] \
     [mos min hold_inv_n pu_b pu vss vss] [mos msi hold_sw bd pu_b ibias vss]]
-
-set row_nmirror_a [list \
-    [mos mna1 nbot ma dp vss vss] [mos mna2 ntop dp dp ma vss] \
-    [mos mno1 nbot mo dp vss vss] [mos mno2 ntop out dp mo vss]]
-set row_nmirror_b [list \
-    [mos mnb1 nbot mb dn vss vss] [mos mnb2 ntop dn dn mb vss] \
-    [mos mnc1 nbot mc dn vss vss] [mos mnc2 ntop pd dn mc vss]]
 
 set row_tail [list \
     [mos mt1 tail sp bd vdd vdd] [mos mb tail bd bd vdd vdd] [mos mt2 tail sn bd vdd vdd] \
     [mos mip hold_inv_p pu_b pu vdd vdd] [mos mhb hold_pull bd pu_b vdd vdd] \
     [mos mho clamp_out out pu_b vcm vdd]]
-set row_pmirror_a [list [mos mpa1 pbot pm pd vdd vdd] [mos mpo1 pbot po pd vdd vdd]]
-set row_pmirror_b [list [mos mpa2a ptop pd pd pm vdd] [mos mpo2a ptop out pd po vdd]]
-set row_pmirror_c [list [mos mpo2b ptop out pd po vdd] [mos mpa2b ptop pd pd pm vdd]]
 
-build_block mi_ota \
-    [list $row_caps $row_pair $row_pseudo $row_nmirror_a $row_nmirror_b $row_tail $row_pmirror_a $row_pmirror_b $row_pmirror_c] \
-    {inp1 inp2 inn1 inn2 out ibias vb vcm pu vdd vss} \
-    {inp1 bp inp2 vss vdd * vb vcm inn1 bn inn2}
+foreach ota {mi_ota mi_ota_fol} k {0 1} {
+    foreach role {nbot_in nbot_out ntop_in ntop_out pbot ptop} {
+        set device [expr {[string index $role 0] eq "n" ? "nfet" : "pfet"}]
+        mos_cell ${ota}_$role sky130_fd_pr__${device}_01v8_lvt [lindex $mirror($role) $k]
+    }
+    set m ${ota}_
+    set row_nmirror_a [list \
+        [mos mna1 ${m}nbot_in ma dp vss vss] [mos mna2 ${m}ntop_in dp dp ma vss] \
+        [mos mno1 ${m}nbot_out mo dp vss vss] [mos mno2 ${m}ntop_out out dp mo vss]]
+    set row_nmirror_b [list \
+        [mos mnb1 ${m}nbot_in mb dn vss vss] [mos mnb2 ${m}ntop_in dn dn mb vss] \
+        [mos mnc1 ${m}nbot_out mc dn vss vss] [mos mnc2 ${m}ntop_out pd dn mc vss]]
+    set row_pmirror_a [list [mos mpa1 ${m}pbot pm pd vdd vdd] [mos mpo1 ${m}pbot po pd vdd vdd]]
+    set row_pmirror_b [list [mos mpa2a ${m}ptop pd pd pm vdd] [mos mpo2a ${m}ptop out pd po vdd]]
+    set row_pmirror_c [list [mos mpo2b ${m}ptop out pd po vdd] [mos mpa2b ${m}ptop pd pd pm vdd]]
+
+    build_block $ota \
+        [list $row_caps $row_pair $row_pseudo $row_nmirror_a $row_nmirror_b $row_tail $row_pmirror_a $row_pmirror_b $row_pmirror_c] \
+        {inp1 inp2 inn1 inn2 rp1 rp2 rn1 rn2 out ibias vb vcm pu vdd vss} \
+        {inp1 rp1 bp rp2 inp2 vss vdd * vb vcm inn1 rn1 bn rn2 inn2}
+}
 
 # ---- allpass_inv ----
 
-set ota_int [list xint mi_ota [dict create inp1 vcm inp2 vcm inn1 in inn2 fb out x ibias ib_int vb vb vcm vcm pu pu vdd vdd vss vss]]
-set ota_fol [list xfol mi_ota [dict create inp1 x inp2 in inn1 fb inn2 vcm out out ibias ib_fol vb vb vcm vcm pu pu vdd vdd vss vss]]
+set ota_int [list xint mi_ota [dict create inp1 vss inp2 vss inn1 in inn2 fb rp1 vcm rp2 vcm rn1 in rn2 fb \
+    out x ibias ib_int vb vb vcm vcm pu pu vdd vdd vss vss]]
+set ota_fol [list xfol mi_ota_fol [dict create inp1 x inp2 in inn1 fb inn2 vss rp1 x rp2 in rn1 fb rn2 vtap \
+    out out ibias ib_fol vb vb vcm vcm pu pu vdd vdd vss vss]]
 set rows [list [list $ota_int $ota_fol]]
 set row {}
 for {set i 1} {$i <= $cap_units} {incr i} {
@@ -382,7 +392,7 @@ for {set i 1} {$i <= $cap_units} {incr i} {
         set row {}
     }
 }
-set ports {in out fb vcm vb pu ib_int ib_fol vdd vss}
+set ports {in out fb vcm vtap vb pu ib_int ib_fol vdd vss}
 build_block allpass_inv $rows $ports {vss x vcm *}
 
 # Substrate guard ring around the core, tied to vss at the vss trunk
@@ -402,8 +412,8 @@ rect m2 [expr {$vssx - 0.14}] [expr {$y1 - 0.18}] [expr {$vssx + 0.14}] $ybot
 via1 $vssx $y1 h
 
 # Label the bulks in the top cell, so that they can be probed in a flattened netlist.
-set inner [dict get $geo(mi_ota) labels]
-foreach inst {xint xfol} {
+foreach {inst ota} {xint mi_ota xfol mi_ota_fol} {
+    set inner [dict get $geo($ota) labels]
     lassign [dict get [dict get $geo(allpass_inv) origins] $inst] ox oy
     foreach net {bp bn} {
         lassign [dict get $inner $net] bx1 by1 bx2 by2
