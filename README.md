@@ -55,7 +55,7 @@ The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff
 | stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 6.10 dB | ff_70C | 6.10 to 7.03 | transistors | missed |
 | q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.94 | tt_27C | 2.82 to 3.94, 6 above 3.6 | transistors | missed |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 87 914 um2.
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 88 333 um2 (signoff run signoff/allpass_inv.toml on 64df3bf).
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed or open is listed with its reason in `signoff/pending`.
 The datasheet (`doc/datasheet.md`) says what each missed row means for you. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the layout is pictured in `doc/allpass_inv_layout.png`.
 

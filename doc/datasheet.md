@@ -97,7 +97,7 @@ The lead all-pass section is the extracted layout in every channel bench; every 
 | stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 6.10 dB | ff_70C | 6.10 to 7.03 | transistors | missed |
 | q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.94 | tt_27C | 2.82 to 3.94, 6 above 3.6 | transistors | missed |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematic, and 87 914 um2.
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematic, and 88 333 um2 (signoff run signoff/allpass_inv.toml on 64df3bf).
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed is listed with its reason, its attempts and its best figure in `signoff/pending`.
 
 - **thd** misses by 2 % at ss_0C. The distortion is second harmonic, two thirds of it from the pfet output stacks of the MI-OTAs, which have 163 to 181 mV above their outputs at 0.63 V and 0 C, and one third from the bulk drive. Six attempts on sizes and vcm are recorded in the design notes ("THD at ss_0C, the cause"); each that met the row lost another. At ss_0C you meet 1 % by keeping the input below about 19.6 mVpp.
