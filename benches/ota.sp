@@ -7,7 +7,6 @@ xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
 + ib_int1 ibias ib_int2 ib_fol2 ib_gain ib_res ib_ref vdd 0 bias_bank
 vspare1 vdd ib_int1 0
 vspare2 vdd ib_int2 0
-vspare3 vdd ib_fol2 0
 vspare4 vdd ib_gain 0
 vspare5 vdd ib_res 0
 xref ib_ref vb vcm puref vdd 0 vb vcm vlo vhi bias_ref
@@ -25,6 +24,12 @@ lfb out fb 1e9
 cfb fb 0 1
 cload out 0 1.3p
 iout 0 out dc 0 ac 0
+
+* the follower cell in the same loop, on its own branch of the bank
+xfdut in 0 ffb 0 in vcm ffb vcm fout ib_fol2 vb vcm pu vdd 0 mi_ota_fol
+lffb fout ffb 1e9
+cffb ffb 0 1
+cfload fout 0 1.3p
 
 * pseudo-resistor at 10 mV
 vr ra vcm 10m
@@ -101,6 +106,9 @@ let ph = 180/pi*cph(v(out))
 meas ac phase_ugf_deg find ph when a=0 fall=1
 let alin = abs(v(out))
 meas ac a200 find alin at=200
+let afol = db(v(fout))
+meas ac a_fol_db find afol at=20
+meas ac ugf_fol_hz when afol=0 fall=1
 
 * impedance at out with its load, then gm per input = A/Z at the same frequency
 alter @vin[acmag]=0
