@@ -23,10 +23,10 @@ set mirror(nbot_in)  {{20 8 2} {20 4 1}}   ;# MNA1, MNB1: W 40; W 20
 set mirror(nbot_out) {{20 8 2} {20 4 3}}   ;# MNO1, MNC1: W 40; W 60
 set mirror(ntop_in)  {{20 2 8} {20 1 4}}   ;# MNA2, MNB2: W 160; W 80
 set mirror(ntop_out) {{20 2 8} {20 1 12}}  ;# MNO2, MNC2: W 160; W 240
-set mirror(pbot)     {{16 8 4} {16 4 6}}   ;# MPA1, MPO1: W 64; W 96
+set mirror(pbot)     {{16 8 4} {16 8 12}}  ;# MPA1, MPO1: W 64; W 192
 # MPA2, MPO2 as two units each, because a 40 um finger puts p-diffusion
 # more than 15 um from its taps (LU.3)
-set mirror(ptop)     {{20 4 8} {20 2 12}}  ;# W 160; W 240 a unit
+set mirror(ptop)     {{20 4 8} {20 4 24}}  ;# W 160; W 480 a unit
 
 # Routing pitch: met3 tracks, met2 stubs and trunks
 set pitch 0.7

@@ -495,8 +495,8 @@ C {devices/lab_pin.sym} 2820 1830 0 1 {name=l110 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 2820 1800 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {as MNO2} 2840 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MPA1
-L=4
-W=96
+L=8
+W=192
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -512,10 +512,10 @@ C {devices/lab_pin.sym} 20 2130 0 1 {name=l112 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l113 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {W/L 24 at three times the current: the Vsg of mi_ota's W/L 8 on 384 um2, so pd keeps its room} 40 2040 0 0 0.2 0.2 {}
+T {three MPA1 of mi_ota in width at three times the current: same Vsg and pole, and the length that keeps the follower's gain} 40 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2100 0 0 {name=MPA2
-L=2
-W=480
+L=4
+W=960
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -531,10 +531,10 @@ C {devices/lab_pin.sym} 420 2130 0 1 {name=l116 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l117 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 420 2070 0 1 {name=l118 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {W/L 10 times the bottom's, at half the length of mi_ota's} 440 2040 0 0 0.2 0.2 {}
+T {three MPA2 of mi_ota in width} 440 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=MPO1
-L=4
-W=96
+L=8
+W=192
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -552,8 +552,8 @@ C {devices/lab_pin.sym} 820 2070 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 2100 0 1 {name=l123 sig_type=std_logic lab=vdd}
 T {as MPA1} 840 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MPO2
-L=2
-W=480
+L=4
+W=960
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
