@@ -58,42 +58,44 @@ lvs: layout lvs_netlist
 	signoff extract signoff/allpass_inv.toml allpass_inv
 
 # every block bench at one corner
-blocks: setup netlist
-	@set -e; for bench in $(BLOCK_BENCHES); do \
+blocks: setup netlist layout lvs_netlist
+	@rm -rf build/blocks/$(CORNER); mkdir -p build/blocks/$(CORNER); \
+	for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
-	done
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) -j 2 \
+	    --out build/blocks/$(CORNER)/$$bench 2>&1 | tee build/blocks/$(CORNER)/$$bench.log; \
+	done; \
+	$(PYTHON) -m ostap.benchruns $(CONFIG) $(CORNER) build/blocks/$(CORNER) $(BLOCK_BENCHES)
 
 # every channel bench at one corner, without mismatch samples
-# A missed row is printed and the loop goes on; only a bench that gives no value stops the target.
-corners: setup netlist
-	@mkdir -p build/corners; failed=""; \
+# signoff sim exits 1 on a missed row too, so ostap.benchruns reads each run's log and values:
+# a SIGNOFF ERROR, an ngspice error or a bench without its values fails the target; a missed row is printed.
+corners: setup netlist layout lvs_netlist
+	@rm -rf build/corners/$(CORNER); mkdir -p build/corners/$(CORNER); \
 	for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 | tee build/corners/$$bench.log; \
-	  grep -q "not measured" build/corners/$$bench.log && failed="$$failed $$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 -j 2 \
+	    --out build/corners/$(CORNER)/$$bench 2>&1 | tee build/corners/$(CORNER)/$$bench.log; \
 	done; \
-	echo "== rows missed at $(CORNER)"; grep -h "^row .*missed" build/corners/*.log || echo "none"; \
-	if [ -n "$$failed" ]; then echo "benches that gave no value:$$failed"; exit 1; fi
+	$(PYTHON) -m ostap.benchruns $(CONFIG) $(CORNER) build/corners/$(CORNER) $(BENCHES)
 
 # each block's shortest bench and the channel's ac and stab at the crossings of the specification's ranges
-# signoff sim exits 1 on a missed row too, so the logs are read: only a bench that gives no value stops the target.
-crossings: setup netlist
-	@mkdir -p build/crossings; failed=""; \
+# Each run is read as in corners: only a bench that does not run or gives no value fails the target.
+crossings: setup netlist layout lvs_netlist
+	@rm -rf build/crossings; failed=""; \
 	for corner in $(CROSSINGS); do \
+	  mkdir -p build/crossings/$$corner; \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
-	    log=build/crossings/$$bench.$$corner.log; \
 	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
-	      --out build/crossings/$$bench.$$corner > $$log 2>&1; \
-	    cat $$log; \
-	    grep -q "not measured\|ngspice:\|FAILED\|SIGNOFF ERROR" $$log && failed="$$failed $$bench@$$corner"; \
+	      --out build/crossings/$$corner/$$bench 2>&1 | tee build/crossings/$$corner/$$bench.log; \
 	  done; \
+	  $(PYTHON) -m ostap.benchruns $(CROSSING_CONFIG) $$corner build/crossings/$$corner $(CROSSING_BENCHES) \
+	    || failed="$$failed $$corner"; \
 	done; \
-	echo "== rows missed at the crossings"; grep -h "^row .*missed" build/crossings/*.log || echo "none"; \
-	if [ -n "$$failed" ]; then echo "benches that gave no value:$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "crossings with a bench that gave no value:$$failed"; exit 1; fi
 
-typ: setup
+typ:
 	$(MAKE) corners CORNER=tt_27C
 
 pytest: setup
