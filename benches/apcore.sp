@@ -50,13 +50,14 @@ xap1 in ap1 ap1 vcm vb pu ib_int1 ib_fol1 vdd 0 allpass_inv
 xap2 ap1 vo vo vcm vb pu ib_int2 ib_fol2 vdd 0 allpass_ninv
 
 * loop nodes and bulks start at vcm, their op and divider value
-.nodeset v(in)={0.714*vdd} v(ap1)={0.714*vdd} v(vo)={0.714*vdd}
-.nodeset v(xap1.x)={0.714*vdd} v(xap2.x)={0.714*vdd}
-.nodeset v(xap1.xint_bp)={0.714*vdd} v(xap1.xint_bn)={0.714*vdd}
-.nodeset v(xap1.xfol_bp)={0.714*vdd} v(xap1.xfol_bn)={0.714*vdd}
-.nodeset v(xap2.xint.bp)={0.714*vdd} v(xap2.xint.bn)={0.714*vdd}
-.nodeset v(xap2.xfol.bp)={0.714*vdd} v(xap2.xfol.bn)={0.714*vdd}
-.nodeset v(xres.bp)={0.714*vdd} v(xres.bn)={0.714*vdd}
+.include benches/vstart.inc
+.nodeset v(in)={vstart} v(ap1)={vstart} v(vo)={vstart}
+.nodeset v(xap1.x)={vstart} v(xap2.x)={vstart}
+.nodeset v(xap1.xint_bp)={vstart} v(xap1.xint_bn)={vstart}
+.nodeset v(xap1.xfol_bp)={vstart} v(xap1.xfol_bn)={vstart}
+.nodeset v(xap2.xint.bp)={vstart} v(xap2.xint.bn)={vstart}
+.nodeset v(xap2.xfol.bp)={vstart} v(xap2.xfol.bn)={vstart}
+.nodeset v(xres.bp)={vstart} v(xres.bn)={vstart}
 
 .control
 op

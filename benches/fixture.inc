@@ -31,13 +31,3 @@ Rf5 fs5 fcode5 1k
 Rq0 qs0 qcode0 1k
 Rq1 qs1 qcode1 1k
 Rq2 qs2 qcode2 1k
-
-* the loop nodes and the bulks start at vcm, their op and divider value
-.nodeset v(out)={0.714*vdd} v(xdut.ap1)={0.714*vdd} v(xdut.vo)={0.714*vdd}
-.nodeset v(xdut.xcore.xap1.x)={0.714*vdd} v(xdut.xcore.xap2.x)={0.714*vdd}
-.nodeset v(xdut.xcore.xap1.xint_bp)={0.714*vdd} v(xdut.xcore.xap1.xint_bn)={0.714*vdd}
-.nodeset v(xdut.xcore.xap1.xfol_bp)={0.714*vdd} v(xdut.xcore.xap1.xfol_bn)={0.714*vdd}
-.nodeset v(xdut.xcore.xap2.xint.bp)={0.714*vdd} v(xdut.xcore.xap2.xint.bn)={0.714*vdd}
-.nodeset v(xdut.xcore.xap2.xfol.bp)={0.714*vdd} v(xdut.xcore.xap2.xfol.bn)={0.714*vdd}
-.nodeset v(xdut.xcore.xgain.bp)={0.714*vdd} v(xdut.xcore.xgain.bn)={0.714*vdd}
-.nodeset v(xdut.xcore.xres.bp)={0.714*vdd} v(xdut.xcore.xres.bn)={0.714*vdd}

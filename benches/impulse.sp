@@ -6,6 +6,7 @@ OSTAP channel: ringing after a short pulse at the highest Q code
 .param fcode=14 qcode=7 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .param pulse_width=0.5m
 .include benches/fixture.inc
+.include benches/nodeset.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
 Vemf emf vcm dc 0 ac 1 pulse(0 20m 5m 10u 10u {pulse_width} 1)
 

@@ -30,9 +30,10 @@ iout 0 out dc 0 ac 0
 vr ra vcm 10m
 xpr ra vcm 0 pseudo_res
 
-.nodeset v(xdut.bp)={0.714*vdd} v(xdut.bn)={0.714*vdd}
+.include benches/vstart.inc
+.nodeset v(xdut.bp)={vstart} v(xdut.bn)={vstart}
 * the hold transient starts from zero (uic), out with its load at 0 V; the follower's input on vcm
-.ic v(out)=0 v(fb)={0.714*vdd}
+.ic v(out)=0 v(fb)={vstart}
 
 .control
 op

@@ -27,6 +27,7 @@ ibrk_vcm vss brk_vcm dc 0 ac 0
 
 .param fcode=14 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .include benches/fixture.inc
+.include benches/nodeset.inc
 Vemf emf vcm dc 0
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel_open
 

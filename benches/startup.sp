@@ -9,7 +9,7 @@ OSTAP channel: settling 1 s after the supply ramp, then a centre tone
 .param vin_pp=0.02 ftone=200
 .csparam tsettle={supplyedge+1} rampend={supplyedge}
 .include benches/fixture.inc
-.include benches/from_zero.inc
+.include benches/nodeset.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
 Vemf emf vcm dc 0 ac 1 sin(0 {vin_pp/2} {ftone} {supplyedge+1})
 
@@ -36,6 +36,8 @@ echo "$&tone_hz $&tone_gain" > tone.txt
 
 * every node from 0, supply and codes ramp over supplyedge, tone from 1 s after the ramp
 alterparam ftone = $&tone_hz
+* under uic a nodeset is an initial value: all of them to 0
+alterparam vstart = 0
 reset
 save $nodes emf vcm vdd xdut.xcore.pu
 tran 40u 1.25 0 40u uic

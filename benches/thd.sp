@@ -6,6 +6,7 @@ OSTAP channel: distortion and gain of a centre tone
 .param fcode=14 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .param vin_pp=0.02 ftone=200
 .include benches/fixture.inc
+.include benches/nodeset.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
 Vemf emf vcm dc 0 ac 1 sin(0 {vin_pp/2} {ftone})
 

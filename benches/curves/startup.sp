@@ -7,7 +7,7 @@ OSTAP curves: start-up from the supply ramp
 * the codes rise with the supply, as in the startup bench
 .param codeedge={supplyedge}
 .include benches/fixture.inc
-.include benches/from_zero.inc
+* no nodeset: under uic every node starts from 0, as in the startup bench
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel
 Vemf emf vcm dc 0 ac 1
 
