@@ -1,7 +1,7 @@
 OSTAP lead all-pass core: gain flatness around its 90-degree frequency
 .include spice/allpass_ninv.spice
 
-.param fcode=14 qcode=5
+.param fcode=13 qcode=5
 
 * supply and the bench's own reference rail
 vsup vdd 0 {vdd}
@@ -52,9 +52,9 @@ xap2 ap1 vo vo vcm vhi vb pu ib_int2 ib_fol2 vdd 0 allpass_ninv
 * loop nodes and bulks start at vcm, their op and divider value
 .include benches/vstart.inc
 .nodeset v(in)={vstart} v(ap1)={vstart} v(vo)={vstart}
-.nodeset v(xap1.x)={vstart} v(xap2.x)={vstart}
+.nodeset v(xap1.x)={0.88*vstart} v(xap2.x)={0.88*vstart}
 .nodeset v(xap1.xint_bp)={vstart} v(xap1.xint_bn)={vstart}
-.nodeset v(xap1.xfol_bp)={vstart} v(xap1.xfol_bn)={vstart}
+.nodeset v(xap1.xfol_bp)={0.94*vstart} v(xap1.xfol_bn)={0.94*vstart}
 .nodeset v(xap2.xint.bp)={vstart} v(xap2.xint.bn)={vstart}
 .nodeset v(xap2.xfol.bp)={vstart} v(xap2.xfol.bn)={vstart}
 .nodeset v(xres.bp)={vstart} v(xres.bn)={vstart}

@@ -6,10 +6,10 @@ vbank vdd vdd_bank 0
 vrail rail 0 {vdd}
 iiref rail iref 10n
 
-* code states, 2 ms each: nominal, fcode 0, fcode 63, qcode 0, qcode 7 (the Q states at fcode 14)
+* code states, 2 ms each: nominal, fcode 0, fcode 63, qcode 0, qcode 7 (the Q states at fcode 13)
 .param t1=2m t2=4m t3=6m t4=8m te=10u
-vf0 f0s 0 pwl(0 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} 0)
-vf1 f1s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
+vf0 f0s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
+vf1 f1s 0 pwl(0 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} 0)
 vf2 f2s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
 vf3 f3s 0 pwl(0 {vdd} {t1} {vdd} {t1+te} 0 {t2} 0 {t2+te} {vdd})
 vf4 f4s 0 pwl(0 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} 0)
@@ -63,7 +63,7 @@ cwref ib_ref 0 20f
 .control
 run
 
-* nominal codes: fcode 14, qcode 5
+* nominal codes: fcode 13, qcode 5
 meas tran i_int1 avg i(vmint1) from=1.6m to=2m
 meas tran i_fol1 avg i(vmfol1) from=1.6m to=2m
 meas tran i_int2 avg i(vmint2) from=1.6m to=2m

@@ -7,10 +7,10 @@ iiref rail iref 10n
 diref iref rail dbench
 .model dbench d is=1e-16
 
-* nominal codes: fcode 14, qcode 5
+* nominal codes: fcode 13, qcode 5
 vhi hi 0 {vdd}
-rf0 0 fcode0 1k
-rf1 hi fcode1 1k
+rf0 hi fcode0 1k
+rf1 0 fcode1 1k
 rf2 hi fcode2 1k
 rf3 hi fcode3 1k
 rf4 0 fcode4 1k

@@ -3,7 +3,7 @@ OSTAP channel: frequency code nearest 200 Hz
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-.param fcode=14 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
+.param fcode=13 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .include benches/fixture.inc
 .include benches/nodeset.inc
 xdut vdd 0 inp out vcm iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2 channel

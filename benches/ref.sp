@@ -1,6 +1,6 @@
 * bias_ref: start-up from a supply ramp, vcm, vb and the power-up hold
 
-.param ibias=4.0n ramp=1m
+.param ibias=3.8n ramp=1m
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 
 * the bank's I_f/4 sink: an nfet mirror from a reference on the bench's own rail, as in the channel
@@ -28,11 +28,11 @@ xpair4 0 vb pm2 vcm sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd
 .tran 20u 120m uic
 
 .control
-* ib at the nominal fcode 14, fcode 0 and fcode 63, each after a 1 ms and a 10 ms supply ramp
+* ib at the nominal fcode 13, fcode 0 and fcode 63, each after a 1 ms and a 10 ms supply ramp
 foreach case 1 2 3 4 5 6
   if $case = 1
     set suffix = ""
-    alterparam ibias = 4.0n
+    alterparam ibias = 3.8n
     alterparam ramp = 1m
   end
   if $case = 2
@@ -45,7 +45,7 @@ foreach case 1 2 3 4 5 6
   end
   if $case = 4
     set suffix = _slow
-    alterparam ibias = 4.0n
+    alterparam ibias = 3.8n
     alterparam ramp = 10m
   end
   if $case = 5

@@ -25,7 +25,7 @@ ibrk_vb vss brk_vb dc 0 ac 0
 ibrk_vcm vss brk_vcm dc 0 ac 0
 .ends channel_open
 
-.param fcode=14 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
+.param fcode=13 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .include benches/fixture.inc
 .include benches/nodeset.inc
 Vemf emf vcm dc 0

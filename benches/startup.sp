@@ -3,7 +3,7 @@ OSTAP channel: settling 1 s after the supply ramp, then a centre tone
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-.param fcode=14 qcode=5 codestart=0 supplystart=0 supplyedge=1m
+.param fcode=13 qcode=5 codestart=0 supplystart=0 supplyedge=1m
 * the codes rise with the supply, as logic on the same supply would drive them
 .param codeedge={supplyedge}
 .param vin_pp=0.02 ftone=200

@@ -3,7 +3,7 @@ OSTAP channel: distortion and gain of a centre tone
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-.param fcode=14 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
+.param fcode=13 qcode=5 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .param vin_pp=0.02 ftone=200
 .include benches/fixture.inc
 .include benches/nodeset.inc

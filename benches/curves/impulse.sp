@@ -3,7 +3,7 @@ OSTAP curves: impulse response at the highest Q code
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-.param fcode=14 qcode=7 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
+.param fcode=13 qcode=7 codestart=1 codeedge=1u supplystart=1 supplyedge=1u
 .param pulse_width=0.5m
 .include benches/fixture.inc
 .include benches/nodeset.inc

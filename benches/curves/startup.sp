@@ -3,7 +3,7 @@ OSTAP curves: start-up from the supply ramp
 .include spice/allpass_inv.spice
 .include spice/allpass_ninv.spice
 
-.param fcode=14 qcode=5 codestart=0 supplystart=0 supplyedge=1m
+.param fcode=13 qcode=5 codestart=0 supplystart=0 supplyedge=1m
 * the codes rise with the supply, as in the startup bench
 .param codeedge={supplyedge}
 .include benches/fixture.inc
