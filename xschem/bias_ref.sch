@@ -212,8 +212,8 @@ C {devices/lab_pin.sym} 1900 490 0 0 {name=l43 lab=o1}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 460 0 0 {name=MP9
 L=8
-W=8
-nf=8 mult=1
+W=32
+nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -227,11 +227,11 @@ C {devices/lab_pin.sym} 2320 430 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2280 460 0 1 {name=l46 lab=o1}
 C {devices/lab_pin.sym} 2320 490 0 0 {name=l47 lab=vb}
 C {devices/lab_pin.sym} 2320 460 0 0 {name=l48 lab=vdd}
-T {output stage at the load's density (I_f/4): o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C} 2360 400 0 0 0.25 0.25 {}
+T {output stage at the load's density (I_f, L 8 as MP5 and MP6): o1 sits on d1, no systematic offset; pulls vb near vdd at ff_70C} 2360 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 720 0 0 {name=MN5
 L=4
-W=4
-nf=4 mult=1
+W=16
+nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -245,11 +245,11 @@ C {devices/lab_pin.sym} 220 690 0 0 {name=l49 lab=vb}
 C {devices/lab_pin.sym} 180 720 0 1 {name=l50 lab=nb}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l52 lab=vss}
-T {output stage sink, I_f/4: its gm puts the vb pole and the Miller zero at twice the loop's crossing and more} 260 660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {output stage sink, I_f: the four-finger pair units hang about 2 pF of gate on vb (0.5 pF with one finger), so the stage runs at four times I_f/4 to keep the vb pole and the Miller zero well above the loop's crossing; at I_f/4 the margin fell to 61.7 deg at ff_70C} 260 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 690 0 0 {name=l53 lab=vb}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l54 lab=o1}
-T {Miller compensation, 2 pF: crossing near 0.9 kHz at fcode 14, 75 deg} 680 660 0 0 0.25 0.25 {}
+T {Miller compensation, 2.9 pF: crossing near 0.6 kHz at fcode 14, tt_27C; 75 to 77 deg at the three corners, where 2 pF with the I_f stage left 72 deg at ff_70C, because vb also reaches vcm, the loop's reference, through the pairs' gate-bulk capacitance} 680 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=MK1
 L=1
 W=4

@@ -391,3 +391,21 @@ L 0.35 settled as fast at ss_0C but lifted hb by 30 to 43 mV at ff_70C, and W 20
 startup_fast_ramp_top now reads 0.616, 0.268 and 0.027 %, startup 0.056, 0.274 and 0.004 %, startup_slow_ramp 0.670, 0.413 and 0.026 %, and startup_tone 0.445, 0.007 and 0.030 dB at ss_0C, tt_27C and ff_70C (signoff sim startup on 2da9b2f, extracted lead core, schematic blocks). startup_slow_ramp at ss_0C rose from 0.159 % to 0.670 %; it is met, and the cause is not traced yet.
 The reference draws 59.4 nA at ff_70C and fcode 14 against 50.5 nA before (the off leak of MHS and MHT), and 20.94 nA against 20.80 nA at tt_27C (ref bench on 2da9b2f and 9e0c013).
 The channel's q at ss_0C reads 2.605 against 2.578 before (signoff sim ac at ss_0C on 2da9b2f, extracted lead core, schematic blocks).
+
+## vb loop margin lost to the four-finger pair units
+
+The vb replica loop had 75.4, 76.3 and 74.8 degrees at tt_27C, ss_0C and ff_70C on 42eb0e1 (fcode 15, schematic core) and 64.2, 66.0 and 61.7 degrees on 31bb293 (fcode 14), where it was the stability row's weakest loop; at fcode 0 and ff_70C it read 59.5 degrees, below the row's 60.
+The fall came in with the four-finger pair units of 162e6e7. Along the main line (stab bench, pm_vb at tt_27C, ss_0C and ff_70C): 9f79d41, which brings in the extracted core, 74.8, 75.8 and 74.2; 605797c, which merges 162e6e7 into the schematic MI-OTAs while the drawn core still had one-finger units, 67.1, 68.7 and 64.9 (run with the probe names of acb6965, since its own bench fails on the extracted bulks' names); f8ebdb0, which redraws the core with four-finger units (771e4e3), 64.2, 66.0 and 61.7; and acb6965 up to 31bb293 the same. On its own branch, without the 2 pF and I_f/4 stage of 42eb0e1, 162e6e7 read 45.0, 47.7 and 41.8 against 61.0, 62.8 and 60.4 on its parent 13caa73.
+Each pair device became W 40 in four fingers, and its gate capacitance went from 10.5 fF to 41.3 fF (cgg at the operating point, tt_27C), so the 48 pair devices hang about 2.0 pF on vb instead of 0.5 pF. On the netlist of 42eb0e1 with only the pair devices at W 40/nf 4 the loop reads 64.8, 66.6 and 63.4 degrees (copies of the stab runs).
+The same commit moved the vcm string's bottom onto nb, whose current then triples every nb mirror of bias_ref at ff_70C (MP9 5.7 nA before, 18.3 nA after) and moves the loop's crossing there from 1.24 to 3.8 kHz. On 42eb0e1 that change alone leaves 75.4, 76.3 and 74.3 degrees, so it is not the cause.
+The pairs' gate capacitance costs margin in two ways. It is the load of the output stage, so the vb pole fell. And most of it is gate to bulk: through the bulks and the divider capacitors of the inputs on vcm it carries vb onto vcm, which is the loop's own reference (MN2's gate and the replica's bulk). vcm now carries 0.19 of vb at 1 kHz at tt_27C and 0.20 at 3 kHz at ff_70C, against 0.07 and 0.09 on 42eb0e1. Above the vcm follower's crossing this is a second path around the loop, and it adds a lag near the vb loop's crossing.
+With vcm held by 1 F in copies of the stab runs the loop reads 74.1 and 72.9 degrees at tt_27C and ff_70C on 31bb293 against 79.2 and 79.0 on 42eb0e1, and 79.7 and 79.3 with a further -1.45 pF on vb. At tt_27C about 5 of the 11 degrees went to the vb pole and 6 to the path through vcm.
+
+The output stage now runs at I_f, four times I_f/4 for four times the gate load: MN5 is W 16/L 4 in 16 fingers (was W 4/L 4 in 4), MP9 W 32/L 8 in 32 fingers (was W 8/L 8 in 8) at the load's density, so o1 still sits on d1, and CC is 2.9 pF (38 x 38 um, was 31 x 31 um, 2 pF).
+The loop reads 76.7, 77.3 and 75.0 degrees at tt_27C, ss_0C and ff_70C at fcode 14, and 73.4 to 77.6 degrees at fcode 0 and 63 (59.5 to 66.6 before); pm_vcm reads 80.8, 77.8 and 83.4 degrees (81.8, 78.9 and 84.3 before). The stability row's weakest loop is now the loop resistor's, 65.3 degrees at ff_70C.
+What was tried in copies of the stab runs of 31bb293 (pm_vb at tt_27C, ss_0C and ff_70C): the stage at I_f with CC at 2 pF gave 74.3, 75.4 and 72.2; CC at 2.9 pF alone 67.6, 68.8 and 65.5; CV at 6 pF 67.1, 68.9 and 64.8; MP9 at L 4 (W 16) with CC 2.5 pF 76.3, 76.9 and 74.7, but the shorter top lifts o1 off d1 and the replica 0.2 to 1.0 mV off vcm (ref bench on the attempt's netlist).
+MN2's gate on k3, the tap that sets vcm, removes the path through vcm at no current: 75.6, 77.9 and 76.9 degrees (stab on the attempt's netlist). But the loop then holds the replica on k3, which the vcm follower's systematic offset puts 0.6, 3.6 and -1.4 mV from vcm at tt_27C, ss_0C and ff_70C, and 6.0 mV at ss_0C and fcode 63 (ref bench), and startup rose from 0.274 % to 0.369 % at tt_27C and startup_tone from 0.445 dB to 0.560 dB at ss_0C (startup bench on the attempt's netlist), so it is not in the design.
+The cost is current. The reference draws 33.7, 29.1 and 112 nA at tt_27C, ss_0C and ff_70C at fcode 14 against 20.9, 18.4 and 59.3 nA (ref bench), and the power at tt_27C is 0.3786 uW against 0.3700 uW (power bench). On the ref bench the replica and the pair stay within 0.02 mV of their former distance from vcm and vb and vcm at release within 0.3 mV of their former errors, at every code and ramp, with the same release times.
+The start-up rows read, at tt_27C and ss_0C, startup 0.271 and 0.134 % (0.274 and 0.056 % before), startup_tone 0.006 and 0.436 dB (0.007 and 0.445), startup_slow_ramp 0.396 and 0.466 % (0.413 and 0.670), startup_fast_ramp_top 0.230 and 0.422 % (0.268 and 0.616) (startup bench).
+vb is stiffer at the signal frequencies, and the channel moves a little: q 3.356, 2.595 and 3.131 (3.365, 2.605 and 3.131 before), f0 200.34, 153.55 and 233.44 Hz (200.44, 153.71 and 233.44), stopband 6.95, 6.60 and 6.08 dB (7.03, 6.63 and 6.10), noise 74.6, 77.9 and 88.5 uVrms (74.5, 77.8 and 88.5) at tt_27C, ss_0C and ff_70C, and model_f0 0.14 % at tt_27C (0.09 %) (ac, noise and model benches).
+The before figures are from runs on 31bb293 and the after figures from runs on the netlist of this change, extracted lead core and schematic blocks. The ref bench still loads vb with 0.6 pF and models the pair with one-finger units, so it did not see this load.
