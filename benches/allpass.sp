@@ -10,13 +10,13 @@ xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
 + iblead_int iblead_fol iblag_int iblag_fol ib_gain ib_res ib_ref vdd 0 bias_bank
 vspare1 vdd ib_gain 0
 vspare2 vdd ib_res 0
-xref ib_ref vb vcm pu vdd 0 vb vcm vlo vhi bias_ref
+xref ib_ref vb vcm pu vdd 0 vb vcm bias_ref
 
 * sections driven from vcm through 1 kOhm, each loaded by the next stage's inputs
 vin ins vcm dc 0 ac 1
 rin ins in 1k
-xlead in outlead outlead vcm vlo vb pu iblead_int iblead_fol vdd 0 allpass_inv
-xlag in outlag outlag vcm vhi vb pu iblag_int iblag_fol vdd 0 allpass_ninv
+xlead in outlead outlead vcm vb pu iblead_int iblead_fol vdd 0 allpass_inv
+xlag in outlag outlag vcm vb pu iblag_int iblag_fol vdd 0 allpass_ninv
 cload_lead outlead 0 1.3p
 cload_lag outlag 0 1.3p
 

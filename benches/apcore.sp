@@ -34,27 +34,27 @@ rq2 qs2 qcode2 1k
 * the channel's bias cells; the gain OTA's sink, unused here, draws from vdd
 xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
 + ib_int1 ib_fol1 ib_int2 ib_fol2 vdd ib_res ib_ref vdd 0 bias_bank
-xref ib_ref vb vcm pu vdd 0 vb vcm vlo vhi bias_ref
+xref ib_ref vb vcm pu vdd 0 vb vcm bias_ref
 
 * Source: the gain OTA's output current into the loop-resistor OTA and the 2 pF load, as out
 * sees them in the channel. R1 = 1/(2 gm_res) is read in this run as |v(in)| per ampere at 10 Hz.
 iin 0 in dc 0 ac 1
-xres 0 0 in in vcm vcm in in in ib_res vb vcm pu vdd 0 mi_ota
+xres vcm vcm in in vcm vcm in in in ib_res vb vcm pu vdd 0 mi_ota
 cload in 0 2p
 
 * test current into vcm, off for the section's sweep
 ivcm 0 vcm dc 0 ac 0
 
 * lead section, then the lag section as its load
-xap1 in ap1 ap1 vcm vlo vb pu ib_int1 ib_fol1 vdd 0 allpass_inv
-xap2 ap1 vo vo vcm vhi vb pu ib_int2 ib_fol2 vdd 0 allpass_ninv
+xap1 in ap1 ap1 vcm vb pu ib_int1 ib_fol1 vdd 0 allpass_inv
+xap2 ap1 vo vo vcm vb pu ib_int2 ib_fol2 vdd 0 allpass_ninv
 
 * loop nodes and bulks start at vcm, their op and divider value
 .include benches/vstart.inc
 .nodeset v(in)={vstart} v(ap1)={vstart} v(vo)={vstart}
-.nodeset v(xap1.x)={0.88*vstart} v(xap2.x)={0.88*vstart}
+.nodeset v(xap1.x)={vstart} v(xap2.x)={vstart}
 .nodeset v(xap1.xint_bp)={vstart} v(xap1.xint_bn)={vstart}
-.nodeset v(xap1.xfol_bp)={0.94*vstart} v(xap1.xfol_bn)={0.94*vstart}
+.nodeset v(xap1.xfol_bp)={vstart} v(xap1.xfol_bn)={vstart}
 .nodeset v(xap2.xint.bp)={vstart} v(xap2.xint.bn)={vstart}
 .nodeset v(xap2.xfol.bp)={vstart} v(xap2.xfol.bn)={vstart}
 .nodeset v(xres.bp)={vstart} v(xres.bn)={vstart}

@@ -2,10 +2,10 @@
 let bulk_dev_ap1_int_p_mv = 1000*abs(v(xdut.xcore.xap1.xint_bp) - v(vcm))
 let bulk_dev_ap1_int_n_mv = 1000*abs(v(xdut.xcore.xap1.xint_bn) - (v(out) + v(xdut.ap1))/2)
 let bulk_dev_ap1_fol_p_mv = 1000*abs(v(xdut.xcore.xap1.xfol_bp) - (v(xdut.xcore.xap1.x) + v(out))/2)
-let bulk_dev_ap1_fol_n_mv = 1000*abs(v(xdut.xcore.xap1.xfol_bn) - (v(xdut.ap1) + v(xdut.xcore.vlo))/2)
+let bulk_dev_ap1_fol_n_mv = 1000*abs(v(xdut.xcore.xap1.xfol_bn) - (v(xdut.ap1) + v(vcm))/2)
 let bulk_dev_ap2_int_p_mv = 1000*abs(v(xdut.xcore.xap2.xint.bp) - (v(xdut.ap1) + v(vcm))/2)
 let bulk_dev_ap2_int_n_mv = 1000*abs(v(xdut.xcore.xap2.xint.bn) - (v(vcm) + v(xdut.vo))/2)
-let bulk_dev_ap2_fol_p_mv = 1000*abs(v(xdut.xcore.xap2.xfol.bp) - (v(xdut.xcore.xap2.x) + v(xdut.xcore.vhi))/2)
+let bulk_dev_ap2_fol_p_mv = 1000*abs(v(xdut.xcore.xap2.xfol.bp) - (v(xdut.xcore.xap2.x) + v(vcm))/2)
 let bulk_dev_ap2_fol_n_mv = 1000*abs(v(xdut.xcore.xap2.xfol.bn) - (v(xdut.vo) + v(xdut.ap1))/2)
 let bulk_dev_gain_p_mv = 1000*abs(v(xdut.xcore.xgain.bp) - (v(inp) + v(xdut.vo))/2)
 let bulk_dev_gain_n_mv = 1000*abs(v(xdut.xcore.xgain.bn) - v(vcm))
@@ -23,9 +23,7 @@ let dc_ap1_mv = 1000*(v(xdut.ap1) - v(vcm))
 let dc_vo_mv = 1000*(v(xdut.vo) - v(vcm))
 let dc_ap1_x_mv = 1000*(v(xdut.xcore.xap1.x) - v(vcm))
 let dc_ap2_x_mv = 1000*(v(xdut.xcore.xap2.x) - v(vcm))
-let dc_vlo_mv = 1000*(v(xdut.xcore.vlo) - v(vcm))
-let dc_vhi_mv = 1000*(v(xdut.xcore.vhi) - v(vcm))
-print dc_out_mv dc_ap1_mv dc_vo_mv dc_ap1_x_mv dc_ap2_x_mv dc_vlo_mv dc_vhi_mv
+print dc_out_mv dc_ap1_mv dc_vo_mv dc_ap1_x_mv dc_ap2_x_mv
 
 * room of each OTA's output stack (pfet bottom and top, nfet top and bottom) and pair
 let room_ap1_int_pb_mv = 1000*(v(vdd) - v(xdut.xcore.xap1.xint_po))

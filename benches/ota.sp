@@ -9,7 +9,7 @@ vspare1 vdd ib_int1 0
 vspare2 vdd ib_int2 0
 vspare4 vdd ib_gain 0
 vspare5 vdd ib_res 0
-xref ib_ref vb vcm puref vdd 0 vb vcm vlo vhi bias_ref
+xref ib_ref vb vcm puref vdd 0 vb vcm bias_ref
 cpuref puref 0 0.1p
 
 * the follower's own hold, driven by the bench for the hold test

@@ -10,7 +10,7 @@ xbankin bankin bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=4 ad=0.87 as=1.
 xbankout ib bankin 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=4 ad=0.87 as=1.16 pd=7.16 ps=9.74
 cwib ib 0 20f
 
-xdut ib vb vcm pu vdd 0 vb vcm vlo vhi bias_ref
+xdut ib vb vcm pu vdd 0 vb vcm bias_ref
 
 * loads: pair gates on vb, dividers on vcm, hold switches on pu
 cvb vb 0 0.6p

@@ -379,9 +379,9 @@ foreach ota {mi_ota mi_ota_fol} k {0 1} {
 
 # ---- allpass_inv ----
 
-set ota_int [list xint mi_ota [dict create inp1 vss inp2 vss inn1 in inn2 fb rp1 vcm rp2 vcm rn1 in rn2 fb \
+set ota_int [list xint mi_ota [dict create inp1 vcm inp2 vcm inn1 in inn2 fb rp1 vcm rp2 vcm rn1 in rn2 fb \
     out x ibias ib_int vb vb vcm vcm pu pu vdd vdd vss vss]]
-set ota_fol [list xfol mi_ota_fol [dict create inp1 x inp2 in inn1 fb inn2 vss rp1 x rp2 in rn1 fb rn2 vtap \
+set ota_fol [list xfol mi_ota_fol [dict create inp1 x inp2 in inn1 fb inn2 vss rp1 x rp2 in rn1 fb rn2 vcm \
     out out ibias ib_fol vb vb vcm vcm pu pu vdd vdd vss vss]]
 set rows [list [list $ota_int $ota_fol]]
 set row {}
@@ -392,7 +392,7 @@ for {set i 1} {$i <= $cap_units} {incr i} {
         set row {}
     }
 }
-set ports {in out fb vcm vtap vb pu ib_int ib_fol vdd vss}
+set ports {in out fb vcm vb pu ib_int ib_fol vdd vss}
 build_block allpass_inv $rows $ports {vss x vcm *}
 
 # Substrate guard ring around the core, tied to vss at the vss trunk

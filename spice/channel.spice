@@ -9,23 +9,22 @@
 * bias
 xbank iref fcode0 fcode1 fcode2 fcode3 fcode4 fcode5 qcode0 qcode1 qcode2
 + ib_int1 ib_fol1 ib_int2 ib_fol2 ib_gain ib_res ib_ref vdd vss bias_bank
-xref ib_ref vb vcm pu vdd vss vb_fb vcm_fb vlo vhi bias_ref
+xref ib_ref vb vcm pu vdd vss vb_fb vcm_fb bias_ref
 
 * all-pass pair: lead, then lag
-xap1 out ap1 fb_ap1 vcm vlo vb pu ib_int1 ib_fol1 vdd vss allpass_inv
-xap2 ap1 vo fb_ap2 vcm vhi vb pu ib_int2 ib_fol2 vdd vss allpass_ninv
+xap1 out ap1 fb_ap1 vcm vb pu ib_int1 ib_fol1 vdd vss allpass_inv
+xap2 ap1 vo fb_ap2 vcm vb pu ib_int2 ib_fol2 vdd vss allpass_ninv
 
 * gain OTA sums the input and the loop
-xgain inp loop vss vss inp loop vcm vcm out ib_gain vb vcm pu vdd vss mi_ota
+xgain inp loop vcm vcm inp loop vcm vcm out ib_gain vb vcm pu vdd vss mi_ota
 
 * loop resistor: R1 = 1/(2 gm) with both minus inputs on out
-xres vss vss fb_res fb_res vcm vcm fb_res fb_res out ib_res vb vcm pu vdd vss mi_ota
+xres vcm vcm fb_res fb_res vcm vcm fb_res fb_res out ib_res vb vcm pu vdd vss mi_ota
 
-* out pole: R1 into 8 pF of MIM keeps the loop's second resonance under the stop band
+* out pole: R1 into 4 pF of MIM keeps the loop's second resonance under the stop band
+* Each pF more here is charged from vcm during the hold; 6 pF made the start-up miss at ss_0C.
 xcout1 out vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 xcout2 out vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
-xcout3 out vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
-xcout4 out vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
 
 * estimated wire loads, until drawn
 cw_out out vss 30f
@@ -33,8 +32,6 @@ cw_ap1 ap1 vss 30f
 cw_vo vo vss 30f
 cw_inp inp vss 20f
 cw_vcm vcm vss 60f
-cw_vlo vlo vss 20f
-cw_vhi vhi vss 20f
 cw_vb vb vss 60f
 cw_pu pu vss 40f
 cw_ibint1 ib_int1 vss 20f

@@ -13,9 +13,6 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=vb_fb}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vcm_fb}
-C {devices/opin.sym} -400 320 0 0 {name=p9 lab=vlo}
-C {devices/opin.sym} -400 360 0 0 {name=p10 lab=vhi}
-T {string taps one step below and above vcm's: they bias the followers' spare inputs through pseudo-resistors only, so they carry no current} -360 320 0 0 0.25 0.25 {}
 T {loop inputs: the level above joins vb_fb to vb and vcm_fb to vcm, and the stability bench breaks them there} -400 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MP1
 L=8
@@ -284,10 +281,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 690 0 0 {name=l59 lab=vlo}
+C {devices/lab_pin.sym} 1480 690 0 0 {name=l59 lab=k2}
 C {devices/lab_pin.sym} 1440 720 0 1 {name=l60 lab=k1}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l61 lab=k1}
-C {devices/lab_pin.sym} 1480 720 0 0 {name=l62 lab=vlo}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l62 lab=k2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 720 0 0 {name=MK3
 L=1
 W=4
@@ -302,8 +299,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 690 0 0 {name=l63 lab=k3}
-C {devices/lab_pin.sym} 1860 720 0 1 {name=l64 lab=vlo}
-C {devices/lab_pin.sym} 1900 750 0 0 {name=l65 lab=vlo}
+C {devices/lab_pin.sym} 1860 720 0 1 {name=l64 lab=k2}
+C {devices/lab_pin.sym} 1900 750 0 0 {name=l65 lab=k2}
 C {devices/lab_pin.sym} 1900 720 0 0 {name=l66 lab=k3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=MK4
 L=1
@@ -318,10 +315,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 690 0 0 {name=l67 lab=vhi}
+C {devices/lab_pin.sym} 2320 690 0 0 {name=l67 lab=k4}
 C {devices/lab_pin.sym} 2280 720 0 1 {name=l68 lab=k3}
 C {devices/lab_pin.sym} 2320 750 0 0 {name=l69 lab=k3}
-C {devices/lab_pin.sym} 2320 720 0 0 {name=l70 lab=vhi}
+C {devices/lab_pin.sym} 2320 720 0 0 {name=l70 lab=k4}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=MK5
 L=1
 W=4
@@ -336,8 +333,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 950 0 0 {name=l71 lab=vdiv}
-C {devices/lab_pin.sym} 180 980 0 1 {name=l72 lab=vhi}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=l73 lab=vhi}
+C {devices/lab_pin.sym} 180 980 0 1 {name=l72 lab=k4}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l73 lab=k4}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l74 lab=vdiv}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=MK6
 L=1
@@ -614,14 +611,14 @@ C {devices/lab_pin.sym} 1040 2050 0 0 {name=l152 lab=vss}
 C {devices/capa.sym} 1460 2020 0 0 {name=Cw_k1 m=1 value=10f}
 C {devices/lab_pin.sym} 1460 1990 0 0 {name=l153 lab=k1}
 C {devices/lab_pin.sym} 1460 2050 0 0 {name=l154 lab=vss}
-C {devices/capa.sym} 1880 2020 0 0 {name=Cw_vlo m=1 value=10f}
-C {devices/lab_pin.sym} 1880 1990 0 0 {name=l155 lab=vlo}
+C {devices/capa.sym} 1880 2020 0 0 {name=Cw_k2 m=1 value=10f}
+C {devices/lab_pin.sym} 1880 1990 0 0 {name=l155 lab=k2}
 C {devices/lab_pin.sym} 1880 2050 0 0 {name=l156 lab=vss}
 C {devices/capa.sym} 2300 2020 0 0 {name=Cw_k3 m=1 value=10f}
 C {devices/lab_pin.sym} 2300 1990 0 0 {name=l157 lab=k3}
 C {devices/lab_pin.sym} 2300 2050 0 0 {name=l158 lab=vss}
-C {devices/capa.sym} 200 2280 0 0 {name=Cw_vhi m=1 value=10f}
-C {devices/lab_pin.sym} 200 2250 0 0 {name=l159 lab=vhi}
+C {devices/capa.sym} 200 2280 0 0 {name=Cw_k4 m=1 value=10f}
+C {devices/lab_pin.sym} 200 2250 0 0 {name=l159 lab=k4}
 C {devices/lab_pin.sym} 200 2310 0 0 {name=l160 lab=vss}
 C {devices/capa.sym} 620 2280 0 0 {name=Cw_k6 m=1 value=10f}
 C {devices/lab_pin.sym} 620 2250 0 0 {name=l161 lab=k6}
