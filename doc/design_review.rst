@@ -332,7 +332,10 @@ curves were built. H1 to H4 come from a review of the hold-time divider (the
 second string that sets vcm's tap during the power-up hold), by a reader who
 had no part in it and worked each case in simulation on 58af68e. Statuses name
 their runs; the start-up figures are from ``signoff sim signoff/ostap.toml
-startup`` on 2da9b2f (extracted lead core, schematic blocks).
+startup`` on 2da9b2f (extracted lead core, schematic blocks). B1 to B4 come
+from a review of the make targets, the pending list, the model's planted
+fault and the benches' start nodes; their runs are on 14ce9ce (extracted lead
+core, schematic blocks) against the same benches on 31bb293.
 
 .. list-table::
    :header-rows: 1
@@ -406,4 +409,70 @@ startup`` on 2da9b2f (extracted lead core, schematic blocks).
        the divider's top on before its pass device would avoid the dip.
      - not run after the change
      - open
-
+   * - B1
+     - On a fresh clone with an empty HOME, ``make typ`` built the netlists
+       but not the drawn core or its LVS netlist, so each of the nine benches
+       stopped with SIGNOFF ERROR; the target then printed "rows missed at
+       tt_27C: none" and exited 0.
+     - high
+     - ``make corners`` (and so ``make typ``), ``make blocks`` and ``make
+       crossings`` build the layout and the LVS netlist first. ostap.benchruns
+       reads each run: it fails the target on a SIGNOFF ERROR, an ngspice
+       error, a run without its figures line, or a row of the bench without a
+       finite value in ``spec/values.csv``; a missed row is only printed. CI
+       runs ``make typ`` on its clean checkout before ``make test``.
+     - ``tests/test_benchruns.py`` (a clean log, and SIGNOFF ERROR, ngspice
+       error, not-measured, empty, garbled and value-less runs, each failing);
+       ``make typ`` on a fresh clone
+     - handled: a fresh clone of 14ce9ce with an empty HOME ran all nine
+       benches at tt_27C and exited 0 in 9 min 53 s. On copies with
+       ``benches/bulk_op.inc`` deleted, or with an ngspice error in the power
+       deck beside a clean ac bench, it listed the failed benches and exited 2
+   * - B2
+     - The pending row allpass_inv:spec:allpass_flat/schematic blamed
+       signoff (``tool:``), but signoff holds a row to the schematic until
+       every cell its bench uses has a layout, as its help on the
+       specification says.
+     - low
+     - The reason names the cells of the apcore bench that are not drawn:
+       bias_bank, bias_ref, the loop-resistor OTA and the lag section's OTAs
+       (mi_ota), and the lag section's capacitor (ap_cap).
+     - ``signoff/pending``; the apcore run names the same four cells as
+       schematic
+     - handled
+   * - B3
+     - The divider-capacitor fault moved the model's Q only in a run by hand:
+       no row held a figure of the model, so CI could not show that the model
+       follows a circuit fault.
+     - medium
+     - Own row model_q holds the model's Q at the nominal codes to 2.4-3.6;
+       a second fault entry, ota_divider_cap_model, plants the same patch and
+       must fail that row.
+     - model_q; ``signoff run signoff/ostap.toml --only faults``
+     - handled: model_q is 2.55, 3.25 and 3.17 at ss_0C, tt_27C and ff_70C
+       (model bench), and 1.39, 1.64 and 1.65 with the fault, where the
+       transistors' Q is 1.40, 1.64 and 1.59; the fault's run fails model_q
+       at all three corners. The faults check's clean reference run (every
+       row with its mismatch samples) was stopped and not completed.
+   * - B4
+     - The start nodes stood in two lists, the fixture's nodesets and the
+       start-up bench's ``.ic`` lines, and the nodesets put every loop node
+       and bulk at 0.714 vdd, 30 to 60 mV above vcm (0.459 to 0.491 V at the
+       nominal codes, ref bench on 31bb293).
+     - low
+     - One list, ``benches/nodeset.inc``, at one parameter ``vstart`` in
+       ``benches/vstart.inc``: vcm's own formula nb + 3/7 (vdd - nb) with nb
+       at 0.3 V. The start-up bench keeps the nodesets for its operating
+       point and sets vstart to 0 before its uic transient, where a nodeset
+       acts as an initial value; the ota and apcore benches use vstart too.
+     - ac at tt_27C and ss_0C; startup, ota and apcore at tt_27C
+     - handled: every node but the bench's 1.8 V rail is within 0.5 uV of 0
+       at the first step of the start-up transient, and each node at 1 s is
+       the same to the 1 uV that the bench prints. ac: f0
+       200.44 Hz and Q 3.365 at tt_27C, 153.71 Hz and 2.605 at ss_0C, as
+       before; its op lines move by at most 25 uV. The operating point on the
+       GOhm bulks is defined only to a few tenths of a millivolt by ngspice's
+       convergence tolerance, and moves within that with the start value: startup at
+       fcode 63 reads 0.396 and 0.251 % against 0.413 and 0.268 % before
+       (0.273 against 0.274 % at fcode 14), and the ota bench's offset at
+       ss_0C reads -3.56 to -4.21 mV for start values from 0.40 to 0.45 V

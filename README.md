@@ -102,18 +102,18 @@ make typ
 make test
 ```
 
-Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0) and netlist the schematics.
-`make typ` runs every channel bench at 0.70 V and 27 C.
-`make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) checks the tools and runs this command.
+Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0), netlist the schematics, draw the lead core and write its LVS netlist: every channel bench simulates the extracted core.
+`make typ` runs every channel bench at 0.70 V and 27 C (ten minutes on a fresh clone of 14ce9ce).
+`make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) checks the tools, runs `make typ` on its clean checkout as you would on a fresh clone, and then `make test`.
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
 `make layout` draws the core with Magic into `build/layout/`, `make lvs` matches it against the schematic, and `make crossings` runs the block benches and the channel's ac and stab benches at the four crossings of the specification's ranges (outside CI).
-`make typ` and `make corners` leave the mismatch samples out; they fail only when a bench gives no value, and print the rows that miss.
+`make typ` and `make corners` leave the mismatch samples out. They read each bench's log and `spec/values.csv` (`ostap/benchruns.py`): a SIGNOFF ERROR, an ngspice error, or a bench without a figures line or without a value for each of its rows fails the target, while a missed row is only printed. `make blocks` and `make crossings` read their runs the same way, and the logs stay in `build/corners/`, `build/blocks/` and `build/crossings/`.
 `make model` runs the Python model (`model/`, described in `doc/model.md`) at one corner (`CORNER=tt_27C` by default) and writes its plots into `build/model/`; the sign-off bench `model` runs the same model at every corner and holds its centre frequency to the transistors'.
 `make mc200` gives Q over 200 model samples at the highest Q code at ss_0C and ff_70C, from the block decks' own 40 mismatch samples, against the transistors' 40 (outside CI, about half an hour; recorded in `doc/mc200.md`).
 `make stretch` runs the model at ff_70C at the nominal code and at fcode 24, and prints each OTA's share of the noise and what a higher current with larger all-pass capacitors would give (the datasheet's section on the stretch rows).
 `make curves` re-makes the datasheet's curves (`doc/curve_*.png`) from the decks in `benches/curves/` at tt_27C (outside CI, about ten minutes).
 
-The planted faults are the `[[fault]]` entries of `signoff/ostap.toml` and `signoff/allpass_inv.toml`, each a patch in `tests/faults/` that `signoff run` applies to a copy: an MI-OTA divider capacitor at half its area (caught by q_nominal; it also moves the model's Q), a bank DAC bit at half its weight (caught by f0_typical), and a pair unit of the drawn core with its well on the other bulk (caught by LVS).
+The planted faults are the `[[fault]]` entries of `signoff/ostap.toml` and `signoff/allpass_inv.toml`, each a patch in `tests/faults/` that `signoff run` applies to a copy: an MI-OTA divider capacitor at half its area, planted twice: once caught by q_nominal on the transistors, and once by the own row model_q on the model. model_q holds the model's Q at the nominal codes to 2.4-3.6; it reads 2.55 to 3.25 over the three corners, and 1.39 to 1.65 with the fault (model bench on 14ce9ce, and the fault's run under `signoff run signoff/ostap.toml --only faults`). The other faults are a bank DAC bit at half its weight (caught by f0_typical), and a pair unit of the drawn core with its well on the other bulk (caught by LVS).
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 The design review, with the status of each finding and the run that shows it, is in `doc/design_review.rst`, and the design failures met on the way in `doc/design_notes.md`.
