@@ -49,10 +49,8 @@ ivcm 0 vcm dc 0 ac 0
 xap1 in ap1 ap1 vcm vb pu ib_int1 ib_fol1 vdd 0 allpass_inv
 xap2 ap1 vo vo vcm vb pu ib_int2 ib_fol2 vdd 0 allpass_ninv
 
-* loop nodes and bulks start at vcm, their op and divider value
+* bulks start at vcm, their divider value; with the loop nodes set as well the op fails at ss_0C
 .include benches/vstart.inc
-.nodeset v(in)={vstart} v(ap1)={vstart} v(vo)={vstart}
-.nodeset v(xap1.x)={vstart} v(xap2.x)={vstart}
 .nodeset v(xap1.xint_bp)={vstart} v(xap1.xint_bn)={vstart}
 .nodeset v(xap1.xfol_bp)={vstart} v(xap1.xfol_bn)={vstart}
 .nodeset v(xap2.xint.bp)={vstart} v(xap2.xint.bn)={vstart}
