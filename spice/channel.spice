@@ -21,11 +21,6 @@ xgain inp loop vcm vcm inp loop vcm vcm out ib_gain vb vcm pu vdd vss mi_ota
 * loop resistor: R1 = 1/(2 gm) with both minus inputs on out
 xres vcm vcm fb_res fb_res vcm vcm fb_res fb_res out ib_res vb vcm pu vdd vss mi_ota
 
-* out pole: R1 into 4 pF of MIM keeps the loop's second resonance under the stop band
-* Each pF more here is charged from vcm during the hold; 6 pF made the start-up miss at ss_0C.
-xcout1 out vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
-xcout2 out vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
-
 * estimated wire loads, until drawn
 cw_out out vss 30f
 cw_ap1 ap1 vss 30f
