@@ -13,14 +13,16 @@ BOLTZMANN = 1.380649e-23
 BAND_LOW_HZ = 20.0
 BAND_TOP_HZ = 2e3
 
-# inputs (inp1, inp2, inn1, inn2) and output of each OTA, as spice/channel.spice and the sections wire them
+# capacitor pins (inp1, inp2, inn1, inn2), pseudo-resistor pins (rp1, rp2, rn1, rn2) and output of each OTA,
+# as spice/channel.spice and the sections wire them
+# A DC input that shares its bulk with a signal returns its capacitor to vss and its pseudo-resistor to vcm.
 WIRING = {
-    "int1": (("vcm", "vcm", "out", "ap1"), "x1"),
-    "fol1": (("x1", "out", "ap1", "vcm"), "ap1"),
-    "int2": (("ap1", "vcm", "vcm", "vo"), "x2"),
-    "fol2": (("x2", "vcm", "vo", "ap1"), "vo"),
-    "gain": (("inp", "vo", "vcm", "vcm"), "out"),
-    "res": (("vcm", "vcm", "out", "out"), "out"),
+    "int1": (("vcm", "vcm", "out", "ap1"), ("vcm", "vcm", "out", "ap1"), "x1"),
+    "fol1": (("x1", "out", "ap1", GROUND), ("x1", "out", "ap1", "vcm"), "ap1"),
+    "int2": (("ap1", GROUND, GROUND, "vo"), ("ap1", "vcm", "vcm", "vo"), "x2"),
+    "fol2": (("x2", GROUND, "vo", "ap1"), ("x2", "vcm", "vo", "ap1"), "vo"),
+    "gain": (("inp", "vo", "vcm", "vcm"), ("inp", "vo", "vcm", "vcm"), "out"),
+    "res": (("vcm", "vcm", "out", "out"), ("vcm", "vcm", "out", "out"), "out"),
 }
 
 
@@ -35,11 +37,13 @@ def gm_input(ota):
     return ota["gm_b"] * divider_ratio(ota)
 
 
-def add_mi_ota(net, name, inputs, out, ota):
-    """Four divider capacitors onto two bulks, the bulk pair's gm with one pole, and the output admittance."""
+def add_mi_ota(net, name, caps, resistors, out, ota):
+    """Four divider capacitors and pseudo-resistors onto two bulks, the bulk pair's gm with one pole, and the
+    output admittance."""
     bulks = (f"{name}.bp", f"{name}.bp", f"{name}.bn", f"{name}.bn")
-    for node, bulk, c_div in zip(inputs, bulks, ota["c_div"]):
-        net.admittance(node, bulk, g=ota["g_div"], c=c_div)
+    for cap, resistor, bulk, c_div in zip(caps, resistors, bulks, ota["c_div"]):
+        net.admittance(cap, bulk, c=c_div)
+        net.admittance(resistor, bulk, g=ota["g_div"])
     for side, bulk in enumerate((f"{name}.bp", f"{name}.bn")):
         net.admittance(bulk, GROUND, g=ota["g_bulk"][side], c=ota["c_bulk"][side])
     # v(name.m) = (v(bp) - v(bn))/(1 + s/w_p), scaled to the OTA's own gm for a well-conditioned matrix
@@ -68,8 +72,8 @@ def build(params, otas=None):
     net = Network()
     for node in ("out", "ap1", "vo", "x1", "x2", "inp", "vcm"):
         net.node(node)
-    for name, (inputs, out) in WIRING.items():
-        add_mi_ota(net, name, inputs, out, otas[name])
+    for name, (caps, resistors, out) in WIRING.items():
+        add_mi_ota(net, name, caps, resistors, out, otas[name])
     add_vcm(net, params["vcm"])
     for a, b, c in params["caps"]:
         net.admittance(a, b, c=c)
@@ -136,7 +140,7 @@ def ota_noise_densities(params, freq, otas=None):
     gain = np.abs(net.solve(freq)["out"])
     # OTAs sharing an output node are independent sources
     return {name: output_noise(net, freq, {out: ota_noise_current(otas[name], freq)}, "out") / gain
-            for name, (_, out) in WIRING.items()}
+            for name, (_, _, out) in WIRING.items()}
 
 
 def noise_density(params, freq, otas=None):

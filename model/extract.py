@@ -8,19 +8,26 @@ from pathlib import Path
 import numpy as np
 
 from . import netlist
-from .channel import WIRING
 from .errors import ModelError
+from .network import GROUND
 from .parameters import OTAS
 from .results import complex_table, log_errors, named_values, real_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BANK_OUTPUT = {"int1": "ib_int1", "fol1": "ib_fol1", "int2": "ib_int2", "fol2": "ib_fol2", "gain": "ib_gain",
                "res": "ib_res"}
+# the followers are the mirror-gain-3 cell
+CELL = {"int1": "mi_ota", "fol1": "mi_ota_fol", "int2": "mi_ota", "fol2": "mi_ota_fol", "gain": "mi_ota",
+        "res": "mi_ota"}
+OTA_CELLS = ("mi_ota", "mi_ota_fol")
 DECK_LOAD = 1e-12
-# lead section: the OTAs of spice/allpass_inv.spice, their inputs as its ports, and the model's names of its nets
-LEAD_OTAS = {"int1": ("xint_", ("vcm", "vcm", "in", "fb")), "fol1": ("xfol_", ("x", "in", "fb", "vcm"))}
+# drawn lead core: its OTAs' capacitor pins (inp1 .. inn2) and the model's names of its nets
+LEAD_OTAS = {"int1": ("xint_", ("vcm", "vcm", "in", "fb")), "fol1": ("xfol_", ("x", "in", "fb", "vss"))}
 LEAD_NETS = {"in": "out", "out": "ap1", "fb": "ap1", "vcm": "vcm", "x": "x1",
              "xint_bp": "int1.bp", "xint_bn": "int1.bn", "xfol_bp": "fol1.bp", "xfol_bn": "fol1.bn"}
+# channel_core's and the lag section's nets on the model's
+LAG_NETS = {"x": "x2", "out": "vo", "in": "ap1", "fb": "vo", "vcm": "vcm"}
+CHANNEL_NETS = {"out": "out", "ap1": "ap1", "vo": "vo", "inp": "inp", "vcm": "vcm"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
@@ -105,51 +112,57 @@ def header_lines():
     return f'.include "{header}"\n.include "{cells}"\n'
 
 
+def mim_size(unit):
+    """(W, L) of a MIM unit."""
+    return netlist.spice_number(unit.params["w"]), netlist.spice_number(unit.params["l"])
+
+
 def mim_sizes(cells):
-    """(W, L) of every MIM unit in the drawn lead core and the leaf cells."""
-    sizes = set()
-    for cell in cells.values():
-        for element in cell.instances(MIM):
-            sizes.add((netlist.spice_number(element.params["w"]), netlist.spice_number(element.params["l"])))
-    return sorted(sizes)
+    """(W, L) of every MIM unit in the given cells."""
+    return sorted({mim_size(unit) for cell in cells for unit in cell.instances(MIM)})
 
 
-def well_diode(mi_ota):
-    """Area and perimeter of the bulk's well junction in the MI-OTA, from its netlist."""
-    diodes = mi_ota.instances(WELL_DIODE)
+def well_diode(cell):
+    """Area and perimeter of the bulk's well junction in an MI-OTA cell, from its netlist."""
+    diodes = cell.instances(WELL_DIODE)
     if not diodes:
         return None
     return netlist.spice_number(diodes[0].params["area"]), netlist.spice_number(diodes[0].params["perim"])
 
 
-def blocks_deck(cells, fcode, qcode, sizes, diode):
-    """Each OTA as a follower at its own bank current (loop closed at DC only), and the capacitors alone."""
+def blocks_deck(cells, fcode, qcode, sizes, junctions):
+    """Each OTA in its own cell as a follower at its own bank current (loop closed at DC only), and the
+    capacitors alone."""
     lines = ["Model extraction: MI-OTAs at the bank's currents, capacitors", header_lines(), bias(cells, fcode, qcode),
              "* vcm and vb held at ac ground: the OTAs' own admittances are measured",
-             "cvcmhold vcm 0 1", "cvbhold vb 0 1"]
+             "cvcmhold vcm 0 1", "cvbhold vb 0 1", f'.include "{ROOT / "benches" / "vstart.inc"}"']
     nodesets = []
     for name in OTAS:
+        # each input's capacitor and pseudo-resistor on one net: its current is y_div = g_R + sC_B
+        inputs = {"p1": f"in_{name}", "p2": "vcm", "n1": f"fb_{name}", "n2": "vcm"}
+        pins = {kind + pin: net for pin, net in inputs.items() for kind in ("in", "r")}
+        pins.update({"out": f"out_{name}", "ibias": f"ibo_{name}", "vb": "vb", "vcm": "vcm", "pu": "pu",
+                     "vdd": "vdd", "vss": "0"})
         lines += [f"* {name}",
                   f"vib_{name} {BANK_OUTPUT[name]} ibo_{name} 0",
-                  call(cells, "mi_ota", f"xo_{name}",
-                       {"inp1": f"in_{name}", "inp2": "vcm", "inn1": f"fb_{name}", "inn2": "vcm",
-                        "out": f"out_{name}", "ibias": f"ibo_{name}", "vb": "vb", "vcm": "vcm", "pu": "pu",
-                        "vdd": "vdd", "vss": "0"}),
+                  call(cells, CELL[name], f"xo_{name}", pins),
                   f"lfb_{name} out_{name} fb_{name} 1e9",
                   f"cfb_{name} fb_{name} 0 1",
                   f"cl_{name} out_{name} 0 {DECK_LOAD}",
                   f"vin_{name} in_{name} vcm dc 0 ac 1",
                   f"iout_{name} 0 out_{name} dc 0 ac 0"]
-        nodesets += [f"v(xo_{name}.bp)={{0.714*vdd}}", f"v(xo_{name}.bn)={{0.714*vdd}}"]
+        nodesets += [f"v(xo_{name}.bp)={{vstart}}", f"v(xo_{name}.bn)={{vstart}}"]
     lines.append(".nodeset " + " ".join(nodesets))
     lines.append("* capacitors alone: the all-pass array and each MIM unit size")
     lines += ["vcap_ap cap_ap 0 dc 0 ac 1", "xcap_ap cap_ap 0 ap_cap"]
     for index, (width, length) in enumerate(sizes):
         lines += [f"vmim{index} mim{index} 0 dc 0 ac 1", f"xmim{index} mim{index} 0 {MIM} W={width:g} L={length:g} MF=1"]
-    if diode:
-        lines += ["vdiode dio vcm dc 0 ac 1", f"xdiode 0 dio {WELL_DIODE} area={diode[0]:g} perim={diode[1]:g}"]
+    for index, (area, perim) in enumerate(junctions):
+        lines += [f"vdiode{index} dio{index} vcm dc 0 ac 1",
+                  f"xdiode{index} 0 dio{index} {WELL_DIODE} area={area:g} perim={perim:g}"]
     drive = " ".join(f"v(out_{n}) v(xo_{n}.bp) i(vin_{n})" for n in OTAS)
-    caps = " ".join(["i(vcap_ap)"] + [f"i(vmim{index})" for index in range(len(sizes))] + (["i(vdiode)"] if diode else []))
+    caps = " ".join(["i(vcap_ap)"] + [f"i(vmim{index})" for index in range(len(sizes))]
+                    + [f"i(vdiode{index})" for index in range(len(junctions))])
     inject = " ".join(f"v(out_{n})" for n in OTAS)
     control = [".control", "op"]
     for name in OTAS:
@@ -219,20 +232,19 @@ def capacitance(freq, current, f_at=200):
     return value.imag / (2 * math.pi * f_point)
 
 
-def schematic_divider(mi_ota, unit_c):
-    """The MIM capacitance of each input's divider in the MI-OTA's own netlist (inp1, inp2, inn1, inn2)."""
+def schematic_divider(cell, unit_c):
+    """The MIM capacitance of each input's divider in an MI-OTA cell's own netlist (inp1, inp2, inn1, inn2)."""
     values = []
     for pin, bulk in (("inp1", "bp"), ("inp2", "bp"), ("inn1", "bn"), ("inn2", "bn")):
-        units = [m for m in mi_ota.instances(MIM) if set(m.nodes[:2]) == {pin, bulk}]
+        units = [m for m in cell.instances(MIM) if set(m.nodes[:2]) == {pin, bulk}]
         if not units:
-            raise ModelError(f"mi_ota: no MIM between {pin} and {bulk}")
-        values.append(sum(unit_c[(netlist.spice_number(m.params["w"]), netlist.spice_number(m.params["l"]))]
-                          for m in units))
+            raise ModelError(f"{cell.name}: no MIM between {pin} and {bulk}")
+        values.append(sum(unit_c[mim_size(m)] for m in units))
     return values
 
 
 def apply_schematic_divider(ota, schematic_mim):
-    """Give each input the MIM of its own divider in mi_ota's netlist.
+    """Give each input the MIM of its own divider in its cell's netlist.
 
     The block deck drives inp1 alone, so it measures inp1's divider admittance (MIM and pseudo-resistor coupling)
     and the bp bulk's total. Each other input takes inp1's coupling plus its own MIM, and the bulk's own
@@ -246,58 +258,48 @@ def apply_schematic_divider(ota, schematic_mim):
     return ota
 
 
-def lead_core(cells, otas, unit_c, wire_c, diode_c):
-    """The drawn lead core's capacitors: MIM units and extracted parasitics, on the model's nets.
+def cell_caps(cell, unit_c, c_ap):
+    """A cell's capacitors: C lines, MIM units at their measured value and all-pass arrays, as (node, node, F)."""
+    return (cell.capacitors() + [(*m.nodes[:2], unit_c[mim_size(m)]) for m in cell.instances(MIM)]
+            + [(*array.nodes[:2], c_ap) for array in cell.instances("ap_cap")])
 
-    The lead OTAs keep the measured gm and output admittance of mi_ota; their divider capacitors take the drawn
-    MIM units in place of the schematic's, and their bulks lose the schematic's wire load and well junction,
-    which the extraction's own capacitors replace.
+
+def on_model_nets(caps, nets):
+    """Capacitors on the model's nets: a net the model lacks is ground, one within a single model net drops out."""
+    placed = [[nets.get(a, GROUND), nets.get(b, GROUND), value] for a, b, value in caps]
+    return [entry for entry in placed if entry[0] != entry[1]]
+
+
+def lead_core(core, otas, unit_c, schematic_mim, bulk_load):
+    """The drawn lead core's capacitors on the model's nets; its OTAs' dividers take its MIM units.
+
+    The lead OTAs keep the measured gm and output admittance of their cells; their divider capacitors take the
+    drawn MIM units in place of the schematic's, and their bulks lose the schematic's wire load and well junction
+    (bulk_load), which the extraction's own capacitors replace.
     """
-    core = cells["allpass_inv"]
-    caps = []
     mims = core.instances(MIM)
-    schematic_mim = schematic_divider(cells["mi_ota"], unit_c)
-    for name, (prefix, inputs) in LEAD_OTAS.items():
+    bulks = set()
+    for name, (prefix, pins) in LEAD_OTAS.items():
         ota = dict(otas[name])
         c_div = []
-        for index, net in enumerate(inputs):
+        for index, net in enumerate(pins):
             bulk = prefix + ("bp" if index < 2 else "bn")
+            bulks.add(bulk)
             units = [m for m in mims if set(m.nodes[:2]) == {bulk, net}]
-            sharing = sum(1 for other in inputs[(index // 2) * 2:(index // 2) * 2 + 2] if other == net)
-            total = sum(unit_c[(netlist.spice_number(m.params["w"]), netlist.spice_number(m.params["l"]))]
-                        for m in units)
             if not units:
                 raise ModelError(f"drawn core: no MIM between {net} and {bulk}")
+            sharing = pins[index // 2 * 2:index // 2 * 2 + 2].count(net)
             # the measured divider keeps the pseudo-resistor's own coupling; only the MIM part changes
-            c_div.append(ota["c_div"][index] - schematic_mim[index] + total / sharing)
+            drawn_mim = sum(unit_c[mim_size(m)] for m in units) / sharing
+            c_div.append(ota["c_div"][index] - schematic_mim[CELL[name]][index] + drawn_mim)
         ota["c_div"] = c_div
-        ota["c_bulk"] = [value - wire_c - diode_c for value in ota["c_bulk"]]
+        ota["c_bulk"] = [value - bulk_load[CELL[name]] for value in ota["c_bulk"]]
         if min(ota["c_bulk"]) <= 0:
             raise ModelError(f"lead {name}: bulk capacitance left without wire load and junction is not positive")
         otas[name] = ota
-    for m in mims:
-        a, b = m.nodes[:2]
-        if {a, b} & {"vss"} and {a, b} & {"x"}:
-            caps.append(["x1", "0", unit_c[(netlist.spice_number(m.params["w"]), netlist.spice_number(m.params["l"]))]])
-    for a, b, value in core.capacitors():
-        caps.append([LEAD_NETS.get(a, "0"), LEAD_NETS.get(b, "0"), value])
-    return [entry for entry in caps if entry[0] != entry[1]]
-
-
-def schematic_caps(c_ap):
-    """The wire loads of the undrawn levels: channel_core's and the lag section's, on the model's nets."""
-    caps = []
-    channel_nets = {"out": "out", "ap1": "ap1", "vo": "vo", "inp": "inp", "vcm": "vcm"}
-    core = netlist.subcircuit(ROOT / "spice" / "channel.spice", "channel_core")
-    for a, b, value in core.capacitors():
-        if a in channel_nets or b in channel_nets:
-            caps.append([channel_nets.get(a, "0"), channel_nets.get(b, "0"), value])
-    lag = netlist.subcircuit(ROOT / "spice" / "allpass_ninv.spice", "allpass_ninv")
-    lag_nets = {"x": "x2", "out": "vo", "in": "ap1", "fb": "vo", "vcm": "vcm"}
-    for a, b, value in lag.capacitors():
-        caps.append([lag_nets.get(a, "0"), lag_nets.get(b, "0"), value])
-    caps.append(["x2", "0", c_ap])
-    return [entry for entry in caps if entry[0] != entry[1]]
+    # the divider units are in the OTAs
+    caps = core.capacitors() + [(*m.nodes[:2], unit_c[mim_size(m)]) for m in mims if not bulks & set(m.nodes[:2])]
+    return on_model_nets(caps, LEAD_NETS)
 
 
 def fixture():
@@ -347,21 +349,32 @@ def extract(folder, fcode=None, qcode=None):
     fcode = nominal[0] if fcode is None else fcode
     qcode = nominal[1] if qcode is None else qcode
     cells = netlist.read_subcircuits(os.environ["SIGNOFF_NETLIST"])
-    for cell in ("mi_ota", "bias_bank", "bias_ref", "ap_cap", "allpass_inv"):
+    for cell in OTA_CELLS + ("bias_bank", "bias_ref", "ap_cap", "allpass_inv"):
         if cell not in cells:
             raise ModelError(f"SIGNOFF_NETLIST has no {cell}")
-    sizes = mim_sizes(cells)
-    diode = well_diode(cells["mi_ota"])
+    channel_core = netlist.subcircuit(ROOT / "spice" / "channel.spice", "channel_core")
+    lag = netlist.subcircuit(ROOT / "spice" / "allpass_ninv.spice", "allpass_ninv")
+    sizes = mim_sizes([*cells.values(), channel_core, lag])
+    diodes = {cell: well_diode(cells[cell]) for cell in OTA_CELLS}
+    junctions = sorted({diode for diode in diodes.values() if diode})
     tag = f"f{fcode}_q{qcode}"
     sub = folder / tag
     sub.mkdir(exist_ok=True)
-    log = run(sub, "blocks", blocks_deck(cells, fcode, qcode, sizes, diode))
+    log = run(sub, "blocks", blocks_deck(cells, fcode, qcode, sizes, junctions))
     names = [f"offset_{n}" for n in OTAS] + [f"ibias_{n}" for n in OTAS]
     op = named_values(log, names)
     freq, drive = complex_table(sub / "drive.txt", 3 * len(OTAS))
     freq_i, inject = complex_table(sub / "inject.txt", len(OTAS))
     if not np.array_equal(freq, freq_i):
         raise ModelError("drive and injection sweeps differ")
+    freq_c, currents = complex_table(sub / "caps.txt", 1 + len(sizes) + len(junctions))
+    c_ap = capacitance(freq_c, currents[0])
+    unit_c = {size: capacitance(freq_c, currents[1 + index]) for index, size in enumerate(sizes)}
+    junction_c = {size: capacitance(freq_c, currents[1 + len(sizes) + index]) for index, size in enumerate(junctions)}
+    schematic_mim = {cell: schematic_divider(cells[cell], unit_c) for cell in OTA_CELLS}
+    # the schematic's own load on a bulk: wire and well junction, which a drawn core's extraction replaces
+    bulk_load = {cell: sum(value for a, b, value in cells[cell].capacitors() if "bp" in (a, b))
+                 + junction_c.get(diodes[cell], 0.0) for cell in OTA_CELLS}
     otas = {}
     for index, name in enumerate(OTAS):
         noise_f, (noise_v,) = real_table(sub / f"noise_{name}.txt", 1)
@@ -369,22 +382,16 @@ def extract(folder, fcode=None, qcode=None):
                              (noise_f, noise_v))
         ota["offset"] = op[f"offset_{name}"]
         ota["i_bias"] = abs(op[f"ibias_{name}"])
-        otas[name] = ota
-    freq_c, currents = complex_table(sub / "caps.txt", 1 + len(sizes) + (1 if diode else 0))
-    c_ap = capacitance(freq_c, currents[0])
-    unit_c = {size: capacitance(freq_c, currents[1 + index]) for index, size in enumerate(sizes)}
-    diode_c = capacitance(freq_c, currents[-1]) if diode else 0.0
-    wire_c = sum(value for a, b, value in cells["mi_ota"].capacitors() if "bp" in (a, b))
-    schematic_mim = schematic_divider(cells["mi_ota"], unit_c)
-    otas = {name: apply_schematic_divider(ota, schematic_mim) for name, ota in otas.items()}
+        otas[name] = apply_schematic_divider(ota, schematic_mim[CELL[name]])
 
-    caps = schematic_caps(c_ap)
-    if cells["allpass_inv"].instances("mi_ota"):
-        caps.append(["x1", "0", c_ap])
-        drawn = False
+    caps = (on_model_nets(cell_caps(channel_core, unit_c, c_ap), CHANNEL_NETS)
+            + on_model_nets(cell_caps(lag, unit_c, c_ap), LAG_NETS))
+    lead = cells["allpass_inv"]
+    drawn = not lead.instances(CELL["int1"])
+    if drawn:
+        caps += lead_core(lead, otas, unit_c, schematic_mim, bulk_load)
     else:
-        caps += lead_core(cells, otas, unit_c, wire_c, diode_c)
-        drawn = True
+        caps += on_model_nets(cell_caps(lead, unit_c, c_ap), LEAD_NETS)
 
     log_vcm = run(sub, "vcm", vcm_deck(cells, fcode, qcode))
     freq_v, (v_vcm,) = complex_table(sub / "vcm.txt", 1)

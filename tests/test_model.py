@@ -6,10 +6,12 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from model import channel, equations, parameters, stretch
 from model.errors import ModelError
-from model.extract import apply_schematic_divider, ota_parameters, vcm_parameters
+from model.extract import (apply_schematic_divider, blocks_deck, call, cell_caps, lead_core, on_model_nets,
+                           ota_parameters, vcm_parameters)
+from model.netlist import read_subcircuits, subcircuit
 from model.network import GROUND, Network
 from model.results import complex_table, log_errors, named_values
 
@@ -40,8 +42,9 @@ def lead_section(ota):
     net = Network()
     net.admittance("in", GROUND, g=1.0)
     net.drive("in", 1.0)
-    channel.add_mi_ota(net, "int", (GROUND, GROUND, "in", "out"), "x", ota)
-    channel.add_mi_ota(net, "fol", ("x", "in", "out", GROUND), "out", ota)
+    # vcm is ground here, so each divider's capacitor and pseudo-resistor share a node as in the sections
+    channel.add_mi_ota(net, "int", (GROUND, GROUND, "in", "out"), (GROUND, GROUND, "in", "out"), "x", ota)
+    channel.add_mi_ota(net, "fol", ("x", "in", "out", GROUND), ("x", "in", "out", GROUND), "out", ota)
     net.admittance("x", GROUND, c=C_AP)
     return net
 
@@ -84,6 +87,42 @@ def test_bandpass_equation_has_the_pole_q_and_centre_gain():
         assert abs(equations.bandpass(1e-3j * gm / c, gm, c, x)) == pytest.approx(equations.skirt_gain(x), rel=1e-3)
 
 
+def test_divider_capacitor_and_pseudo_resistor_take_their_own_nodes():
+    # 1 V on inp1's capacitor node, then on its pseudo-resistor node: far above g_div/C_B the bulk takes the
+    # capacitor's share C_B/(2 C_B) = 1/2, and at DC the pseudo-resistors' share g_div/(2 g_div) = 1/2
+    ota = ideal_ota()
+    ota["g_div"] = 1e-12
+    freq = np.array([1e-4, 1e4])
+    for driven, expected in (("c", [0.0, 0.5]), ("r", [0.5, 0.0])):
+        net = Network()
+        for node in ("c", "r"):
+            net.admittance(node, GROUND, g=1.0)
+        net.drive(driven, 1.0)
+        channel.add_mi_ota(net, "ota", ("c", GROUND, GROUND, GROUND), ("r", GROUND, GROUND, GROUND), "out", ota)
+        assert np.abs(net.solve(freq)["ota.bp"]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_wiring_follows_the_netlists():
+    # the channel joins fb_ap1 to ap1, fb_ap2 and loop to vo, fb_res to out; vss is the model's ground
+    joined = {"fb_ap1": "ap1", "fb_ap2": "vo", "fb_res": "out", "loop": "vo", "vss": GROUND}
+
+    def pins(ota, nets):
+        named = [nets.get(node, node) for node in ota.nodes]
+        return tuple(named[0:4]), tuple(named[4:8]), named[8]
+
+    core = subcircuit(ROOT / "spice" / "channel.spice", "channel_core")
+    instances = {element.name.lower(): element for element in core.elements}
+    found = {name: pins(instances[f"x{name}"], joined) for name in ("gain", "res")}
+    for index, cell in ((1, "allpass_inv"), (2, "allpass_ninv")):
+        section = subcircuit(ROOT / "spice" / f"{cell}.spice", cell)
+        nets = {port: joined.get(node, node) for port, node in zip(section.ports, instances[f"xap{index}"].nodes)}
+        nets["x"] = f"x{index}"
+        otas = {element.name.lower(): element for element in section.elements}
+        found[f"int{index}"] = pins(otas["xint"], nets)
+        found[f"fol{index}"] = pins(otas["xfol"], nets)
+    assert found == channel.WIRING
+
+
 def test_model_channel_has_the_pole_q_and_centre_gain():
     for q in (3.0, 4.5):
         print(f"ideal channel at Q {q}")
@@ -109,7 +148,7 @@ def test_kt_over_c_on_an_integrator_loop():
     ota = ideal_ota()
     cap = 2e-12
     net = Network()
-    channel.add_mi_ota(net, "res", (GROUND, GROUND, "out", "out"), "out", ota)
+    channel.add_mi_ota(net, "res", (GROUND, GROUND, "out", "out"), (GROUND, GROUND, "out", "out"), "out", ota)
     net.admittance("out", GROUND, c=cap)
     conductance = 2 * channel.gm_input(ota)
     corner = conductance / (2 * math.pi * cap)
@@ -340,6 +379,79 @@ def test_unequal_divider_takes_each_inputs_own_mim():
     # equal dividers change nothing
     same = apply_schematic_divider(ota, [1.0 * pf] * 4)
     assert same["c_div"] == ota["c_div"] and same["c_bulk"] == ota["c_bulk"]
+
+
+def test_cell_caps_place_mim_units_and_wire_loads_on_the_model_nets():
+    lead = read_subcircuits(CASES / "model_cells.spice")["lead"]
+    pf = 1e-12
+    caps = cell_caps(lead, {(22.0, 22.0): 1 * pf, (32.0, 32.0): 2 * pf}, 40 * pf)
+    assert caps == [("fb", "in", pytest.approx(7.09191e-15)), ("x", "vss", 1.5 * pf), ("bp", "in", 1 * pf),
+                    ("x", "vss", 2 * pf)]
+    # nets the model lacks are ground; a capacitor within one model net drops out
+    placed = on_model_nets(caps, {"in": "ap1", "fb": "ap1", "x": "x2", "bp": "int2.bp"})
+    assert placed == [["x2", GROUND, 1.5 * pf], ["int2.bp", "ap1", 1 * pf], ["x2", GROUND, 2 * pf]]
+    with pytest.raises(KeyError):
+        cell_caps(lead, {(22.0, 22.0): 1 * pf}, 40 * pf)
+
+
+def test_lead_core_takes_the_drawn_dividers():
+    # the schematic's divider is 1 pF of MIM and 0.05 pF of coupling; the drawn units measure 0.9 pF each
+    pf = 1e-12
+    core = read_subcircuits(CASES / "model_lead_core.spice")["allpass_inv"]
+    measured = {"c_div": [1.05 * pf] * 4, "c_bulk": [0.5 * pf] * 2}
+    otas = {"int1": dict(measured), "fol1": dict(measured)}
+    unit_c = {(22.0, 22.0): 0.9 * pf, (32.0, 32.0): 2 * pf}
+    schematic = {"mi_ota": [1 * pf] * 4, "mi_ota_fol": [1 * pf] * 4}
+    caps = lead_core(core, otas, unit_c, schematic, {"mi_ota": 0.2 * pf, "mi_ota_fol": 0.1 * pf})
+    for name, c_bulk in (("int1", 0.3 * pf), ("fol1", 0.4 * pf)):
+        assert otas[name]["c_div"] == pytest.approx([0.95 * pf] * 4, rel=1e-9)
+        assert otas[name]["c_bulk"] == pytest.approx([c_bulk] * 2, rel=1e-9)
+    # the divider units are in the OTAs; the all-pass units sit on x1; xint_dp to vss is all ground
+    assert caps == [["fol1.bn", GROUND, 0.1 * pf], ["out", "ap1", pytest.approx(5e-15)], ["x1", GROUND, 2 * pf],
+                    ["x1", GROUND, 2 * pf]]
+
+
+def test_lead_core_missing_unit_or_bulk_fails(tmp_path):
+    pf = 1e-12
+    unit_c = {(22.0, 22.0): 0.9 * pf, (32.0, 32.0): 2 * pf}
+    schematic = {"mi_ota": [1 * pf] * 4, "mi_ota_fol": [1 * pf] * 4}
+
+    def otas():
+        return {name: {"c_div": [1.05 * pf] * 4, "c_bulk": [0.5 * pf] * 2} for name in ("int1", "fol1")}
+
+    # the follower's spare capacitor returns to vss: a core that has it on vcm no longer matches
+    text = (CASES / "model_lead_core.spice").read_text().replace("X8 xfol_bn vss", "X8 xfol_bn vcm")
+    (tmp_path / "core.spice").write_text(text)
+    core = read_subcircuits(tmp_path / "core.spice")["allpass_inv"]
+    with pytest.raises(ModelError, match="no MIM between vss and xfol_bn"):
+        lead_core(core, otas(), unit_c, schematic, {"mi_ota": 0.2 * pf, "mi_ota_fol": 0.2 * pf})
+    core = read_subcircuits(CASES / "model_lead_core.spice")["allpass_inv"]
+    with pytest.raises(ModelError, match="not positive"):
+        lead_core(core, otas(), unit_c, schematic, {"mi_ota": 0.2 * pf, "mi_ota_fol": 0.6 * pf})
+
+
+def test_block_deck_measures_each_ota_in_its_own_cell(tmp_path, monkeypatch):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    cells = read_subcircuits(CASES / "model_block_cells.spice")
+    lines = blocks_deck(cells, 13, 5, [(22.0, 22.0)], [(350.0, 80.0)]).splitlines()
+    # each input's capacitor and pseudo-resistor on one net, so that the input current is g_R + sC_B
+    for name, cell in (("fol1", "mi_ota_fol"), ("int1", "mi_ota")):
+        pins = f"in_{name} vcm fb_{name} vcm " * 2
+        assert f"xo_{name} {pins}out_{name} ibo_{name} vb vcm pu vdd 0 {cell}" in lines
+    assert sum(line.endswith(" mi_ota_fol") for line in lines) == 2
+    assert sum(line.endswith(" mi_ota") for line in lines) == 4
+    assert any("vstart.inc" in line for line in lines) and not any("0.714" in line for line in lines)
+
+
+def test_call_fails_on_a_port_the_deck_does_not_connect():
+    cells = read_subcircuits(CASES / "model_block_cells.spice")
+    nets = {port: port for port in cells["mi_ota"].ports}
+    assert call(cells, "mi_ota", "x1", nets).split()[-1] == "mi_ota"
+    with pytest.raises(ModelError, match="extra"):
+        call(cells, "old_ota", "x1", nets)
 
 
 def test_stretch_scales_only_the_allpass_capacitors():
