@@ -127,26 +127,32 @@ def output_noise(net, freq, currents, target):
     return np.sqrt(power)
 
 
+def table_density(table_f, values, freq):
+    """A noise density at freq, interpolated on log scales from its table."""
+    return np.exp(np.interp(np.log(freq), np.log(table_f), np.log(values)))
+
+
 def ota_noise_current(ota, freq):
     """An OTA's output noise current: its input-referred density times the gm per input."""
-    density = np.exp(np.interp(np.log(freq), np.log(ota["noise_f"]), np.log(ota["noise_v"])))
-    return gm_input(ota) * density
+    return gm_input(ota) * table_density(ota["noise_f"], ota["noise_v"], freq)
 
 
-def ota_noise_densities(params, freq, otas=None):
-    """Each OTA's input-referred noise density (V/rtHz) at the EMF, by name."""
+def noise_densities(params, freq, otas=None):
+    """Input-referred noise density (V/rtHz) at the EMF of each OTA and of vcm, by name."""
     otas = otas or params["ota"]
     net = build(params, otas)
     gain = np.abs(net.solve(freq)["out"])
     # OTAs sharing an output node are independent sources
-    return {name: output_noise(net, freq, {out: ota_noise_current(otas[name], freq)}, "out") / gain
-            for name, (_, _, out) in WIRING.items()}
+    currents = {name: (out, ota_noise_current(otas[name], freq)) for name, (_, _, out) in WIRING.items()}
+    # bias_ref's noise as its Norton current into vcm
+    currents["vcm"] = ("vcm", table_density(params["vcm"]["noise_f"], params["vcm"]["noise_i"], freq))
+    return {name: output_noise(net, freq, {node: current}, "out") / gain for name, (node, current) in currents.items()}
 
 
 def noise_density(params, freq, otas=None):
-    """Input-referred noise density (V/rtHz) at the EMF: every OTA's noise current and the source resistor."""
+    """Input-referred noise density (V/rtHz) at the EMF: every OTA, vcm and the source resistor."""
     resistor = 4 * BOLTZMANN * (params["temp"] + 273.15) * params["r_source"]
-    total = sum(density ** 2 for density in ota_noise_densities(params, freq, otas).values())
+    total = sum(density ** 2 for density in noise_densities(params, freq, otas).values())
     return np.sqrt(total + resistor)
 
 

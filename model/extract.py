@@ -181,10 +181,11 @@ def blocks_deck(cells, fcode, qcode, sizes, junctions):
 
 
 def vcm_deck(cells, fcode, qcode):
-    """bias_ref alone at the bank's current: the admittance of its vcm output."""
-    return "\n".join(["Model extraction: vcm output admittance of bias_ref", header_lines(), bias(cells, fcode, qcode),
-                      "ivcm 0 vcm dc 0 ac 1", ".control", "op", "ac dec 10 10 10k", "wrdata vcm.txt v(vcm)",
-                      ".endc", ".end"]) + "\n"
+    """bias_ref alone at the bank's current: the admittance of its vcm output and its noise as a current into vcm."""
+    return "\n".join(["Model extraction: vcm output admittance and noise of bias_ref", header_lines(),
+                      bias(cells, fcode, qcode), "ivcm 0 vcm dc 0 ac 1", ".control", "op", "ac dec 10 10 10k",
+                      "wrdata vcm.txt v(vcm)", "noise v(vcm) ivcm dec 10 10 10k", "setplot previous",
+                      "wrdata vcm_noise.txt inoise_spectrum", ".endc", ".end"]) + "\n"
 
 
 def at(freq, values, target):
@@ -395,6 +396,7 @@ def extract(folder, fcode=None, qcode=None):
 
     log_vcm = run(sub, "vcm", vcm_deck(cells, fcode, qcode))
     freq_v, (v_vcm,) = complex_table(sub / "vcm.txt", 1)
+    noise_f, (noise_i,) = real_table(sub / "vcm_noise.txt", 1)
     r_source, c_load = fixture()
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
@@ -402,7 +404,7 @@ def extract(folder, fcode=None, qcode=None):
         "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "r_source": r_source, "c_load": c_load,
         "ota": otas,
-        "vcm": vcm_parameters(freq_v, v_vcm),
+        "vcm": {**vcm_parameters(freq_v, v_vcm), "noise_f": list(noise_f), "noise_i": list(noise_i)},
         "caps": caps,
         "drawn_lead": drawn,
         "c_ap": c_ap,

@@ -31,6 +31,15 @@ def _numbers(where, data, key, count=None):
     return [_number(f"{where}.{key}", value) for value in values]
 
 
+def _noise(where, data, key):
+    """A noise table: its frequencies and the density at each, all positive."""
+    freq = _numbers(where, data, "noise_f")
+    density = _numbers(where, data, key, len(freq))
+    if min(freq + density) <= 0:
+        raise ModelError(f"{where}.{key}: noise frequencies and densities must be positive")
+    return freq, density
+
+
 def validate(data):
     """Check every key the model reads; returns the data with numbers as floats."""
     clean = {"corner": str(_section("parameters", data, "corner"))}
@@ -44,14 +53,14 @@ def validate(data):
         entry = {key: _number(f"{where}.{key}", _section(where, ota, key)) for key in OTA_SCALARS}
         for key, count in OTA_LISTS.items():
             entry[key] = _numbers(where, ota, key, count)
-        entry["noise_f"] = _numbers(where, ota, "noise_f")
-        entry["noise_v"] = _numbers(where, ota, "noise_v", len(entry["noise_f"]))
+        entry["noise_f"], entry["noise_v"] = _noise(where, ota, "noise_v")
         for key in ("gm_b", "f_pole", "i_bias"):
             if entry[key] <= 0:
                 raise ModelError(f"{where}.{key}: must be positive, not {entry[key]}")
         clean["ota"][name] = entry
     vcm = _section("parameters", data, "vcm")
     clean["vcm"] = {key: _number(f"vcm.{key}", _section("vcm", vcm, key)) for key in VCM_SCALARS}
+    clean["vcm"]["noise_f"], clean["vcm"]["noise_i"] = _noise("vcm", vcm, "noise_i")
     caps = _section("parameters", data, "caps")
     if not isinstance(caps, list):
         raise ModelError("caps: expected a list of [node, node, farads]")

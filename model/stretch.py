@@ -1,4 +1,4 @@
-"""The noise stretch on the model: each OTA's share, and the channel at a higher current with larger capacitors.
+"""The noise stretch on the model: each source's share, and the channel at a higher current with larger capacitors.
 
 Noise at a fixed centre falls as the OTAs' current and the all-pass capacitors grow together, because each
 OTA's shot noise, referred to its input, falls as its gm grows. The model takes the OTAs as the block decks
@@ -62,12 +62,12 @@ def at_q(params, q_target, steps=30):
     return scale_gain_ota(params, factor), factor
 
 
-def noise_by_ota(params):
-    """Input-referred noise (uVrms) over the model's -3 dB band that each OTA gives alone."""
+def noise_shares(params):
+    """Input-referred noise (uVrms) over the model's -3 dB band that each OTA and vcm give alone."""
     freq = channel.sweep()
     noise_freq = channel.noise_band(freq, np.abs(channel.response(params, freq)))
     return {name: 1e6 * math.sqrt(np.trapezoid(density ** 2, noise_freq))
-            for name, density in channel.ota_noise_densities(params, noise_freq).items()}
+            for name, density in channel.noise_densities(params, noise_freq).items()}
 
 
 def main(argv):
@@ -78,7 +78,7 @@ def main(argv):
         nominal = parameters.load(argv[0])
         higher = parameters.load(argv[1])
         base = channel.figures(nominal)
-        shares = noise_by_ota(nominal)
+        shares = noise_shares(nominal)
         scaled, factor = at_centre(higher, base["f0_hz"])
         result = channel.figures(scaled)
         recentred, gain_factor = at_q(scaled, base["q"])
@@ -90,7 +90,7 @@ def main(argv):
     current = sum(ota["i_bias"] for ota in higher["ota"].values()) / sum(ota["i_bias"] for ota in nominal["ota"].values())
     print(f"corner {nominal['corner']}: fcode {nominal['fcode']:g}, f0 {base['f0_hz']:.1f} Hz, q {base['q']:.2f}, "
           f"noise {base['vn_uvrms']:.1f} uVrms")
-    print("each OTA alone (uVrms): " + ", ".join(f"{name} {value:.1f}" for name, value in shares.items()))
+    print("each source alone (uVrms): " + ", ".join(f"{name} {value:.1f}" for name, value in shares.items()))
     print(f"OTAs at fcode {higher['fcode']:g} ({current:.2f} times the OTA current), all-pass capacitors x{factor:.2f}: "
           f"f0 {result['f0_hz']:.1f} Hz, q {result['q']:.2f}, noise {result['vn_uvrms']:.1f} uVrms")
     print(f"and the gain OTA's current x{gain_factor:.3f} to restore Q (capacitors x{factor * factor_q:.2f}): "

@@ -33,7 +33,8 @@ def ideal_channel(x):
     otas = {name: ideal_ota() for name in parameters.OTAS}
     otas["gain"] = ideal_ota(gm_b=2 * x * GM_B)
     return {"corner": "ideal", "temp": 27.0, "r_source": 1.0, "c_load": 0.0, "fcode": 15.0, "qcode": 5.0,
-            "ota": otas, "vcm": {"g": 1.0, "c": 0.0, "f_pole": 1e12, "g_slow": 0.0, "f_slow": 1.0},
+            "ota": otas, "vcm": {"g": 1.0, "c": 0.0, "f_pole": 1e12, "g_slow": 0.0, "f_slow": 1.0,
+                                 "noise_f": [1.0, 1e6], "noise_i": [1e-18, 1e-18]},
             "caps": [["x1", "0", C_AP], ["x2", "0", C_AP]]}
 
 
@@ -159,6 +160,33 @@ def test_kt_over_c_on_an_integrator_loop():
     assert power == pytest.approx(BOLTZMANN * temp / cap, rel=0.03)
 
 
+REAL_VCM = {"g": 15e-9, "c": 3e-12, "f_pole": 6e3, "g_slow": 1.5e-9, "f_slow": 20.0}
+
+
+def test_vcm_noise_current_gives_its_open_circuit_voltage():
+    # the vcm deck refers bias_ref's noise to a current source at vcm, v_oc |Y_vcm|; into vcm alone it is v_oc again
+    freq = np.logspace(1, 4, 7)
+    s = 2j * math.pi * freq
+    y_vcm = 15e-9 / (1 + s / (2 * math.pi * 6e3)) + s * 3e-12 + 1.5e-9 / (1 + s / (2 * math.pi * 20))
+    v_oc = 1e-6 / np.sqrt(freq)
+    net = Network()
+    channel.add_vcm(net, REAL_VCM)
+    current = channel.table_density(freq, v_oc * np.abs(y_vcm), freq)
+    assert channel.output_noise(net, freq, {"vcm": current}, "vcm") == pytest.approx(v_oc, rel=1e-6)
+
+
+def test_vcm_noise_reaches_the_input_through_a_real_vcm():
+    params = ideal_channel(0.714)
+    params["vcm"] = dict(REAL_VCM, noise_f=[1.0, 1e6], noise_i=[1e-14, 1e-14])
+    share = stretch.noise_shares(params)["vcm"]
+    params["vcm"]["noise_i"] = [2e-14, 2e-14]
+    assert stretch.noise_shares(params)["vcm"] == pytest.approx(2 * share, rel=1e-6)
+    # an ideal vcm takes the same current to ground
+    ideal = ideal_channel(0.714)
+    ideal["vcm"]["noise_i"] = [1e-14, 1e-14]
+    assert stretch.noise_shares(ideal)["vcm"] < 1e-3 * share
+
+
 def test_ota_parameters_recover_a_known_follower():
     gm_b, f_pole, g_out, c_out, c_div, c_bulk, load = 100e-9, 8e3, 2e-9, 0.3e-12, 1e-12, 0.4e-12, 1e-12
     freq = np.logspace(1, 4, 31)
@@ -213,6 +241,10 @@ def test_parameter_file_missing_key_fails(tmp_path):
     del data["vcm"]
     with pytest.raises(ModelError, match="vcm"):
         parameters.load(write(tmp_path / "p.json", data))
+    data = ideal_channel(0.75)
+    del data["vcm"]["noise_i"]
+    with pytest.raises(ModelError, match="noise_i"):
+        parameters.load(write(tmp_path / "p.json", data))
 
 
 def test_parameter_file_garbled_value_fails(tmp_path):
@@ -223,6 +255,10 @@ def test_parameter_file_garbled_value_fails(tmp_path):
     data = ideal_channel(0.75)
     data["ota"]["int1"]["c_div"] = [1e-12, 1e-12]
     with pytest.raises(ModelError, match="c_div"):
+        parameters.load(write(tmp_path / "p.json", data))
+    data = ideal_channel(0.75)
+    data["vcm"]["noise_i"] = [1e-14, -1e-14]
+    with pytest.raises(ModelError, match="positive"):
         parameters.load(write(tmp_path / "p.json", data))
     (tmp_path / "q.json").write_text("{ not json")
     with pytest.raises(ModelError, match="JSON"):
@@ -476,7 +512,7 @@ def test_stretch_finds_the_capacitor_for_a_centre():
 def test_stretch_shares_add_up_to_the_total_noise():
     params = ideal_channel(0.714)
     params["ota"]["gain"]["noise_v"] = [3e-6, 3e-6]
-    shares = stretch.noise_by_ota(params)
+    shares = stretch.noise_shares(params)
     total = channel.figures(params)["vn_uvrms"]
     assert math.sqrt(sum(value ** 2 for value in shares.values())) == pytest.approx(total, rel=0.01)
     # the gain OTA sits at the input: at three times the density it gives the largest share

@@ -40,6 +40,16 @@ def test_noise_totals_are_rms_volts(tmp_path):
     assert figures["noise_r1_uvrms"] == pytest.approx(1e6 * expected, rel=0.005)
 
 
+def test_noise_referred_to_a_current_source_is_the_norton_current(tmp_path):
+    # the model's vcm deck reads bias_ref's noise this way: 4kT/R of a resistor, in A/rtHz
+    from model.results import real_table
+
+    run_ngspice("noise_current_source.sp", tmp_path)
+    freq, (density,) = real_table(tmp_path / "noise.txt", 1)
+    assert list(freq) == pytest.approx([100, 1000])
+    assert density == pytest.approx([math.sqrt(4 * BOLTZMANN * 300.15 / 1e6)] * 2, rel=0.005)
+
+
 def test_tian_loop_gain_of_a_known_loop(tmp_path):
     run_ngspice("tian_loop.sp", tmp_path)
     figures = post_stab(tmp_path)
