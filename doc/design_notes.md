@@ -409,3 +409,25 @@ The cost is current. The reference draws 33.7, 29.1 and 112 nA at tt_27C, ss_0C 
 The start-up rows read, at tt_27C and ss_0C, startup 0.271 and 0.134 % (0.274 and 0.056 % before), startup_tone 0.006 and 0.436 dB (0.007 and 0.445), startup_slow_ramp 0.396 and 0.466 % (0.413 and 0.670), startup_fast_ramp_top 0.230 and 0.422 % (0.268 and 0.616) (startup bench).
 vb is stiffer at the signal frequencies, and the channel moves a little: q 3.356, 2.595 and 3.131 (3.365, 2.605 and 3.131 before), f0 200.34, 153.55 and 233.44 Hz (200.44, 153.71 and 233.44), stopband 6.95, 6.60 and 6.08 dB (7.03, 6.63 and 6.10), noise 74.6, 77.9 and 88.5 uVrms (74.5, 77.8 and 88.5) at tt_27C, ss_0C and ff_70C, and model_f0 0.14 % at tt_27C (0.09 %) (ac, noise and model benches).
 The before figures are from runs on 31bb293 and the after figures from runs on the netlist of this change, extracted lead core and schematic blocks. The ref bench still loads vb with 0.6 pF and models the pair with one-finger units, so it did not see this load.
+
+## The MI-OTA's output stage at 0.63 V: vcm out of the signal path, and a faster follower
+
+At ss_0C and 0.63 V the pfet output self-cascode of every MI-OTA has only vdd minus vcm, 163 mV, above its output, while the integrator nodes swing 29 mV peak at the THD row's 20 mVpp. THD read 1.019 % there (31bb293), and vcm carried each section's input at about -13 dB, because the divider capacitors of the inputs held on vcm fed the bulks' signal into vcm's follower. The followers closed their loops at about ten times the section's 90-degree frequency, so the sections lagged and the channel found a second resonance 6.1 to 7.0 dB under its centre.
+The circuit now differs in three ways:
+- Where a bulk mixes a signal with a DC input (both sides of the lag integrator, the lead follower's spare minus input, the lag follower's spare plus input), the DC input's divider capacitor returns to vss and only its pseudo-resistor stays on vcm. mi_ota has a pin for each pseudo-resistor (rp1 to rn2) for this. Bulks whose two inputs are both DC (the lead integrator's plus side, the gain OTA's minus side, the loop resistor's plus side) keep their capacitors on vcm; they carry no signal, and the start-up needs them to follow vcm (see below).
+- The followers are a cell of their own, mi_ota_fol: mirror gain 3, so three times the gm for 9/5 of the current, with the nfet mirrors at half W and half L for a higher pole at dp and dn, and the pfet mirrors three times mi_ota's width at its length, which keeps the follower's gain.
+- The Q ladder's fixed part is 130 fingers and the nominal frequency code is 13, the code nearest 200 Hz at tt_27C with the drawn core extracted (ftrim).
+In copies of the signoff decks run by hand on 31bb293 with the lead section as schematic, returning the DC inputs' capacitors to vss alone took vcm's share of the section's input from -13 to -52 dB (apcore, tt_27C) and THD at ss_0C from 0.996 % to 0.51 %; Q fell by about 8 % and f0 rose by about 10 %, because vcm's coupling had been adding loop gain.
+
+What was tried on the new stage and is not in the design (copies of the signoff decks run by hand unless a run is named; schematic lead section unless "extracted" is said):
+- vcm one string step lower, with the nfet loads at four times their W/L for the same area so that the pair keeps its room: the pfet tops gained 44 mV at ss_0C, but the MI-OTA's gm fell by 17 % and its gain to 29.5 dB, and f_high_reach fell to 342 Hz at ss_0C. The degeneration devices have their gates on vss, so a lower source weakens them.
+- Divider capacitors on vss for every DC input: startup read 26 % at ss_0C and 3.3 % at tt_27C (signoff sim startup on 4db73e1, extracted core). At the hold's release the nfet half of each output stage conducts before the pfet mirror's gate has come down, so out and vo swing close to 0 V and back within about 2 ms. Bulks whose capacitors are all on vss keep their charge from the release while the other side of the same OTA is moved by that swing, and the gain and loop-resistor OTAs ended 7 to 9 mV off their balance at 1 s. Neither a vcm follower at eight times its tail current during the hold (2.8 %), nor permanently (2.4 %), nor the tails kept on during the hold (3.4 %), nor bulk clamps released 2 ms after the tails (21 %) cured it at ss_0C. With the capacitors on vss only where a bulk also carries a signal, startup read 0.35 % at ss_0C and 0.65 % at tt_27C.
+- Integrator nodes set below vcm through the followers' spare inputs, from string taps one step below and above vcm (the plan's lever for room where the swing is): THD at ss_0C fell to 0.30-0.47 %, but the tapped pseudo-resistors then carry a DC voltage (one step on the lag side, half a step on the lead side), and the node's level follows the balance of their leakages rather than the tap (the lead node sat 15 mV below vcm at ss_0C against a 39 mV tap). At ff_70C and fcode 0 the top Q code rang with Q 14.2 (q_top_fcode_ends, limit 9), and THD at 40 mVpp rose from 0.20 % to 0.98 %; with two steps on the lag side, Q at the nominal codes was 4.9 to 5.3 and THD 2.4 to 3.0 % at ff_70C. The taps are not in the design.
+- A capacitor on out, whose pole with the loop resistor's 1/(2 gm) tracks the code: 8 to 12 pF removed the second resonance (stop band 16 to 18 dB at every corner) but broke the start-up, because the hold charges it from vcm; on 31bb293's circuit 8 pF alone gave startup 1.04 % at ss_0C. At 4 pF (two 32 um units) the stop band read 12.7 to 13.9 dB, and startup 0.93 % and startup_fast_ramp_top 1.50 % at ss_0C (signoff run signoff/ostap.toml --only spec on bcf7afe with the apcore change, extracted core), so the capacitor was removed.
+- Follower mirrors all at half size: the follower's gain fell to 24.9 dB at ss_0C (ota bench on 4db73e1) and Q spread over the corners by plus or minus 11.5 %; with the pfet mirrors at full length it is plus or minus 7.5 % with every DC capacitor on vss, and plus or minus 12 % with the design's partial change.
+
+The three rows that this stage was to close, and where they stand (figures from `signoff run` on a06e1c2, extracted lead core, other blocks schematic, unless said):
+- thd is met: see the datasheet's results.
+- allpass_flat: 1.23, 1.24 and 1.40 dB at ss_0C, tt_27C and ff_70C (was 4.19 dB worst). Its three attempts on the new stage were the taps with every DC capacitor on vss (3.05 to 3.20 dB), then the mirror-gain follower with half-size mirrors (0.64 to 1.29 dB, but it lost the start-up and Q spread as above), then the design (1.23 to 1.40 dB). What remains is the integrator's finite gain (gain -0.24 to -0.51 dB at a tenth of f90), and the followers' and the integrators' excess phase, which lifts the gain by 0.4 to 0.8 dB from f90 to ten times f90 (apcore gain lines). The follower needs about five times its present gm for a pole at 50 f90 into its 2 to 3 pF of divider inputs, which the power row does not allow, and the integrator's gain is bounded by the 163 mV of room at ss_0C (entry "MI-OTA DC gain below the plan's 45 dB").
+- stopband: 5.7 to 7.5 dB without the capacitor on out. Its attempts were the mirror-gain follower alone (the resonance rose above the centre at ff_70C), the capacitor on out at 8 to 12 pF and at 4 pF (met, but each broke the start-up). A start-up that does not charge out from vcm during the hold would let the 4 pF back in; it is not built.
+- q_nominal_mismatch: see signoff/pending; the corner spread of Q (2.47 to 3.14 at the nominal codes) leaves the mismatch samples little room above 3.6.
