@@ -421,9 +421,9 @@ In copies of the signoff decks run by hand on 31bb293 with the lead section as s
 
 What was tried on the new stage and is not in the design (copies of the signoff decks run by hand unless a run is named; schematic lead section unless "extracted" is said):
 - vcm one string step lower, with the nfet loads at four times their W/L for the same area so that the pair keeps its room: the pfet tops gained 44 mV at ss_0C, but the MI-OTA's gm fell by 17 % and its gain to 29.5 dB, and f_high_reach fell to 342 Hz at ss_0C. The degeneration devices have their gates on vss, so a lower source weakens them.
-- Divider capacitors on vss for every DC input: startup read 26 % at ss_0C and 3.3 % at tt_27C (signoff sim startup on 4db73e1, extracted core). At the hold's release the nfet half of each output stage conducts before the pfet mirror's gate has come down, so out and vo swing close to 0 V and back within about 2 ms. Bulks whose capacitors are all on vss keep their charge from the release while the other side of the same OTA is moved by that swing, and the gain and loop-resistor OTAs ended 7 to 9 mV off their balance at 1 s. Neither a vcm follower at eight times its tail current during the hold (2.8 %), nor permanently (2.4 %), nor the tails kept on during the hold (3.4 %), nor bulk clamps released 2 ms after the tails (21 %) cured it at ss_0C. With the capacitors on vss only where a bulk also carries a signal, startup read 0.35 % at ss_0C and 0.65 % at tt_27C.
+- Divider capacitors on vss for every DC input: startup read 26 % at ss_0C and 3.3 % at tt_27C (signoff sim startup on 4db73e1, extracted core). At the hold's release the nfet half of each output stage conducts before the pfet mirror's gate has come down, so out and vo swing close to 0 V and back within about 2 ms. Bulks whose capacitors are all on vss keep their charge from the release while the other side of the same OTA is moved by that swing, and the gain and loop-resistor OTAs ended 7 to 9 mV off their balance at 1 s. Neither a vcm follower at eight times its tail current during the hold (2.8 %), nor permanently (2.4 %), nor the tails kept on during the hold (3.4 %), nor bulk clamps released 2 ms after the tails (21 %) cured it at ss_0C. With the capacitors on vss only where a bulk also carries a signal, startup read 0.37 % at ss_0C and 0.65 % at tt_27C.
 - Integrator nodes set below vcm through the followers' spare inputs, from string taps one step below and above vcm (the plan's lever for room where the swing is): THD at ss_0C fell to 0.30-0.47 %, but the tapped pseudo-resistors then carry a DC voltage (one step on the lag side, half a step on the lead side), and the node's level follows the balance of their leakages rather than the tap (the lead node sat 15 mV below vcm at ss_0C against a 39 mV tap). At ff_70C and fcode 0 the top Q code rang with Q 14.2 (q_top_fcode_ends, limit 9), and THD at 40 mVpp rose from 0.20 % to 0.98 %; with two steps on the lag side, Q at the nominal codes was 4.9 to 5.3 and THD 2.4 to 3.0 % at ff_70C. The taps are not in the design.
-- A capacitor on out, whose pole with the loop resistor's 1/(2 gm) tracks the code: 8 to 12 pF removed the second resonance (stop band 16 to 18 dB at every corner) but broke the start-up, because the hold charges it from vcm; on 31bb293's circuit 8 pF alone gave startup 1.04 % at ss_0C. At 4 pF (two 32 um units) the stop band read 12.7 to 13.9 dB, and startup 0.93 % and startup_fast_ramp_top 1.50 % at ss_0C (signoff run signoff/ostap.toml --only spec on bcf7afe with the apcore change, extracted core), so the capacitor was removed.
+- A capacitor on out, whose pole with the loop resistor's 1/(2 gm) tracks the code: 8 to 12 pF removed the second resonance (stop band 16 to 18 dB at every corner) but broke the start-up, because the hold charges it from vcm; on 31bb293's circuit 8 pF alone gave startup 1.04 % at ss_0C. At 4 pF (two 32 um units) the stop band read 12.7 to 13.9 dB, and startup 0.93 % and startup_fast_ramp_top 1.50 % at ss_0C (signoff run signoff/ostap.toml --only spec on bcf7afe, extracted core), so the capacitor was removed.
 - Follower mirrors all at half size: the follower's gain fell to 24.9 dB at ss_0C (ota bench on 4db73e1) and Q spread over the corners by plus or minus 11.5 %; with the pfet mirrors at full length it is plus or minus 7.5 % with every DC capacitor on vss, and plus or minus 12 % with the design's partial change.
 
 The three rows that this stage was to close, and where they stand (figures from `signoff run` on a06e1c2, extracted lead core, other blocks schematic, unless said):
