@@ -476,3 +476,137 @@ core, schematic blocks) against the same benches on 31bb293.
        fcode 63 reads 0.396 and 0.251 % against 0.413 and 0.268 % before
        (0.273 against 0.274 % at fcode 14), and the ota bench's offset at
        ss_0C reads -3.56 to -4.21 mV for start values from 0.40 to 0.45 V
+
+Review of the output stage and vcm
+----------------------------------
+
+E1, E2, E4 and E5 are the plan's own findings on the output stage's budget
+(the plan's review of "After the brief: the next plan"); their statuses name
+the runs on a06e1c2 that show how they were handled. N1 to N7 come from a
+review of the first cut of the new stage (57baba7, later 48fbfb0), by a reader
+who had no part in it and worked each case in simulation with the lead section
+as schematic. S2 is the vb loop's lost margin. Unless a status says otherwise,
+its figures are from ``signoff run signoff/ostap.toml`` and ``signoff run
+signoff/allpass_inv.toml`` on a06e1c2 (extracted lead core, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 24 14 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - E1
+     - A 5 degree phase budget on the sections would cost the power row; the
+       flatness and stop band rows measure magnitude.
+     - medium
+     - The budget is held on what the rows measure: follower bandwidth from
+       a mirror-gain follower cell (mi_ota_fol, three times the gm for 9/5 of
+       the current), power held under 0.55 uW.
+     - apcore flat_db; power; stopband
+     - partly handled: power 0.450 uW at tt_27C; flat_db 1.23 to 1.40 dB
+       (was 3.65 to 4.19) and stop band 5.7 to 7.5 dB, both still missed and
+       in ``signoff/pending``; a follower pole at 50 f90 would need about
+       five times the follower's gm (design notes, "The MI-OTA's output stage
+       at 0.63 V")
+   * - E2
+     - Four MI-OTA sides mix a signal with vcm, so vcm carries the section's
+       input at about -15 dB.
+     - high
+     - Where a bulk mixes a signal with a DC input, the DC input's divider
+       capacitor returns to vss and its pseudo-resistor stays on vcm (mi_ota
+       has a pin per pseudo-resistor). Bulks whose two inputs are both DC
+       keep their capacitors on vcm: with those on vss too, the bulks kept
+       their charge from the hold's release and startup read 26 % at ss_0C.
+     - apcore vcm_in_max_db; startup
+     - handled: vcm's share of the lead section's input is -34.5, -33.5 and
+       -34.9 dB at ss_0C, tt_27C and ff_70C (was -13 dB); startup 0.48,
+       0.70 and 0.001 %
+   * - E4
+     - Room taken from vcm costs f_high_reach, because the pair's gate sits
+       near 0.1 V at fcode 63, ss_0C.
+     - medium
+     - vcm is not lowered. Integrator nodes set below vcm through string
+       taps on the followers' spare inputs were built and removed (N2, N3);
+       the smaller all-pass capacitor was not needed.
+     - frange at 0 C, ss_0C
+     - handled for f_high_reach: 444.5 Hz at ss_0C, 0 C (was 421.1); the
+       room itself is not won (``stage_room_ss`` in ``signoff/pending``)
+   * - E5
+     - The sections' harmonics reach the ideal band-pass output about 1.24
+       times as strongly as out, so out needs about 0.7 % at ss_0C.
+     - medium
+     - The stage above; bpo itself is later work.
+     - thd at every corner
+     - handled at out: thd 0.576, 0.147 and 0.137 % at ss_0C, tt_27C and
+       ff_70C (was 1.019 % at ss_0C); 0.576 % times 1.24 is 0.71 %
+   * - N1
+     - Start-up fails at ss_0C and tt_27C (25.8 % and 3.0 %) with every DC
+       input's capacitor on vss, the string taps and 8 pF on out.
+     - high
+     - Capacitors on vss only where a bulk also carries a signal; the taps
+       and the capacitor on out removed (design notes).
+     - startup at every corner
+     - handled: startup 0.48, 0.70 and 0.001 %, startup_fast_ramp_top
+       0.20, 0.49 and 0.03 %, startup_slow_ramp 0.28, 0.54 and 0.03 %
+   * - N2
+     - q_top_fcode_ends reads Q 14.2 at ff_70C, fcode 0: the tapped
+       pseudo-resistors carry a DC voltage and lower the bulks' corner.
+     - high
+     - The taps are removed.
+     - q_top_fcode_ends
+     - handled: 4.62, 3.80 and 4.55 at the worst fcode end at tt_27C,
+       ss_0C and ff_70C
+   * - N3
+     - The taps do not set the integrator nodes where intended (lead node
+       15 mV below vcm against a 39 mV tap at ss_0C) and triple THD at
+       ff_70C.
+     - high
+     - The taps are removed.
+     - thd; dc_ap1_x_mv lines
+     - handled: thd 0.137 % and thd_stretch 0.158 % at ff_70C
+   * - N4
+     - The half-size follower mirrors cut the follower's gain to 24.9 dB at
+       ss_0C and spread Q by plus or minus 11.5 %.
+     - medium
+     - The follower's pfet mirrors are three times mi_ota's width at its
+       length.
+     - ota a_fol_db; q_nominal
+     - partly handled: follower gain 29.2, 34.2 and 37.0 dB (ota bench);
+       Q 2.47 to 3.14, still plus or minus 12 % (``ota_gain`` in
+       ``signoff/pending``)
+   * - N5
+     - f_high_reach's margin shrinks toward 400 Hz once the lag section is
+       drawn.
+     - low
+     - None needed now.
+     - frange
+     - handled: 444.5 Hz at ss_0C, 0 C on the extracted core
+   * - N6
+     - bias_bank's note on the Q ladder was stale.
+     - low
+     - The note gives the 130 fingers and the Q it sets.
+     - bias_bank.sch
+     - handled
+   * - N7
+     - bulk_op.inc compared two followers' bulks against vcm-based divider
+       values.
+     - low
+     - Mended with the taps, and the taps are gone again.
+     - bulk_dev lines
+     - handled
+   * - S2
+     - The vb replica loop's margin fell from 74.8 to 61.7 degrees at
+       ff_70C, and to 59.5 degrees at fcode 0, below the stability row.
+     - high
+     - Cause: the four-finger pair units put 2.0 pF of gate on vb and, gate
+       to bulk, carry vb onto vcm. The loop's output stage now runs at I_f
+       with 2.9 pF of compensation (design notes, "vb loop margin lost to
+       the four-finger pair units").
+     - stab pm_vb_deg
+     - handled: pm_vb 76.7, 77.3 and 75.0 degrees on the fix's own run
+       (a294027); 76.8 to 78.7 degrees at the four crossings on a06e1c2
