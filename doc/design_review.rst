@@ -608,5 +608,6 @@ schematic).
        with 2.9 pF of compensation (design notes, "vb loop margin lost to
        the four-finger pair units").
      - stab pm_vb_deg
-     - handled: pm_vb 76.7, 77.3 and 75.0 degrees on the fix's own run
-       (a294027); 76.8 to 78.7 degrees at the four crossings on a06e1c2
+     - handled: pm_vb 78.2, 78.7 and 76.7 degrees at tt_27C, ss_0C and
+       ff_70C (76.7, 77.3 and 75.0 on the fix's own run, a294027); the
+       weakest loop is now the lag section's, 62.4 degrees at ff_70C
