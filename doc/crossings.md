@@ -110,6 +110,34 @@ A run on 58af68e, with the first hold-time divider (W 40/L 1 elements on nb), ha
 The stop band misses at every crossing, as it does at the sign-off corners, for the reason given in `signoff/pending` (row `ostap:spec:stopband`). f0_typical is a row of the typical corner only, so its figures here are for reference.
 The allpass bench takes its bias from bias_bank and bias_ref and carries the feedback port; its flatness is the all-pass fault that `allpass_inv:spec:allpass_flat` lists.
 
+## Results on the design of a06e1c2
+
+The crossings were run a fourth time with `make crossings` on commit a06e1c2, with the new MI-OTA stage: divider capacitors on vss where a bulk mixes a signal with a DC input, the mirror-gain follower cell mi_ota_fol, the vb loop's output stage at I_f, the Q ladder's fixed part at 130 and the nominal code at fcode 13.
+The lead section is the extracted core, every other block the schematic.
+
+| figure | row | ss_0C_hv | ff_70C_lv | ss_0C_mimlow | ff_70C_mimhigh |
+|---|---|---|---|---|---|
+| ac f0_hz (nominal codes, untrimmed) | f0_typical, typical only | 187.3 | 213.4 | 187.9 | 191.1 |
+| ac q | q_nominal, 2.4 to 3.6 | 3.09 | 2.55 | 2.52 | 2.86 |
+| ac stopband_db | stopband, at least 12 | **7.44** | **5.66** | **7.90** | **5.45** |
+| stab pm_deg (weakest loop) | stability, at least 60 | 64.7 | 64.4 | 67.0 | 63.1 |
+| stab pm_vb_deg | | 78.4 | 77.2 | 76.8 | 78.7 |
+| stab pm_vcm_deg | | 82.2 | 83.9 | 82.5 | 83.6 |
+| ota a_db (mi_ota's DC gain) | | 37.6 | 34.2 | 31.5 | 39.2 |
+| ota a_fol_db (mi_ota_fol's DC gain) | | 33.6 | 33.8 | 28.8 | 37.5 |
+| ota offset_mv | | -0.75 | 9.57 | -4.27 | 9.23 |
+| ota op_out_top_p_vsd_mv | | 173.0 | 106.7 | 101.0 | 176.5 |
+| allpass lead_flatness_db | | 2.72 | 2.00 | 2.55 | 1.99 |
+| allpass lag_flatness_db | | 3.80 | 2.41 | 3.44 | 2.29 |
+| ref vcm_ratio | | 0.676 | 0.670 | 0.727 | 0.638 |
+| ref replica_minus_vcm_mv | | 0.02 | -0.10 | 0.04 | -0.09 |
+| ref pu_release_ms, 1 ms ramp, fcode 0 / 13 / 63 | | 68.9 / 22.9 / 7.9 | 16.9 / 7.0 / 3.2 | 56.0 / 18.9 / 6.6 | 20.3 / 8.3 / 3.7 |
+| ref vcm_error_at_release_mv, 1 ms ramp, fcode 13 / 63 | | 0.26 / 0.61 | 5.90 / 3.16 | 0.56 / 1.95 | 6.80 / 4.30 |
+
+Every bench gave its values at every crossing. Q stays within 2.52 to 3.09 and the weakest loop keeps at least 63.1 degrees; the vb loop, which the four-finger pair units had taken down, keeps 76.8 degrees or more.
+The allpass block bench drives each section from an ideal source with its divider inputs only as load, so its flatness is larger than apcore's, which drives the lead section from the loop-resistor OTA with the lag section as its load.
+The stop band misses at every crossing, as at the sign-off corners (`ostap:spec:stopband` in `signoff/pending`).
+
 ## What is still open
 
-The crossings are recorded for the design of 08178f2. The only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`.
+The crossings are recorded for the design of a06e1c2. The only row they miss is the stop band, which misses at the sign-off corners too and stands in `signoff/pending`.
