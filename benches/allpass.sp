@@ -20,9 +20,10 @@ xlag in outlag outlag vcm vb pu iblag_int iblag_fol vdd 0 allpass_ninv
 cload_lead outlead 0 1.3p
 cload_lag outlag 0 1.3p
 
-.nodeset v(xlead.xint_bp)={0.714*vdd} v(xlead.xint_bn)={0.714*vdd} v(xlead.xfol_bp)={0.714*vdd} v(xlead.xfol_bn)={0.714*vdd}
-.nodeset v(xlag.xint.bp)={0.714*vdd} v(xlag.xint.bn)={0.714*vdd} v(xlag.xfol.bp)={0.714*vdd} v(xlag.xfol.bn)={0.714*vdd}
-.nodeset v(xlead.x)={0.714*vdd} v(outlead)={0.714*vdd} v(xlag.x)={0.714*vdd} v(outlag)={0.714*vdd}
+.include benches/vstart.inc
+.nodeset v(xlead.xint_bp)={vstart} v(xlead.xint_bn)={vstart} v(xlead.xfol_bp)={vstart} v(xlead.xfol_bn)={vstart}
+.nodeset v(xlag.xint.bp)={vstart} v(xlag.xint.bn)={vstart} v(xlag.xfol.bp)={vstart} v(xlag.xfol.bn)={vstart}
+.nodeset v(xlead.x)={vstart} v(outlead)={vstart} v(xlag.x)={vstart} v(outlag)={vstart}
 
 .control
 op

@@ -135,7 +135,7 @@ The lead section is the extracted core, every other block the schematic.
 | ref vcm_error_at_release_mv, 1 ms ramp, fcode 13 / 63 | | 0.26 / 0.61 | 5.90 / 3.16 | 0.56 / 1.95 | 6.80 / 4.30 |
 
 Every bench gave its values at every crossing. Q stays within 2.52 to 3.09 and the weakest loop keeps at least 63.1 degrees; the vb loop, which the four-finger pair units had taken down, keeps 76.8 degrees or more.
-The allpass block bench drives each section from an ideal source with its divider inputs only as load, so its flatness is larger than apcore's, which drives the lead section from the loop-resistor OTA with the lag section as its load.
+The allpass block bench drives each section alone through 1 kOhm from a source on vcm, with 1.3 pF as its load, and its figure differs from apcore's, which drives the lead section from the loop-resistor OTA with the lag section as its load.
 The stop band misses at every crossing, as at the sign-off corners (`ostap:spec:stopband` in `signoff/pending`).
 
 ## What is still open
