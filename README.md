@@ -25,37 +25,38 @@ The datasheet, written as a user guide, is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit 08178f2 (the run of `.ci/run` on a clean clone of 08178f2, 735 s).
+The figures below are from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit a06e1c2.
 The lead all-pass section `allpass_inv` is the extracted layout in every channel bench; every other block is the schematic (xschem leaf cells with estimated wire loads and well junctions), so signoff labels the channel's rows "schematic".
 The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff_70C.
 
 | row | specification | worst | where | range | source | status |
 |---|---|---|---|---|---|---|
-| f0_typical | 192-208 Hz, nominal codes, tt only | 200.4 Hz | tt_27C | | transistors | met |
-| f0_trimmed | 192-208 Hz at the nearest code | 198.1 Hz | ss_0C | 198.1 to 201.4 | transistors | met |
-| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 80.4 Hz | ff_70C, 0 C | 53.9 to 80.4 | transistors | met |
-| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 421.1 Hz | ss_0C, 0 C | 421.1 to 743.7 | transistors | met |
-| q_nominal | 2.4-3.6 | 2.61 | ss_0C | 2.61 to 3.37 | transistors | met |
-| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 5.88 | ff_70C | 2.07 to 5.88, all 80 measured | transistors | met |
-| decay_40db | at most 150 ms, as above | 44.1 ms | ss_0C | 19.6 to 44.1 | transistors | met |
-| thd | at most 1 % at 20 mVpp | 1.019 % | ss_0C | 0.154 to 1.019 | transistors | missed |
-| noise | at most 120 uVrms | 88.5 uVrms | ff_70C | 74.5 to 88.5 | transistors | met |
-| power | at most 0.6 uW, tt only | 0.370 uW | tt_27C | | transistors | met |
-| startup | at most 1 % at 1 s | 0.274 % | tt_27C | 0.004 to 0.274 | transistors | met |
-| tone_gain | at most 1 dB | 0.112 dB | ss_0C | 0.020 to 0.112 | transistors | met |
-| stability | at least 60 degrees | 61.7 degrees | ff_70C | 61.7 to 66.0 | transistors | met |
-| model_f0 | at most 3 % | 0.25 % | ss_0C | 0.006 to 0.25 | model against transistors | met |
-| allpass_flat | at most 0.5 dB, the drawn lead section alone | 4.19 dB | ss_0C | 3.65 to 4.19 | extracted lead core, schematic bias cells | missed |
-| noise_stretch | at most 80 uVrms (stretch) | 88.5 uVrms | ff_70C | 74.5 to 88.5 | transistors | missed |
-| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 2.17 % | ss_0C | 0.20 to 2.17 | transistors | missed |
-| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 5.51 | tt_27C, fcode 0 | 2.47 to 5.51 | transistors | met |
-| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.445 dB | ss_0C | 0.007 to 0.445 | transistors | met |
-| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.670 % | ss_0C | 0.026 to 0.670 | transistors | met |
-| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.616 % | ss_0C | 0.027 to 0.616 | transistors | met |
-| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 6.10 dB | ff_70C | 6.10 to 7.03 | transistors | missed |
-| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.94 | tt_27C | 2.82 to 3.94, 6 above 3.6 | transistors | missed |
+| f0_typical | 192-208 Hz, nominal codes, tt only | 202.7 Hz | tt_27C | | transistors | met |
+| f0_trimmed | 192-208 Hz at the nearest code | 194.7 Hz | ff_70C | 194.7 to 202.7 | transistors | met |
+| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 84.2 Hz | ff_70C, 0 C | 57.8 to 84.2 | transistors | met |
+| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 444.5 Hz | ss_0C, 0 C | 444.5 to 782.7 | transistors | met |
+| q_nominal | 2.4-3.6 | 2.47 | ss_0C | 2.47 to 3.14 | transistors | met |
+| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 6.16 | ff_70C | 2.42 to 6.16, all 80 measured | transistors | met |
+| decay_40db | at most 150 ms, as above | 43.4 ms | ss_0C | 22.8 to 43.4 | transistors | met |
+| thd | at most 1 % at 20 mVpp | 0.576 % | ss_0C | 0.137 to 0.576 | transistors | met |
+| noise | at most 120 uVrms | 85.0 uVrms | ff_70C | 80.8 to 85.0 | transistors | met |
+| power | at most 0.6 uW, tt only | 0.450 uW | tt_27C | | transistors | met |
+| startup | at most 1 % at 1 s | 0.696 % | tt_27C | 0.001 to 0.696 | transistors | met |
+| tone_gain | at most 1 dB | 0.086 dB | ss_0C | 0.011 to 0.086 | transistors | met |
+| stability | at least 60 degrees | 62.4 degrees | ff_70C | 62.4 to 67.6 | transistors | met |
+| model_f0 | at most 3 % | 0.149 % | ss_0C | 0.026 to 0.149 | model against transistors | met |
+| allpass_flat | at most 0.5 dB, the drawn lead section alone | 1.40 dB | ff_70C | 1.23 to 1.40 | extracted lead core, schematic bias cells | missed |
+| noise_stretch | at most 80 uVrms (stretch) | 85.0 uVrms | ff_70C | 80.8 to 85.0 | transistors | missed |
+| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.30 % | ss_0C | 0.16 to 1.30 | transistors | missed |
+| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.62 | tt_27C, fcode 0 | 2.12 to 4.62 | transistors | met |
+| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.310 dB | ss_0C | 0.023 to 0.310 | transistors | met |
+| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.542 % | tt_27C | 0.030 to 0.542 | transistors | met |
+| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.492 % | tt_27C | 0.029 to 0.492 | transistors | met |
+| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 5.72 dB | ff_70C | 5.72 to 7.46 | transistors | missed |
+| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.80 | tt_27C | 2.69 to 3.80, 2 above 3.6 | transistors | missed |
+| model_q | 2.4-3.6, the model at the nominal codes (own row) | 2.51 | ss_0C | 2.51 to 3.09 | model | met |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 88 333 um2 (signoff run signoff/allpass_inv.toml on 64df3bf).
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 124 050 um2 (signoff run signoff/allpass_inv.toml on a06e1c2).
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed or open is listed with its reason in `signoff/pending`.
 The datasheet (`doc/datasheet.md`) says what each missed row means for you. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the layout is pictured in `doc/allpass_inv_layout.png`.
 
@@ -71,19 +72,20 @@ The datasheet (`doc/datasheet.md`) says what each missed row means for you. The 
 | fcode0-fcode5 | input | frequency code, CMOS levels, static (fcode0 is the LSB) |
 | qcode0-qcode2 | input | Q code, CMOS levels, static (qcode0 is the LSB) |
 
-The nominal codes are fcode 14 and qcode 5.
+The nominal codes are fcode 13 and qcode 5.
 
 ## Blocks
 
 | cell | source | function |
 |---|---|---|
 | mi_ota | `xschem/mi_ota.sch` | bulk-driven pfet_01v8_lvt pair with capacitive bulk dividers, triode degeneration and self-cascode mirrors |
+| mi_ota_fol | `xschem/mi_ota_fol.sch` | the followers' MI-OTA: mi_ota with output mirrors of gain 3 |
 | pseudo_res | `xschem/pseudo_res.sch` | two cutoff nfet_01v8_lvt in anti-parallel across each divider capacitor |
 | ap_cap | `xschem/ap_cap.sch` | the all-pass capacitor, an array of cap_mim_m3_1 units |
 | bias_bank | `xschem/bias_bank.sch` | nfet_01v8_lvt mirror bank with source-side code switches |
 | bias_ref | `xschem/bias_ref.sch` | vcm follower, vb replica loop and the power-up hold |
-| allpass_inv | `spice/allpass_inv.spice`, drawn by `layout/allpass_inv.tcl` | two MI-OTAs and ap_cap, phase lead: the drawn core, simulated extracted |
-| allpass_ninv | `spice/allpass_ninv.spice` | two MI-OTAs and ap_cap, phase lag |
+| allpass_inv | `spice/allpass_inv.spice`, drawn by `layout/allpass_inv.tcl` | mi_ota, mi_ota_fol and ap_cap, phase lead: the drawn core, simulated extracted |
+| allpass_ninv | `spice/allpass_ninv.spice` | mi_ota, mi_ota_fol and ap_cap, phase lag |
 | channel | `spice/channel.spice` | channel_core, with every feedback wire on a port, and channel, which joins them |
 
 The `.sch` files are the sources of the leaf cells.

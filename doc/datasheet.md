@@ -1,7 +1,7 @@
 # OSTAP datasheet
 
 OSTAP is a tunable second-order band-pass channel for a chest patch that listens to heart and breath sounds.
-It is centred at 200 Hz with a Q of 3, draws 0.370 uW at 0.70 V and the nominal codes, works from 0.63 to 0.77 V and from 0 to 70 C, and is built on SKY130 from multiple-input bulk-driven OTAs (MI-OTAs).
+It is centred at 200 Hz with a Q of 3, draws 0.450 uW at 0.70 V and the nominal codes, works from 0.63 to 0.77 V and from 0 to 70 C, and is built on SKY130 from multiple-input bulk-driven OTAs (MI-OTAs).
 This page tells you how the channel works, how to connect it and choose its codes, what it does over the corners, and how it differs from the circuit it starts from.
 
 ## How it works
@@ -19,7 +19,8 @@ w0 = gm/C     Q = (1+x) / (2(1-x))     |H(j w0)| = x/(1-x) = Q - 1/2     |H(0)| 
 
 so the centre is set by the OTAs' current and Q by the ratio of two currents.
 The double zero at -w0 bounds the rejection far from the centre to 2Q, about 15.6 dB at Q = 3.
-Each MI-OTA is a bulk-driven pfet_01v8_lvt pair in weak inversion whose bulks take their inputs through capacitive dividers, with pseudo-resistors across the divider capacitors for the bulks' DC, triode degeneration, and self-cascode mirrors.
+Each MI-OTA is a bulk-driven pfet_01v8_lvt pair in weak inversion whose bulks take their inputs through capacitive dividers, with a pseudo-resistor beside each divider capacitor for the bulk's DC, triode degeneration, and self-cascode mirrors.
+Where a bulk mixes a signal with an input held at DC, that input's capacitor returns to vss and only its pseudo-resistor sits on vcm, so vcm carries almost none of the signal. The two followers use a cell of their own (mi_ota_fol) whose output mirrors have a gain of 3, which widens their band for 9/5 of the current.
 bias_bank mirrors iref into one current per OTA, each proportional to (6 + fcode), the gain OTA's also scaled by qcode. bias_ref makes the pairs' gate bias vb from a replica loop, the mid-rail vcm, and the power-up hold pu.
 OSTAP has no logic: the codes switch mirror branches directly.
 
@@ -39,71 +40,71 @@ After the supply comes up, the power-up hold keeps every bulk on vcm and the OTA
 
 ## Choosing the codes
 
-The nominal codes are fcode 14 and qcode 5.
+The nominal codes are fcode 13 and qcode 5.
 
 **Frequency code.** Every OTA current is proportional to (6 + fcode), so the centre moves in steps of 1/(6 + fcode): about 5 % a step near the nominal code.
-At tt_27C the centre is (`make curves` on 08178f2, tt_27C, transistors: extracted lead core, other blocks schematic):
+At tt_27C the centre is (`make curves` on a06e1c2, tt_27C, transistors: extracted lead core, other blocks schematic):
 
-| fcode | 0 | 14 | 31 | 63 |
+| fcode | 0 | 13 | 31 | 63 |
 |---|---|---|---|---|
-| f0 (Hz) | 65.8 | 200.5 | 350.9 | 612.7 |
-| Q (ac) | 3.47 | 3.37 | 3.28 | 3.16 |
-| centre gain (dB) | 6.37 | 6.13 | 5.91 | 5.55 |
+| f0 (Hz) | 69.5 | 202.7 | 372.1 | 649.2 |
+| Q (ac) | 3.24 | 3.14 | 3.04 | 2.89 |
+| centre gain (dB) | 6.99 | 6.68 | 6.39 | 5.97 |
 
-The centre at a given code moves with the process, the supply and the temperature, by about -23 % at ss_0C and +16.5 % at ff_70C at fcode 14 (ac bench in the sign-off run below). Trim it once on each die: step fcode and keep the code whose centre lies nearest 200 Hz, as the ftrim bench does. That lands within 192-208 Hz at every corner.
+The centre at a given code moves with the process, the supply and the temperature, by about -22 % at ss_0C and +13 % at ff_70C at fcode 13 (ac bench in the sign-off run below). Trim it once on each die: step fcode and keep the code whose centre lies nearest 200 Hz, as the ftrim bench does. That lands within 192-208 Hz at every corner.
 The highest code reaches at least 400 Hz and the lowest at most 100 Hz at every corner and at both ends of the temperature range (rows f_high_reach and f_low_reach).
 
-**Q code.** qcode sets the gain OTA's current on the bank's ladder, so Q follows the ratio of two currents from one bank. At tt_27C and fcode 14 (same run):
+**Q code.** qcode sets the gain OTA's current on the bank's ladder, so Q follows the ratio of two currents from one bank. At tt_27C and fcode 13 (same run):
 
 | qcode | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Q (ac) | 1.46 | 1.72 | 2.05 | 2.42 | 2.82 | 3.37 | 4.16 | 5.17 |
-| centre gain (dB) | -1.63 | -0.16 | 1.48 | 3.01 | 4.45 | 6.13 | 8.14 | 10.19 |
-| f0 (Hz) | 207.5 | 205.5 | 203.7 | 202.3 | 201.4 | 200.5 | 199.7 | 199.2 |
+| Q (ac) | 1.55 | 1.77 | 2.06 | 2.36 | 2.69 | 3.14 | 3.77 | 4.53 |
+| centre gain (dB) | -0.37 | 0.97 | 2.47 | 3.87 | 5.17 | 6.68 | 8.47 | 10.26 |
+| f0 (Hz) | 205.5 | 204.8 | 204.1 | 203.6 | 203.1 | 202.7 | 202.3 | 202.0 |
 
-Q at qcode 5 reads 2.61 at ss_0C and 3.13 at ff_70C, because the MI-OTA's gain, which takes its share off the loop gain, is lower at ss_0C. If your application needs Q within a tighter window on each die, trim qcode after fcode.
+Q at qcode 5 reads 2.47 at ss_0C and 2.98 at ff_70C, because the MI-OTAs' gain, which takes its share off the loop gain, is lowest at ss_0C. If your application needs Q within a tighter window on each die, trim qcode after fcode.
 The highest Q code is held below Q 9 over mismatch (rows q_mismatch and q_top_fcode_ends).
 
 
 ## Results
 
-Every figure below is from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit 08178f2 (the run of `.ci/run` on a clean clone of 08178f2, 735 s).
-The lead all-pass section is the extracted layout in every channel bench; every other block is the schematic with estimated wire loads and well junctions, so signoff labels the channel's rows "schematic". The model row compares the Python model with those transistors.
+Every figure below is from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit a06e1c2.
+The lead all-pass section is the extracted layout in every channel bench; every other block is the schematic with estimated wire loads and well junctions, so signoff labels the channel's rows "schematic". The model rows compare the Python model with those transistors.
 "worst" is the figure nearest its limit, at the corner named; "range" is the least and the greatest over tt_27C, ss_0C and ff_70C (and the row's extra conditions).
 
 | row | specification | worst | where | range | source | status |
 |---|---|---|---|---|---|---|
-| f0_typical | 192-208 Hz, nominal codes, tt only | 200.4 Hz | tt_27C | | transistors | met |
-| f0_trimmed | 192-208 Hz at the nearest code | 198.1 Hz | ss_0C | 198.1 to 201.4 | transistors | met |
-| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 80.4 Hz | ff_70C, 0 C | 53.9 to 80.4 | transistors | met |
-| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 421.1 Hz | ss_0C, 0 C | 421.1 to 743.7 | transistors | met |
-| q_nominal | 2.4-3.6 | 2.61 | ss_0C | 2.61 to 3.37 | transistors | met |
-| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 5.88 | ff_70C | 2.07 to 5.88, all 80 measured | transistors | met |
-| decay_40db | at most 150 ms, as above | 44.1 ms | ss_0C | 19.6 to 44.1 | transistors | met |
-| thd | at most 1 % at 20 mVpp | 1.019 % | ss_0C | 0.154 to 1.019 | transistors | missed |
-| noise | at most 120 uVrms | 88.5 uVrms | ff_70C | 74.5 to 88.5 | transistors | met |
-| power | at most 0.6 uW, tt only | 0.370 uW | tt_27C | | transistors | met |
-| startup | at most 1 % at 1 s | 0.274 % | tt_27C | 0.004 to 0.274 | transistors | met |
-| tone_gain | at most 1 dB | 0.112 dB | ss_0C | 0.020 to 0.112 | transistors | met |
-| stability | at least 60 degrees | 61.7 degrees | ff_70C | 61.7 to 66.0 | transistors | met |
-| model_f0 | at most 3 % | 0.25 % | ss_0C | 0.006 to 0.25 | model against transistors | met |
-| allpass_flat | at most 0.5 dB, the drawn lead section alone | 4.19 dB | ss_0C | 3.65 to 4.19 | extracted lead core, schematic bias cells | missed |
-| noise_stretch | at most 80 uVrms (stretch) | 88.5 uVrms | ff_70C | 74.5 to 88.5 | transistors | missed |
-| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 2.17 % | ss_0C | 0.20 to 2.17 | transistors | missed |
-| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 5.51 | tt_27C, fcode 0 | 2.47 to 5.51 | transistors | met |
-| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.445 dB | ss_0C | 0.007 to 0.445 | transistors | met |
-| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.670 % | ss_0C | 0.026 to 0.670 | transistors | met |
-| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.616 % | ss_0C | 0.027 to 0.616 | transistors | met |
-| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 6.10 dB | ff_70C | 6.10 to 7.03 | transistors | missed |
-| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.94 | tt_27C | 2.82 to 3.94, 6 above 3.6 | transistors | missed |
+| f0_typical | 192-208 Hz, nominal codes, tt only | 202.7 Hz | tt_27C | | transistors | met |
+| f0_trimmed | 192-208 Hz at the nearest code | 194.7 Hz | ff_70C | 194.7 to 202.7 | transistors | met |
+| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 84.2 Hz | ff_70C, 0 C | 57.8 to 84.2 | transistors | met |
+| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 444.5 Hz | ss_0C, 0 C | 444.5 to 782.7 | transistors | met |
+| q_nominal | 2.4-3.6 | 2.47 | ss_0C | 2.47 to 3.14 | transistors | met |
+| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 6.16 | ff_70C | 2.42 to 6.16, all 80 measured | transistors | met |
+| decay_40db | at most 150 ms, as above | 43.4 ms | ss_0C | 22.8 to 43.4 | transistors | met |
+| thd | at most 1 % at 20 mVpp | 0.576 % | ss_0C | 0.137 to 0.576 | transistors | met |
+| noise | at most 120 uVrms | 85.0 uVrms | ff_70C | 80.8 to 85.0 | transistors | met |
+| power | at most 0.6 uW, tt only | 0.450 uW | tt_27C | | transistors | met |
+| startup | at most 1 % at 1 s | 0.696 % | tt_27C | 0.001 to 0.696 | transistors | met |
+| tone_gain | at most 1 dB | 0.086 dB | ss_0C | 0.011 to 0.086 | transistors | met |
+| stability | at least 60 degrees | 62.4 degrees | ff_70C | 62.4 to 67.6 | transistors | met |
+| model_f0 | at most 3 % | 0.149 % | ss_0C | 0.026 to 0.149 | model against transistors | met |
+| allpass_flat | at most 0.5 dB, the drawn lead section alone | 1.40 dB | ff_70C | 1.23 to 1.40 | extracted lead core, schematic bias cells | missed |
+| noise_stretch | at most 80 uVrms (stretch) | 85.0 uVrms | ff_70C | 80.8 to 85.0 | transistors | missed |
+| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.30 % | ss_0C | 0.16 to 1.30 | transistors | missed |
+| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.62 | tt_27C, fcode 0 | 2.12 to 4.62 | transistors | met |
+| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.310 dB | ss_0C | 0.023 to 0.310 | transistors | met |
+| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.542 % | tt_27C | 0.030 to 0.542 | transistors | met |
+| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.492 % | tt_27C | 0.029 to 0.492 | transistors | met |
+| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 5.72 dB | ff_70C | 5.72 to 7.46 | transistors | missed |
+| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.80 | tt_27C | 2.69 to 3.80, 2 above 3.6 | transistors | missed |
+| model_q | 2.4-3.6, the model at the nominal codes (own row) | 2.51 | ss_0C | 2.51 to 3.09 | model | met |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematic, and 88 333 um2 (signoff run signoff/allpass_inv.toml on 64df3bf).
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematic, and 124 050 um2 (signoff run signoff/allpass_inv.toml on a06e1c2); it grew from 88 333 um2 with the follower cell's wider pfet mirrors.
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed is listed with its reason, its attempts and its best figure in `signoff/pending`.
 
-- **thd** misses by 2 % at ss_0C. The distortion is second harmonic, two thirds of it from the pfet output stacks of the MI-OTAs, which have 163 to 181 mV above their outputs at 0.63 V and 0 C, and one third from the bulk drive. Six attempts on sizes and vcm are recorded in the design notes ("THD at ss_0C, the cause"); each that met the row lost another. At ss_0C you meet 1 % by keeping the input below about 19.6 mVpp.
-- **stopband** misses at every corner: the channel has a second resonance near 2.5-3.6 kHz, 6 to 7 dB below the centre peak, where the two all-pass sections lag their ideal phase. The ideal floor of the topology is 2Q, 15.6 dB. In a heart and breath channel followed by a decimating converter, filter the band above 1 kHz again before sampling.
-- **allpass_flat** misses: the lead section's gain varies by 3.7 to 4.2 dB around its 90-degree frequency, because vcm carries the section's input through the unused inputs' dividers and the integrator's mirror pole lies near 7 kHz.
-- **q_nominal_mismatch**, an own row, misses: over 40 mismatch samples at tt_27C, 6 samples give Q above 3.6 at the nominal Q code. Q at qcode 5 is set high at tt_27C so that ss_0C keeps 2.61. Trim qcode per die where Q must stay within 2.4-3.6.
+- **stopband** misses at every corner: the channel has a second resonance near 2 to 3 kHz, 5.7 to 7.5 dB below the centre peak, where the two all-pass sections lag their ideal phase. The ideal floor of the topology is 2Q, 15.6 dB. A 4 pF capacitor on out met the row but cost the start-up at the top code (design notes). In a heart and breath channel followed by a decimating converter, filter the band above 1 kHz again before sampling.
+- **allpass_flat** misses: the lead section's gain varies by 1.2 to 1.4 dB from a tenth to ten times its 90-degree frequency, from the integrator's finite gain below and the followers' and integrators' excess phase above.
+- **q_nominal_mismatch**, an own row, misses: over 40 mismatch samples at tt_27C, 2 samples give Q above 3.6 at the nominal Q code. Q spreads from 2.47 at ss_0C to 3.14 at tt_27C, so qcode 5 cannot sit lower. Trim qcode per die where Q must stay within 2.4-3.6.
 
 ## Curves
 
@@ -131,15 +132,16 @@ The drawn lead section (`make layout`, `doc/allpass_inv_layout.png`):
 
 ## The model
 
-`model/` describes the channel as the nodal equations of its six MI-OTAs, vcm's output admittance and the capacitors, with every parameter measured by block decks of the real cells at the corner (`doc/model.md`).
-Its centre agrees with the transistors' within 0.09, 0.25 and 0.006 % at tt_27C, ss_0C and ff_70C, and its Q within 3.3 %, 2.1 % and 1.2 % (model bench in the sign-off run above: model 200.6, 153.3 and 233.4 Hz, Q 3.25, 2.55 and 3.17, against 200.4, 153.7 and 233.4 Hz, Q 3.37, 2.61 and 3.13).
-The planted divider-capacitor fault moves the model with the transistors: with one MI-OTA divider capacitor at half its area, the model's Q at tt_27C falls from 3.26 to 1.64 and the transistors' from 3.37 to 1.63 (signoff sim of the model bench at tt_27C on a copy of 1d51eb2, the design with the 14-unit capacitor, with the fault's patch and the model of 3b4dbef).
+`model/` describes the channel as the nodal equations of its six MI-OTAs, vcm's output admittance and noise, and the capacitors, with every parameter measured by block decks of the real cells at the corner (`doc/model.md`).
+Its centre agrees with the transistors' within 0.026, 0.149 and 0.076 % at tt_27C, ss_0C and ff_70C, and its Q reads 3.09, 2.51 and 3.01 against the transistors' 3.14, 2.47 and 2.98 (model bench in the sign-off run above).
+The planted divider-capacitor fault moves the model with the transistors: with one MI-OTA divider capacitor at half its area, the model's Q at tt_27C falls to 1.56 and the transistors' to 1.55 (model bench at tt_27C on a copy of b246f83 with the fault's patch); in CI the fault `ota_divider_cap_model` fails the row model_q.
 
 ## The stretch rows
 
-**Noise, 80 uVrms.** At ff_70C, where the noise is highest, each of the six OTAs gives 32 to 39 uVrms alone, so no single OTA dominates (`make model CORNER=ff_70C MODEL_FCODES=24` and `python3 -m model.stretch` on its parameter files, on f00ba3c; `make stretch` runs both).
-The model shows a way: the OTAs at the currents of fcode 24 (1.48 times), every all-pass capacitor 1.5 times larger so that the centre stays at 233.5 Hz, and the gain OTA's current 1.065 times higher to restore Q 3.17, give 72.5 uVrms at ff_70C against 89.3 uVrms now (same run). That costs about 1.5 times the power, about 0.55 uW at tt_27C, and two all-pass arrays of about 20 units instead of 13. It is not built, and the model leaves out the change of each OTA's flicker and pseudo-resistor noise with its size.
-**THD, 0.5 % at 40 mVpp.** The model is linear and shows no way to it. The transistors give 0.46 % at tt_27C and 0.20 % at ff_70C, but 2.17 % at ss_0C, for the reasons of the thd row above.
+**Noise, 80 uVrms.** The transistors give 80.8, 82.4 and 85.0 uVrms at tt_27C, ss_0C and ff_70C (sign-off run above); at tt_27C and ss_0C it rose from 74.5 and 77.8 uVrms, because vcm's own noise no longer reaches both sides of each bulk alike (bias_ref alone gives about 31 uVrms at tt_27C, noise bench on the design of b246f83), while at ff_70C it fell from 88.5 uVrms.
+At ff_70C each of the six OTAs gives 27 to 39 uVrms alone and bias_ref's vcm 13 uVrms, so no single source dominates (`make stretch` on b246f83, model).
+The model shows a way: the OTAs at the currents of fcode 24 (1.55 times), every all-pass capacitor 1.58 times larger so that the centre stays, and the gain OTA's current 1.043 times higher to restore Q, give 68.7 uVrms at ff_70C against 84.9 uVrms now (same run). That costs about 1.5 times the power, more than the 0.6 uW row allows with today's 0.450 uW, and two all-pass arrays of about 21 units instead of 13. It is not built.
+**THD, 0.5 % at 40 mVpp.** The model is linear and shows no way to it. The transistors give 0.34 % at tt_27C and 0.16 % at ff_70C, but 1.30 % at ss_0C, where the pfet output stacks have 163 mV above vcm (`stage_room_ss` in `signoff/pending`).
 
 ## What changed from the original design, and why
 
@@ -155,12 +157,15 @@ The paper's circuit runs at 0.5 V in a 0.18 um process, with 50 pF capacitors, 1
 | the power-up hold (pu) with a ramp-end detector | the bulks hang on pseudo-resistors of 19 GOhm (ff_70C) to 6.7 TOhm (ss_0C), whose time constants range from milliseconds to hours; the hold parks each bulk on vcm until the supply has settled, so the channel starts at its operating point instead of waiting for them |
 | a replica loop for the pairs' gate bias vb, and vcm made inside | the bulk-driven pair needs its gates and common source set relative to vcm at every corner, from the IP's own supply and iref |
 | capacitive bulk dividers with pseudo-resistors, triode degeneration and self-cascode mirrors | the dividers set each input's weight and the linear range; the degeneration widens the input range for the 20 mVpp row; the self-cascodes raise the OTA gain without stacking devices at 0.63 V |
-| the fixes made for the corners, mismatch and the drawn core | a pair four times wider at a quarter of the replica's density (offset sigma halved), longer mirror bottoms for room at fcode 63, vcm placed on the nfet mirrors' Vgs, the vb loop's compensation, the ramp-end hold and the hold-time divider that sets vcm before the release, and the all-pass capacitor at 13 units with the nominal code at fcode 14, which takes the drawn section's extracted MIM overlap into the top code's reach |
+| divider capacitors of DC inputs on vss where the bulk also carries a signal, with a pin per pseudo-resistor | vcm's follower has tens of megohms at the band; fed through those capacitors it carried the section's input at -13 dB and added loop gain and distortion (now -34 dB) |
+| a follower cell with mirror gain 3 | the followers drive 2 to 3 pF of divider inputs; three times the gm for 9/5 of the current widens their band, and their pfet mirrors keep mi_ota's length for gain |
+| the fixes made for the corners, mismatch and the drawn core | a pair four times wider at a quarter of the replica's density (offset sigma halved), longer mirror bottoms for room at fcode 63, vcm placed on the nfet mirrors' Vgs, the vb loop's compensation, the ramp-end hold and the hold-time divider that sets vcm before the release, the vb loop's output stage at four times its current for the pairs' four-finger gates, and the all-pass capacitor at 13 units with the nominal code now at fcode 13, which takes the drawn section's extracted MIM overlap into the top code's reach |
 
 ## What is not done
 
 These are listed in `signoff/pending` with their figures and runs, and printed by every CI run:
-- the rows thd, stopband, allpass_flat and q_nominal_mismatch above;
-- the hold's wait after the ramp follows the frequency code (1.9 to 68.7 ms after a 1 ms ramp over the codes and corners, ref bench on 4d1b30b), because its timer is mirrored from the code current; the start-up rows hold at fcode 14 and 63, and the channel's start-up at other codes is not run (`hold_wait_follows_code`);
-- the MI-OTA's DC gain is 31 to 39 dB, below the plan's 45 dB (`ota_gain`); every bulk sits up to 41 mV below its divider value because of the wells' and the pseudo-resistors' junctions (`bulk_junction_load`); the string that makes vcm loads nb at ff_70C (`vcm_string_load`); the earlier pair arrays' failure was not reproduced (`pair_array`).
+- the rows stopband, allpass_flat and q_nominal_mismatch above;
+- the MI-OTA's DC gain is 32 to 39 dB, below the plan's 45 dB, and Q spreads by plus or minus 12 % over the corners, more than the plan's 8 % (`ota_gain`); at ss_0C the pfet output tops keep 60 to 86 mV at the peaks of the 20 mVpp tone, under 4 UT (`stage_room_ss`);
+- the hold's wait after the ramp follows the frequency code, because its timer is mirrored from the code current; the start-up rows hold at fcode 13 and 63, and the channel's start-up at other codes is not run (`hold_wait_follows_code`);
+- every bulk sits up to 41 mV below its divider value because of the wells' and the pseudo-resistors' junctions (`bulk_junction_load`); the string that makes vcm loads nb at ff_70C (`vcm_string_load`); the earlier pair arrays' failure was not reproduced (`pair_array`).
 Only the lead all-pass section is drawn. The lag section, the gain and loop-resistor OTAs and the bias cells are simulated as schematics with estimated wire loads.
