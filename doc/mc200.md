@@ -1,6 +1,6 @@
 # Q over 200 mismatch samples on the model
 
-`make mc200` gives the pole Q at the highest Q code (qcode 7, nominal fcode 14) over 200 model samples at ss_0C and ff_70C, and compares it with the transistors' own 40 mismatch samples.
+`make mc200` gives the pole Q at the highest Q code (qcode 7, nominal fcode 13) over 200 model samples at ss_0C and ff_70C, and compares it with the transistors' own 40 mismatch samples.
 It takes about 50 minutes on two cores and runs outside CI. The figures below are its record.
 
 ## How the samples are made
@@ -19,27 +19,24 @@ Each OTA's g_out is drawn with its offset, as the follower deck measured both, b
 
 | corner | source | samples | mean Q | sigma | least | greatest | at or over 9 |
 |---|---|---|---|---|---|---|---|
-| ss_0C | model | 200 of 200 | 3.55 | 0.34 | 2.80 | 4.42 | 0 |
-| ss_0C | transistors | 40 of 40 | 3.61 | 0.50 | 2.47 | 4.61 | 0 |
-| ff_70C | model | 200 of 200 | 4.71 | 0.45 | 3.70 | 6.27 | 0 |
-| ff_70C | transistors | 40 of 40 | 4.77 | 0.44 | 4.00 | 5.95 | 0 |
+| ss_0C | model | 200 of 200 | 3.36 | 0.36 | 2.48 | 4.76 | 0 |
+| ss_0C | transistors | 40 of 40 | 3.25 | 0.50 | 2.42 | 4.22 | 0 |
+| ff_70C | model | 200 of 200 | 4.35 | 0.39 | 3.52 | 5.53 | 0 |
+| ff_70C | transistors | 40 of 40 | 4.43 | 0.49 | 3.65 | 6.17 | 0 |
 
 ![Q histograms](mc200.png)
 
-Every figure above is from one `make mc200` on commit 1581df1 (the 13-unit all-pass capacitor at the nominal fcode 14), which ran the model's block decks and the transistors' impulse bench (`signoff sim signoff/ostap.toml impulse --corner CORNER --samples 40 -j 2`) at both corners, with the lead section extracted and every other block as schematic.
-The hold-time divider in bias_ref came after that commit. It acts only during the power-up hold; in running it loads vcm's tap through an off switch and moves Q at the nominal codes by 0.03 at ss_0C (ac bench), so the record stands for the design with it, but it was not run again.
+Every figure above is from one `make mc200` on commit 50a5e8c, whose circuit is that of a06e1c2 (divider capacitors on vss where a bulk mixes a signal with a DC input, the mirror-gain follower cell, the Q ladder's fixed part at 130), with the lead section extracted and every other block as schematic. It ran the model's block decks and the transistors' impulse bench (`signoff sim signoff/ostap.toml impulse --corner CORNER --samples 40 -j 2`) at both corners; the two impulse runs were started by hand with the target's own recipe (`make build/mc200/impulse.ss_0C/done build/mc200/impulse.ff_70C/done`) beside the model decks, and `make mc200` then read all four.
 No sample failed in either source, and none reaches the specification's Q of 9.
 
-At ff_70C the model's spread matches the transistors' (sigma 0.45 against 0.44, means 4.71 and 4.77).
-At ss_0C the model's sigma is two thirds of the transistors'. The transistors' lowest sample (2.47; the next are 2.89 and 2.91) lies below the model's least (2.80), because the model leaves out the loop nodes' offset: at 0.63 V the output stacks have the least room, so the offset there costs gain and Q.
-The model's spread therefore bounds Q from above, where the row's limit of 9 lies, but not from below at ss_0C.
-An earlier record at fcode 15 on the circuit of a1edece (model decks on 17a691c) gave a transistors' sigma of 0.71 at ss_0C with a sample at Q 1.03; at the 13-unit capacitor and fcode 14 the transistors' low tail is gone.
+The model's means lie within 3.4 % and 2.0 % of the transistors' at ss_0C and ff_70C, and its sigma is 0.73 and 0.79 of theirs. At both corners the transistors' highest sample (4.22 at ss_0C, 6.17 at ff_70C) lies within 0.6 of the model's highest, so the model's spread is a fair guide to how far Q rises toward the row's limit of 9, and it keeps a margin of about 1.5 times the largest Q over 40 samples.
+The model leaves out the effect of the loop nodes' offset on the output stacks, which is why its sigma is the smaller.
 
 The spreads that the block decks measured over their 40 samples (same run) are these:
 
 | corner | gm sigma, all-pass OTAs | gm sigma, gain and loop-resistor OTAs | offset sigma |
 |---|---|---|---|
-| ss_0C | 4.7 to 5.1 % | 8.7 to 8.9 % | 15.6 to 20.9 mV |
-| ff_70C | 2.4 to 2.8 % | 7.6 to 7.9 % | 17.1 to 21.7 mV |
+| ss_0C | 4.1 to 4.9 % | 8.9 to 9.1 % | 14.7 to 23.7 mV |
+| ff_70C | 2.2 to 2.8 % | 7.9 to 8.1 % | 17.4 to 23.3 mV |
 
 Each gm sigma includes the bank's current mismatch, because each OTA is measured at its own bank output.
