@@ -29,7 +29,7 @@ Each OTA's g_out is drawn with its offset, as the follower deck measured both, b
 Every figure above is from one `make mc200` on commit 50a5e8c, whose circuit is that of a06e1c2 (divider capacitors on vss where a bulk mixes a signal with a DC input, the mirror-gain follower cell, the Q ladder's fixed part at 130), with the lead section extracted and every other block as schematic. It ran the model's block decks and the transistors' impulse bench (`signoff sim signoff/ostap.toml impulse --corner CORNER --samples 40 -j 2`) at both corners; the two impulse runs were started by hand with the target's own recipe (`make build/mc200/impulse.ss_0C/done build/mc200/impulse.ff_70C/done`) beside the model decks, and `make mc200` then read all four.
 No sample failed in either source, and none reaches the specification's Q of 9.
 
-The model's means lie within 3.4 % and 2.0 % of the transistors' at ss_0C and ff_70C, and its sigma is 0.73 and 0.79 of theirs. At both corners the transistors' highest sample (4.22 at ss_0C, 6.17 at ff_70C) lies within 0.6 of the model's highest, so the model's spread is a fair guide to how far Q rises toward the row's limit of 9, and it keeps a margin of about 1.5 times the largest Q over 40 samples.
+The model's means lie within 3.4 % and 2.0 % of the transistors' at ss_0C and ff_70C, and its sigma is 0.73 and 0.79 of theirs. At both corners the transistors' highest sample (4.22 at ss_0C, 6.17 at ff_70C) lies within 0.65 of the model's highest, so the model's spread is a fair guide to how far Q rises toward the row's limit of 9, and it keeps a margin of about 1.5 times the largest Q over 40 samples.
 The model leaves out the effect of the loop nodes' offset on the output stacks, which is why its sigma is the smaller.
 
 The spreads that the block decks measured over their 40 samples (same run) are these:
