@@ -1,3 +1,4 @@
+* Typed out by benches/room_swing.py; edit that script, not this file.
 * Room of every stacked device at the peaks of the tone, over the kept cycles: the least
 * source-drain voltage of each OTA's pfet output stack (bottom, top), nfet stack (top, bottom),
 * tail and pair, and the peak swing of each loop node. The record holds the kept cycles only.
