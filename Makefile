@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_0C_hv ff_70C_lv ss_0C_mimlow ff_70C_mimhigh
-CROSSING_BENCHES := $(BLOCK_BENCHES) ac stab
+CROSSING_BENCHES := $(BLOCK_BENCHES) ac stab startup
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PACKAGES := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
@@ -79,7 +79,7 @@ corners: setup netlist layout lvs_netlist
 	done; \
 	$(PYTHON) -m ostap.benchruns $(CONFIG) $(CORNER) build/corners/$(CORNER) $(BENCHES)
 
-# each block's shortest bench and the channel's ac and stab at the crossings of the specification's ranges
+# each block's shortest bench and the channel's ac, stab and start-up at the crossings of the specification's ranges
 # Each run is read as in corners: only a bench that does not run or gives no value fails the target.
 crossings: setup netlist layout lvs_netlist
 	@rm -rf build/crossings; failed=""; \
