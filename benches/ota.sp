@@ -70,7 +70,6 @@ echo "op_dp_v = $&v(xdut.dp)"
 echo "op_dn_v = $&v(xdut.dn)"
 echo "op_pd_v = $&v(xdut.pd)"
 echo "op_ibias_v = $&v(ibias)"
-echo "op_bd_v = $&v(xdut.bd)"
 let vma = v(xdut.ma)*1000
 echo "op_ma_mv = $&vma"
 let vmo = v(xdut.mo)*1000

@@ -9,8 +9,6 @@ set size(clamp_out)  {4 1 1}      ;# MHO
 set size(tail)       {20 10 2}    ;# MB, MT1, MT2: W 40
 set size(hold_inv_p) {1 0.35 1}   ;# MIP
 set size(hold_inv_n) {1 0.35 1}   ;# MIN
-set size(hold_sw)    {4 0.5 1}    ;# MSI
-set size(hold_pull)  {1 0.5 1}    ;# MHB
 set size(pseudo)     {1.68 4 1}   ;# pseudo_res M1, M2
 set size(cdiv)       {22 22}      ;# C1 to C4
 set size(cap)        {32 32}      ;# ap_cap units
@@ -312,8 +310,6 @@ mos_cell clamp_out    sky130_fd_pr__pfet_01v8_lvt $size(clamp_out)
 mos_cell tail         sky130_fd_pr__pfet_01v8_lvt $size(tail)
 mos_cell hold_inv_p   sky130_fd_pr__pfet_01v8_lvt $size(hold_inv_p)
 mos_cell hold_inv_n   sky130_fd_pr__nfet_01v8_lvt $size(hold_inv_n)
-mos_cell hold_sw      sky130_fd_pr__nfet_01v8_lvt $size(hold_sw)
-mos_cell hold_pull    sky130_fd_pr__pfet_01v8     $size(hold_pull)
 mos_cell pseudo       sky130_fd_pr__nfet_01v8_lvt $size(pseudo)
 cap_cell cdiv $size(cdiv)
 cap_cell cap_unit $size(cap)
@@ -348,11 +344,11 @@ set row_pseudo [list \
     [mos mr2a pseudo rp2 bp bp vss] [mos mr2b pseudo bp rp2 rp2 vss] \
     [mos mr3a pseudo rn1 bn bn vss] [mos mr3b pseudo bn rn1 rn1 vss] \
     [mos mr4a pseudo rn2 bn bn vss] [mos mr4b pseudo bn rn2 rn2 vss] \
-    [mos min hold_inv_n pu_b pu vss vss] [mos msi hold_sw bd pu_b ibias vss]]
+    [mos min hold_inv_n pu_b pu vss vss]]
 
 set row_tail [list \
-    [mos mt1 tail sp bd vdd vdd] [mos mb tail bd bd vdd vdd] [mos mt2 tail sn bd vdd vdd] \
-    [mos mip hold_inv_p pu_b pu vdd vdd] [mos mhb hold_pull bd pu_b vdd vdd] \
+    [mos mt1 tail sp ibias vdd vdd] [mos mb tail ibias ibias vdd vdd] [mos mt2 tail sn ibias vdd vdd] \
+    [mos mip hold_inv_p pu_b pu vdd vdd] \
     [mos mho clamp_out out pu_b vcm vdd]]
 
 foreach ota {mi_ota mi_ota_fol} k {0 1} {

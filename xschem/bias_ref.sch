@@ -390,8 +390,8 @@ C {devices/lab_pin.sym} 1480 980 0 0 {name=l86 lab=vss}
 T {follower tail, I_f/16} 1520 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 980 0 0 {name=MN3
 L=8
-W=1
-nf=1 mult=1
+W=8
+nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -405,11 +405,11 @@ C {devices/lab_pin.sym} 1900 950 0 0 {name=l87 lab=d3}
 C {devices/lab_pin.sym} 1860 980 0 1 {name=l88 lab=k3}
 C {devices/lab_pin.sym} 1900 1010 0 0 {name=l89 lab=tail2}
 C {devices/lab_pin.sym} 1900 980 0 0 {name=l90 lab=vss}
-T {input on the divider tap 3/7 up from nb: vcm = nb + 3/7 (vdd - nb) follows the nfet mirrors and leaves the pfet output stacks room} 1940 920 0 0 0.25 0.25 {}
+T {input on the divider tap 3/7 up from nb: vcm = nb + 3/7 (vdd - nb) follows the nfet mirrors and leaves the pfet output stacks room; W 8 takes the hold current I_f at twice the density of W 1 at I_f/16; at L 4 Q fell to 2.18 at ff, 70 C, 0.63 V} 1940 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 980 0 0 {name=MN4
 L=8
-W=1
-nf=1 mult=1
+W=8
+nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -426,8 +426,8 @@ C {devices/lab_pin.sym} 2320 980 0 0 {name=l94 lab=vss}
 T {feedback input} 2360 920 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1240 0 0 {name=MP7
 L=8
-W=1
-nf=1 mult=1
+W=8
+nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -441,11 +441,11 @@ C {devices/lab_pin.sym} 220 1210 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 180 1240 0 1 {name=l96 lab=d3}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l97 lab=d3}
 C {devices/lab_pin.sym} 220 1240 0 0 {name=l98 lab=vdd}
-T {mirror load, as MP5} 260 1180 0 0 0.25 0.25 {}
+T {mirror load, W 8 for the hold current as MN3} 260 1180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1240 0 0 {name=MP8
 L=8
-W=1
-nf=1 mult=1
+W=8
+nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -949,3 +949,44 @@ C {devices/lab_pin.sym} 1460 3910 0 0 {name=l514 lab=vss}
 C {devices/capa.sym} 1880 3880 0 0 {name=Cw_hs m=1 value=10f}
 C {devices/lab_pin.sym} 1880 3850 0 0 {name=l515 lab=hs}
 C {devices/lab_pin.sym} 1880 3910 0 0 {name=l516 lab=vss}
+T {follower boost during the hold: every OTA runs with its output clamped to vcm, and the follower takes their currents} 200 4200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 4320 0 0 {name=MNTS
+L=1
+W=2
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 4290 0 0 {name=l901 lab=tail2}
+C {devices/lab_pin.sym} 240 4320 0 1 {name=l902 lab=pu}
+C {devices/lab_pin.sym} 280 4350 0 0 {name=l903 lab=tb}
+C {devices/lab_pin.sym} 280 4320 0 0 {name=l904 lab=vss}
+T {joins the boost to the tail while pu is high; on the drain side, so that off it leaves tb on vss and no node floats} 300 4240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 4320 0 0 {name=MNTB
+L=4
+W=15
+nf=15 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 700 4290 0 0 {name=l905 lab=tb}
+C {devices/lab_pin.sym} 660 4320 0 1 {name=l906 lab=nb}
+C {devices/lab_pin.sym} 700 4350 0 0 {name=l907 lab=vss}
+C {devices/lab_pin.sym} 700 4320 0 0 {name=l908 lab=vss}
+T {15 copies of MNT2: the tail is I_f during the hold. At I_f/16 the clamped outputs held vcm 55 mV under k3 at ss_0C, fcode 63; a tail of I_f in run lowers Q by 8 % at ss_0C} 720 4240 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1100 4320 0 0 {name=Cw_tb m=1 value=10f}
+C {devices/lab_pin.sym} 1100 4290 0 0 {name=l909 lab=tb}
+C {devices/lab_pin.sym} 1100 4350 0 0 {name=l910 lab=vss}
+T {estimated wire load} 1140 4240 0 0 0.25 0.25 {}

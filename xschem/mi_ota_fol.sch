@@ -57,44 +57,6 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 sig_type=std_logic lab=pu}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {inverter, drives gates only} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=MSI
-L=0.5
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -380 -30 0 1 {name=l20 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} -420 0 0 0 {name=l21 sig_type=std_logic lab=pu_b}
-C {devices/lab_pin.sym} -380 30 0 1 {name=l22 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -380 0 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {series switch to the bank's sink: drops 1 mV at ss_0C, opens on hold} -360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MHB
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l24 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l25 sig_type=std_logic lab=pu_b}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l27 sig_type=std_logic lab=vdd}
-T {pulls the tail gates to vdd on hold; standard Vt so it leaks fA into bd in run} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MB
 L=10
 W=40
@@ -109,8 +71,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l28 sig_type=std_logic lab=bd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l29 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l28 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l29 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {local diode for the bank's sink: 400 um2 for tail matching, W/L 4 so the bank's output keeps 0.12 V at fcode 63, ss_0C} 440 -60 0 0 0.2 0.2 {}
@@ -129,7 +91,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 30 0 1 {name=l32 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {tail of the + side, equal to MB} 840 -60 0 0 0.2 0.2 {}
@@ -148,7 +110,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l36 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l37 sig_type=std_logic lab=bd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l37 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {tail of the - side, equal to MB} 1240 -60 0 0 0.2 0.2 {}
@@ -727,8 +689,8 @@ C {devices/lab_pin.sym} 1500 3330 0 0 {name=l189 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1650 3300 0 0 {name=CWpo lvs_ignore=open m=1 value=10f}
 C {devices/lab_pin.sym} 1650 3270 0 0 {name=l190 sig_type=std_logic lab=po}
 C {devices/lab_pin.sym} 1650 3330 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 3300 0 0 {name=CWbd lvs_ignore=open m=1 value=20f}
-C {devices/lab_pin.sym} 1800 3270 0 0 {name=l192 sig_type=std_logic lab=bd}
+C {devices/capa.sym} 1800 3300 0 0 {name=CWib lvs_ignore=open m=1 value=20f}
+C {devices/lab_pin.sym} 1800 3270 0 0 {name=l192 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1800 3330 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1950 3300 0 0 {name=CWpu_b lvs_ignore=open m=1 value=20f}
 C {devices/lab_pin.sym} 1950 3270 0 0 {name=l194 sig_type=std_logic lab=pu_b}
