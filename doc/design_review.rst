@@ -26,7 +26,8 @@ or by recomputing the budget on the first-cut netlist.
        ff_70C. Bulks keep their power-up charge and start-up fails.
      - high
      - R is sized for noise and phase error. A power-up hold (pu) ties each
-       bulk to vcm with the tails off until vb and vcm are in range.
+       bulk and each OTA output to vcm until vb and vcm are in range; the
+       OTAs run through the hold (S3).
      - startup bench at every corner, with every bulk's deviation at 1 s
      - handled: out is within 0.004 to 0.27 % of its operating point 1 s after the ramp (signoff run of 08178f2; the start-up bench starts from 0 since 9864052, see S1)
 
@@ -217,7 +218,7 @@ another run is named.
      - q_mismatch, decay_40db; own row q_nominal_mismatch; decay-fit tests
      - handled for q_mismatch (2.07 to 5.88) and decay_40db (at most
        44.1 ms), all 80 samples measured (signoff run of 08178f2);
-       q_nominal_mismatch misses (2.82 to 3.94) and is pending
+       q_nominal_mismatch is met on 3bf09bb (2.63 to 3.39, signoff run)
    * - C3
      - Bulks 10 to 30 mV below their divider values, growing with
        temperature.
@@ -611,3 +612,36 @@ schematic).
      - handled: pm_vb 78.2, 78.7 and 76.7 degrees at tt_27C, ss_0C and
        ff_70C (76.7, 77.3 and 75.0 on the fix's own run, a294027); the
        weakest loop is now the lag section's, 62.4 degrees at ff_70C
+
+Start-up at the cold crossings and the datasheet's claims
+---------------------------------------------------------
+
+S3 is the start-up fault found at the crossings of 0 C with the high supply
+and with the MIM low, and S4 four statements of the datasheet that claimed more
+than the channel does. Their figures are from ``signoff run
+signoff/ostap.toml`` on 3277a07 and the crossings run on it (extracted lead
+core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 24 14 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S3
+     - Start-up 1.2 to 1.9 % at 0 C crossings: the release glitch of the
+       switched tails stays on cold bulks.
+     - high
+     - OTAs run through the hold; vcm's follower boosted while held.
+     - startup_cold_hv, startup_low_code, startup_ss_mimlow
+     - handled: at most 0.351 % at the sign-off corners and 0 C, 0.77 V; at most 0.390 % at the crossings
+   * - S4
+     - Trim, ramp, load and corner statements claimed more than measured.
+     - medium
+     - Conditions stated in the datasheet and README.
+     - datasheet
+     - handled

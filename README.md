@@ -1,7 +1,7 @@
 # OSTAP
 
 OSTAP is a tunable second-order band-pass channel for a wearable chest patch that listens to heart and breath sounds.
-It is centred at 200 Hz with a Q of 3, draws under 0.6 uW from a 0.63-0.77 V supply, works from 0 to 70 C, and is built on SKY130.
+It is centred at 200 Hz with a Q of 3, draws under 0.6 uW from a 0.63-0.77 V supply, works from 0 to 70 C at the tt, ss and ff corners, and is built on SKY130.
 Two first-order all-pass sections made of multiple-input bulk-driven OTAs (MI-OTAs), one with phase lead and one with phase lag, form a loop that a gain OTA closes.
 An OTA connected as a resistor loads the loop node, and the ratio of the gain OTA's transconductance to the loop resistor's sets Q.
 OSTAP has no logic: the frequency and Q codes switch mirror branches directly. So it has no logic bench, no logic fault and no OpenROAD flow.
@@ -25,38 +25,40 @@ The datasheet, written as a user guide, is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit a06e1c2.
+The figures below are from `signoff run signoff/ostap.toml` and `signoff run signoff/allpass_inv.toml` on commit 3bf09bb.
 The lead all-pass section `allpass_inv` is the extracted layout in every channel bench; every other block is the schematic (xschem leaf cells with estimated wire loads and well junctions), so signoff labels the channel's rows "schematic".
 The worst corner is given, with the least and greatest over tt_27C, ss_0C and ff_70C.
 
 | row | specification | worst | where | range | source | status |
 |---|---|---|---|---|---|---|
-| f0_typical | 192-208 Hz, nominal codes, tt only | 202.7 Hz | tt_27C | | transistors | met |
-| f0_trimmed | 192-208 Hz at the nearest code | 194.7 Hz | ff_70C | 194.7 to 202.7 | transistors | met |
-| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 84.2 Hz | ff_70C, 0 C | 57.8 to 84.2 | transistors | met |
-| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 444.5 Hz | ss_0C, 0 C | 444.5 to 782.7 | transistors | met |
-| q_nominal | 2.4-3.6 | 2.47 | ss_0C | 2.47 to 3.14 | transistors | met |
-| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 6.16 | ff_70C | 2.42 to 6.16, all 80 measured | transistors | met |
-| decay_40db | at most 150 ms, as above | 43.4 ms | ss_0C | 22.8 to 43.4 | transistors | met |
-| thd | at most 1 % at 20 mVpp | 0.576 % | ss_0C | 0.137 to 0.576 | transistors | met |
-| noise | at most 120 uVrms | 85.0 uVrms | ff_70C | 80.8 to 85.0 | transistors | met |
-| power | at most 0.6 uW, tt only | 0.450 uW | tt_27C | | transistors | met |
-| startup | at most 1 % at 1 s | 0.696 % | tt_27C | 0.001 to 0.696 | transistors | met |
-| tone_gain | at most 1 dB | 0.086 dB | ss_0C | 0.011 to 0.086 | transistors | met |
+| f0_typical | 192-208 Hz, nominal codes, tt only | 206.5 Hz | tt_27C | | transistors | met |
+| f0_trimmed | 192-208 Hz at the nearest code | 196.5 Hz | tt_27C | 196.5 to 202.1 | transistors | met |
+| f_low_reach | at most 100 Hz at fcode 0, 0 and 70 C | 86.9 Hz | ff_70C, 0 C | 57.9 to 86.9 | transistors | met |
+| f_high_reach | at least 400 Hz at fcode 63, 0 and 70 C | 451.1 Hz | ss_0C, 0 C | 451.1 to 800.5 | transistors | met |
+| q_nominal | 2.4-3.6 | 2.45 | ss_0C | 2.45 to 3.14 | transistors | met |
+| q_mismatch | at most 9 at the top Q code, 40 samples at ss_0C and ff_70C | 5.34 | ff_70C | 1.74 to 5.34, all 80 measured | transistors | met |
+| decay_40db | at most 150 ms, as above | 34.7 ms | ss_0C | 15.6 to 34.7 | transistors | met |
+| thd | at most 1 % at 20 mVpp | 0.590 % | ss_0C | 0.124 to 0.590 | transistors | met |
+| noise | at most 120 uVrms | 85.1 uVrms | ff_70C | 81.4 to 85.1 | transistors | met |
+| power | at most 0.6 uW, tt only | 0.456 uW | tt_27C | | transistors | met |
+| startup | at most 1 % at 1 s | 0.051 % | ss_0C | 0.003 to 0.051 | transistors | met |
+| tone_gain | at most 1 dB | 0.090 dB | ss_0C | 0.012 to 0.090 | transistors | met |
 | stability | at least 60 degrees | 62.4 degrees | ff_70C | 62.4 to 67.6 | transistors | met |
-| model_f0 | at most 3 % | 0.149 % | ss_0C | 0.026 to 0.149 | model against transistors | met |
-| allpass_flat | at most 0.5 dB, the drawn lead section alone | 1.40 dB | ff_70C | 1.23 to 1.40 | extracted lead core, schematic bias cells | missed |
-| noise_stretch | at most 80 uVrms (stretch) | 85.0 uVrms | ff_70C | 80.8 to 85.0 | transistors | missed |
-| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.30 % | ss_0C | 0.16 to 1.30 | transistors | missed |
-| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.62 | tt_27C, fcode 0 | 2.12 to 4.62 | transistors | met |
-| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.310 dB | ss_0C | 0.023 to 0.310 | transistors | met |
-| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.542 % | tt_27C | 0.030 to 0.542 | transistors | met |
-| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.492 % | tt_27C | 0.029 to 0.492 | transistors | met |
-| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 5.72 dB | ff_70C | 5.72 to 7.46 | transistors | missed |
-| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.80 | tt_27C | 2.69 to 3.80, 2 above 3.6 | transistors | missed |
-| model_q | 2.4-3.6, the model at the nominal codes (own row) | 2.51 | ss_0C | 2.51 to 3.09 | model | met |
+| model_f0 | at most 3 % | 0.135 % | ss_0C | 0.037 to 0.135 | model against transistors | met |
+| allpass_flat | at most 0.5 dB, the drawn lead section alone | 1.40 dB | ff_70C | 1.24 to 1.40 | extracted lead core, schematic bias cells | missed |
+| noise_stretch | at most 80 uVrms (stretch) | 85.1 uVrms | ff_70C | 81.4 to 85.1 | transistors | missed |
+| thd_stretch | at most 0.5 % at 40 mVpp (stretch) | 1.33 % | ss_0C | 0.14 to 1.33 | transistors | missed |
+| q_top_fcode_ends | at most 9 at the top Q code, fcode 0 and 63 (own row) | 4.60 | tt_27C, fcode 0 | 2.08 to 4.60 | transistors | met |
+| startup_tone | at most 1 dB, tone 1 s after the ramp (own row) | 0.156 dB | ss_0C | 0.012 to 0.156 | transistors | met |
+| startup_slow_ramp | at most 1 %, 10 ms ramp, fcode 63 (own row) | 0.273 % | ss_0C | 0.002 to 0.273 | transistors | met |
+| startup_fast_ramp_top | at most 1 %, 1 ms ramp, fcode 63 (own row) | 0.266 % | ss_0C | 0.012 to 0.266 | transistors | met |
+| startup_cold_hv | at most 1 %, 1 ms ramp at 0 C and 0.77 V, fcode 0, 13 and 63 (own row) | 0.351 % | ss_0C, fcode 13, 0 C, 0.77 V | 0.011 to 0.351 | transistors | met |
+| startup_low_code | at most 1 %, 1 ms ramp, fcode 0 (own row) | 0.083 % | ss_0C | 0.002 to 0.083 | transistors | met |
+| stopband | at least 12 dB below the centre, 1-20 kHz (own row) | 5.78 dB | ff_70C | 5.78 to 7.42 | transistors | missed |
+| q_nominal_mismatch | 2.4-3.6, 40 samples at tt_27C (own row) | 3.39 | tt_27C | 2.63 to 3.39, all 40 within | transistors | met |
+| model_q | 2.4-3.6, the model at the nominal codes (own row) | 2.49 | ss_0C | 2.49 to 3.10 | model | met |
 
-The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 124 050 um2 (signoff run signoff/allpass_inv.toml on a06e1c2).
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and 121 960 um2 (signoff run signoff/allpass_inv.toml on 3bf09bb).
 The channel is not signed off: `signoff run` ends in SIGNOFF OPEN, and every row that is missed or open is listed with its reason in `signoff/pending`.
 The datasheet (`doc/datasheet.md`) says what each missed row means for you. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the layout is pictured in `doc/allpass_inv_layout.png`.
 
@@ -66,7 +68,7 @@ The datasheet (`doc/datasheet.md`) says what each missed row means for you. The 
 |---|---|---|
 | vdd, vss | supply | 0.63-0.77 V |
 | inp | input | signal, DC at vcm |
-| out | output | band-pass output, DC at vcm, drives 2 pF |
+| out | output | band-pass output, DC at vcm. Load it with 2 pF to ground, the specification's load. With a lighter load the second resonance rises toward the centre, and with no load it peaks above it |
 | vcm | output | reference made inside at nb + 3/7 (vdd - nb), where nb is one nfet mirror Vgs above vss (0.444 to 0.488 V from fcode 0 to 63 at tt_27C, ref bench); the sensor's return |
 | iref | input | 10 nA reference current sunk into the IP |
 | fcode0-fcode5 | input | frequency code, CMOS levels, static (fcode0 is the LSB) |
@@ -108,7 +110,7 @@ Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplo
 `make typ` runs every channel bench at 0.70 V and 27 C (ten minutes on a fresh clone of 14ce9ce).
 `make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) checks the tools, runs `make typ` on its clean checkout as you would on a fresh clone, and then `make test`.
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
-`make layout` draws the core with Magic into `build/layout/`, `make lvs` matches it against the schematic, and `make crossings` runs the block benches and the channel's ac and stab benches at the four crossings of the specification's ranges (outside CI).
+`make layout` draws the core with Magic into `build/layout/`, `make lvs` matches it against the schematic, and `make crossings` runs the block benches and the channel's ac, stab and startup benches at the four crossings of the specification's ranges (outside CI).
 `make typ` and `make corners` leave the mismatch samples out. They read each bench's log and `spec/values.csv` (`ostap/benchruns.py`): a SIGNOFF ERROR, an ngspice error, or a bench without a figures line or without a value for each of its rows fails the target, while a missed row is only printed. `make blocks` and `make crossings` read their runs the same way, and the logs stay in `build/corners/`, `build/blocks/` and `build/crossings/`.
 `make model` runs the Python model (`model/`, described in `doc/model.md`) at one corner (`CORNER=tt_27C` by default) and writes its plots into `build/model/`; the sign-off bench `model` runs the same model at every corner and holds its centre frequency to the transistors'.
 `make mc200` gives Q over 200 model samples at the highest Q code at ss_0C and ff_70C, from the block decks' own 40 mismatch samples, against the transistors' 40 (outside CI, about half an hour; recorded in `doc/mc200.md`).

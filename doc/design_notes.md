@@ -430,4 +430,27 @@ The three rows that this stage was to close, and where they stand (figures from 
 - thd is met: see the datasheet's results.
 - allpass_flat: 1.23, 1.24 and 1.40 dB at ss_0C, tt_27C and ff_70C (was 4.19 dB worst). Its three attempts on the new stage were the taps with every DC capacitor on vss (3.05 to 3.20 dB), then the mirror-gain follower with half-size mirrors (0.64 to 1.29 dB, but it lost the start-up and Q spread as above), then the design (1.23 to 1.40 dB). What remains is the integrator's finite gain (gain -0.24 to -0.51 dB at a tenth of f90), and the followers' and the integrators' excess phase, which lifts the gain by 0.4 to 0.8 dB from f90 to ten times f90 (apcore gain lines). The follower needs about five times its present gm for a pole at 50 f90 into its 2 to 3 pF of divider inputs, which the power row does not allow, and the integrator's gain is bounded by the 163 mV of room at ss_0C (entry "MI-OTA DC gain below the plan's 45 dB").
 - stopband: 5.7 to 7.5 dB without the capacitor on out. Its attempts were the mirror-gain follower alone (the resonance rose above the centre at ff_70C), the capacitor on out at 8 to 12 pF and at 4 pF (met, but each broke the start-up). A start-up that does not charge out from vcm during the hold would let the 4 pF back in; it is not built.
-- q_nominal_mismatch: see signoff/pending; the corner spread of Q (2.47 to 3.14 at the nominal codes) leaves the mismatch samples little room above 3.6.
+- q_nominal_mismatch: 2 of 40 samples above 3.6 on a06e1c2; on 3bf09bb all 40 lie within 2.63 to 3.39 (signoff run), and the row is met; which part of the start-up change moved them was not traced.
+
+## Start-up at the cold crossings: the release glitch and the load on vcm
+
+At 0 C the pseudo-resistors hold each bulk for far longer than a second, so whatever the hold's release leaves on the bulks is still there 1 s after the ramp.
+With d45e4b8's circuit, out was 1.87 % off its operating point at ff, 0 C, 0.77 V and 1.46 % at ss, 0 C, 0.77 V, both at fcode 0 (signoff sim startup, extracted lead core, other blocks schematic), while the start-up rows at tt_27C, ss_0C and ff_70C were met.
+A transient of the first case (its startup deck run by hand, 1 ms ramp, fcode 0) shows the cause. The hold switched the OTAs' tails off, and at the release every OTA started with its nfet mirrors ahead of its pfet mirror, whose large gates on pd only the MNC branch's few nanoamperes pull down from vdd. out fell to 0.10 V and vo to 0.03 V in the first milliseconds after the release, and these swings reached the bulks through the divider capacitors and through the pseudo-resistors, which conduct once a swing exceeds a few UT. At 1 s the gain and loop-resistor OTAs' bulks were 6.4 and 8.6 mV off their operating-point difference, and out was 9 mV low.
+
+The hold now leaves the tails running. mi_ota and mi_ota_fol have lost the tail switch MSI and the tail pull-up MHB, so the bank's sink feeds the tail diode MB directly, and the hold clamps only the bulks (MHP, MHN) and the OTA outputs (MHO) to vcm.
+With that change alone, the case above read 0.12 % and tt, 0 C, 0.77 V, fcode 0 read 0.06 %, but ss_0C read 1.34 % at fcode 13 and 9.8 % at fcode 63, and ss_0C_mimlow 1.49 % at fcode 12 (signoff sim startup on the changed netlists). The running OTAs push their currents into vcm through the output clamps, and vcm's follower, with a tail of I_f/16, cannot take them: at ss_0C and fcode 63 vcm sat 55 to 105 mV under its tap k3 during the hold and jumped at the release.
+While pu is high, MNTS now joins MNTB, fifteen copies of the follower's tail MNT2, so the follower runs at I_f during the hold and at I_f/16 after it. Its pair and mirror are W 8/L 8 instead of W 1/L 8, which takes the hold current at twice the old density and leaves vcm's stiffness in run as it was. At ss_0C startup then reads 0.051 %, startup_slow_ramp 0.273 % and startup_fast_ramp_top 0.266 % (signoff run signoff/ostap.toml on 3bf09bb, extracted lead core, other blocks schematic).
+
+What was tried on the way (copies of the startup and ac decks run by hand, unless a run is named):
+- The follower's own tail sixteen times wider, permanently: the start-up rows were met everywhere (startup_slow_ramp 0.84 % at ss_0C, 0.94 % at ss_0C_mimlow, fcode 63, signoff sim startup), but Q at the nominal codes fell to 2.82, 2.28 and 2.89 at tt_27C, ss_0C and ff_70C (ac), below the specification's 2.4 at ss_0C, because a stiffer vcm takes away the loop gain that vcm's coupling adds.
+- The follower's pair and mirror at W 8/L 4: startup_slow_ramp 0.172 % at ss_0C (signoff sim startup), but Q at the nominal codes fell from 2.55 to 2.18 at the crossing ff_70C_lv (ac at that crossing, with the pair and mirror at W 8/L 8: 2.50). At L 4 and 70 C the follower no longer holds vcm as the loop needs.
+- The boost switched on only during the hold, with the follower's pair and mirror still W 1/L 8: startup_slow_ramp read 1.06 % at ss_0C (signoff sim startup). At sixteen times their current those devices left tail2 at 13 mV, so vcm still sat 55 mV under k3 during the hold.
+- A separate hold buffer, a copy of the follower at sixteen times its current whose tail was switched at its source: startup_slow_ramp 0.118 to 0.340 % at ss_0C (signoff sim startup, two sizes), but its nodes floated in run, and the operating point of one mismatch sample (ss_0C, sample 21 of the impulse rows) no longer converged.
+- A later release (the timer sink MNC at W 0.42 instead of 1, 2.4 times the wait): 2.83 % at ff, 0 C, 0.77 V, fcode 0 with the tails off, and 1.30 % at ss_0C, fcode 63 with the tails on and a follower eight times stronger. A later release parks the bulks on a vcm that is right, but 20 to 25 mV above their own operating points, which lie that far below their divider values at ss_0C (`bulk_junction_load`).
+- A stronger follower with the tails still switched off: 7.31 % at ff, 0 C, 0.77 V, fcode 0. vcm is then right at the release, and the glitch alone moves the bulks.
+- Bulk clamps on a node 20 mV below vcm (an ideal source, as a diagnostic), with the tails on and a follower eight times stronger: 0.40, 0.30 and 0.40 % at ss_0C fcode 63, ss_0C fcode 13 and ss_0C_mimlow fcode 12, against 0.69, 0.24 and 0.28 % without. It would need a second buffer and a new pin on every MI-OTA, and is not built.
+- Pseudo-resistors at L 1 instead of 4 (op only): the schematic OTAs' bulks sat 13.5 instead of 24 mV below their divider values at ss_0C. Not followed, because the resistance at ff_70C, and with it the noise, would fall as much.
+
+Part of what holds the bulks below their divider values at 0 C is the simulator's own load: with gmin at 1e-19 and 1e16 ohm from every node to ground, instead of gmin at 1e-15, the schematic OTAs' bulks sit about 14 instead of 24 mV low at ss_0C (op only). The sign-off runs keep gmin at 1e-15, so every figure here includes that load.
+The centre at the nominal codes rose at tt_27C from 202.7 to 206.5 Hz with this change (ac on d45e4b8, and in the sign-off run on 3bf09bb). It read 204.4 Hz with only the schematic cells mi_ota and mi_ota_fol changed (old drawn core, old follower) and 206.0 Hz with the redrawn core too; the cause of these two steps is not traced further. fcode 12 now lies nearer 200 Hz at tt_27C (ftrim picks it, 196.5 Hz), and the nominal code stays 13, where the row f0_typical is met. fcode 12 now lies nearer 200 Hz at tt_27C, and the nominal code stays 13, where the row f0_typical is met.
