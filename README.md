@@ -107,7 +107,7 @@ make test
 ```
 
 Both first install the pinned Python packages (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0), netlist the schematics, draw the lead core and write its LVS netlist: every channel bench simulates the extracted core.
-`make typ` runs every channel bench at 0.70 V and 27 C (ten minutes on a fresh clone of 14ce9ce).
+`make typ` runs every channel bench at 0.70 V and 27 C (about 25 minutes on a fresh clone of 3bf09bb with 8 cores, most of it the start-up bench's seven transients).
 `make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. CI (`.ci/run`) checks the tools, runs `make typ` on its clean checkout as you would on a fresh clone, and then `make test`.
 `make corners CORNER=ss_0C` runs every channel bench at one corner, and `make blocks CORNER=ss_0C` the block benches (ota, allpass, bank, ref).
 `make layout` draws the core with Magic into `build/layout/`, `make lvs` matches it against the schematic, and `make crossings` runs the block benches and the channel's ac, stab and startup benches at the four crossings of the specification's ranges (outside CI).
